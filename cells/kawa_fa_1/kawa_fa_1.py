@@ -1,0 +1,21 @@
+"""Generator source of kawa_fa_1, the 28-transistor mirror full adder at drive 1."""
+
+# Logic, written once here for the Verilog and Liberty views
+FUNCTION = {"CO": "(A & B) | (A & CI) | (B & CI)", "S": "A ^ B ^ CI"}
+
+PASS_OUTPUTS = ()
+PASS_INPUTS = ()
+
+# The flat model is not proved within any practical rlimit, so the placer orders these groups alone
+# and then places them as blocks.
+GROUPS = {
+    "carry": ["MN0", "MN1", "MN2", "MN3", "MN4", "MP0", "MP1", "MP2", "MP3", "MP4"],
+    "sum": ["MN5", "MN6", "MN7", "MN8", "MN9", "MN10", "MN11", "MP5", "MP6", "MP7", "MP8", "MP9", "MP10", "MP11"],
+    "outputs": ["MN12", "MP12", "MN13", "MP13"],
+}
+
+SPARE_SITES = 3
+
+PLACE_LIMIT = 1_000_000_000
+ROUTE_LIMIT = 60.0
+ROUTE_ROUNDS = 24

@@ -1,0 +1,17 @@
+"""Generator source of kawa_xor2tg_1, the six-transistor transmission-gate XOR of type A."""
+
+# Logic, written once here for the Verilog and Liberty views
+FUNCTION = {"Y": "A ^ B"}
+
+# Y is driven through the transmission gate from B and through the pair from A and AN.
+PASS_OUTPUTS = ("Y",)
+PASS_INPUTS = ("A", "B")
+
+# Two spare sites give the router room for the crossings of B, Y and AN on Metal2. With one, the
+# negotiation did not settle within its rounds.
+SPARE_SITES = 2
+
+# Solver limits: Z3 rlimit counts, CP-SAT deterministic seconds per net model, negotiation rounds
+PLACE_LIMIT = 20_000_000
+ROUTE_LIMIT = 30.0
+ROUTE_ROUNDS = 20

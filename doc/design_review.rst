@@ -1,0 +1,127 @@
+Design review of the plan
+=========================
+
+The plan was reviewed once before any design work, and a second time from the
+cases of a later reading. Each row below gives the failing case that the review
+showed, how the design answers it, and the test or run that covers the answer.
+Where that part of the library is not built yet, the row names the part that
+will cover it, and the open item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``make`` wrote the views onto the committed files, so the rebuilt check
+       compared each file with itself and a stale view passed.
+     - high
+     - Every build step writes under ``build/``, ``make views`` copies, and
+       signoff compares the committed views with the built ones.
+     - signoff ``rebuilt`` on every committed LEF, and the fault
+       ``stale_lef``, which edits one committed LEF in a copy and must fail
+       ``rebuilt``.
+   * - 2
+     - Filling a timing table from the side state that is slowest at the middle
+       point fails the arcs check, since the kit's slow xor2_1 is slower with
+       B=0 at the middle and 14% slower with B=1 at the far corner.
+     - high
+     - Each table point takes the maximum over the side states that survive
+       screening.
+     - Characterisation (issue 3), with signoff ``arcs`` on every cell.
+   * - 3
+     - Pass outputs timed as if driven: sixteen TG carries in series read 8.5
+       times fast, and the TG XOR's load reaches back through B.
+     - high
+     - TG cells keep their topology with TG-on input capacitance and a small
+       max_capacitance, no pass output drives a pass input, and double-height
+       cells buffer every port.
+     - The chain bench of kawa_xor2tg_1 (issue 3) and the study's path check.
+   * - 4
+     - The energy of a pass cell went negative when the load was charged
+       through an input.
+     - high
+     - The load's CV2 is subtracted only on transitions that the supplies
+       drive.
+     - Characterisation (issue 3): signoff ``arcs`` energy items and a hand
+       calculation in the characteriser's tests.
+   * - 5
+     - The static chain passed the complement after its second inverter, so
+       CI=1 with P0=P1=P2=1 gave C3=0.
+     - high
+     - Stages after an inverter select the complement of G, and every port
+       gets its polarity back.
+     - signoff ``logic`` on kawa_mcc4_1 (issue 5).
+   * - 6
+     - The CI plan summed to 81 minutes on two cores, and a literal
+       characterisation needed about 900,000 transients.
+     - high
+     - The study leaves CI, wide cells get one group per pin pair and sense,
+       side states are grouped into classes, and every issue records its CI
+       time on two cores.
+     - The recorded CI run of each issue.
+   * - 7
+     - Exact flat placement of the largest cells and flat routing of a large
+       grid can't be proved within a count, and a FEASIBLE routing at the
+       limit passed.
+     - high
+     - Two-level exact placement from named groups, routing in smaller
+       models, and only OPTIMAL passes.
+     - ``tests/test_place.py`` holds each cell's placement to half of its
+       rlimit and fails one count short of the proof; ``tests/test_route.py``
+       fails a net whose model is not OPTIMAL.
+   * - 8
+     - The contacted gate pitch is 0.51 um, so a 0.48 um column grid made the
+       full adder 29 sites wide.
+     - high
+     - Devices are placed in nm from the rule table, and only the width is
+       rounded to sites.
+     - signoff ``goals`` on cell area, the ``order`` bench and the brute-force
+       width worked by hand in ``tests/test_place.py``.
+   * - 9
+     - The platform's track script puts Metal2 at 0.42 um in x, so a pin meets
+       a track in one placement out of seven.
+     - medium
+     - Our own track script with vertical layers every 0.48 um.
+     - signoff ``routed`` on the block and a test of the track script
+       (issue 4).
+   * - 10
+     - The study compared our characterisation with the kit's shipped
+       Liberty and used a C-only extraction.
+     - high
+     - RC extraction, and wins counted on one characterisation of our cells
+       and the kit cells used, with the shipped Liberty printed beside.
+     - The study's table and its path check.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - Case
+     - Answer
+     - Status
+   * - 1
+     - A pass cell's select arc is timed with ideal sources on its static
+       inputs, so the resistance of the driver that holds the pass input is
+       left out of the delay.
+     - Pass cells are to be characterised with each static pass input held by
+       sg13g2_inv_1, the weakest driver that the datasheet allows.
+     - Open until characterisation (issue 3), listed as
+       ``review:pass_input_driver``.
+   * - 2
+     - The kit version of bypass16 is timed through a false ripple path that
+       our carry cells don't show, which would fake a slack win.
+     - The kit groups' CI and C4 nets are to be kept through synthesis and
+       the path through both is to be set false, in layout and in reports.
+     - Open until the study, listed as ``review:bypass_false_path``.

@@ -1,0 +1,114 @@
+"""Drawing a placed and routed cell into GDS with klayout.db, from our own shapes only."""
+
+import klayout.db as db
+
+from . import template as tpl
+from .geometry import Box
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+DBU = 0.001  # um per database unit, so coordinates are nm
+
+
+class DrawError(Exception):
+    pass
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def rect(box):
+    return db.Box(box.x0, box.y0, box.x1, box.y1)
+
+
+def template_shapes(width, rules):
+    """Boundary, wells, implant, taps and rails of a single-height cell."""
+    cont = rules.nm("Cnt_a")
+    shapes = [
+        ("prBoundary", Box(0, 0, width, tpl.ROW_HEIGHT)),
+        ("NWell", Box(-tpl.NWELL_OVERHANG, tpl.NWELL_BOTTOM, width + tpl.NWELL_OVERHANG, tpl.NWELL_TOP)),
+        ("pSD", Box(-tpl.PSD_OVERHANG, tpl.PSD_BOTTOM, width + tpl.PSD_OVERHANG, tpl.PSD_TOP)),
+        ("pSD", Box(-tpl.PSD_OVERHANG, -tpl.TAP_PSD_HALF, width + tpl.PSD_OVERHANG, tpl.TAP_PSD_HALF)),
+        ("Activ", Box(0, -tpl.TAP_ACTIV_HALF, width, tpl.TAP_ACTIV_HALF)),
+        ("Activ", Box(0, tpl.ROW_HEIGHT - tpl.TAP_ACTIV_HALF, width, tpl.ROW_HEIGHT + tpl.TAP_ACTIV_HALF)),
+    ]
+    for x in range(tpl.TAP_OFFSET, width, tpl.TAP_PITCH):
+        for y in (0, tpl.ROW_HEIGHT):
+            shapes.append(("Cont", Box.around(x, y, cont, cont)))
+    return shapes
+
+
+def device_shapes(placement, template):
+    """Activ of each device, reaching to the middle of a shared diffusion. Gate poly comes with the routing."""
+    rules = template.rules
+    shapes = []
+    junctions = {}
+    for junction in placement.junctions:
+        if junction.left:
+            junctions[junction.left, "right"] = junction
+        if junction.right:
+            junctions[junction.right, "left"] = junction
+    for device in placement.devices:
+        left, right = junctions[device.name, "left"], junctions[device.name, "right"]
+        end = device.length // 2 + rules.nm("Cnt_f") + rules.nm("Cnt_a") + rules.nm("Cnt_c")
+        x0 = left.x if left.left else device.x - end
+        x1 = right.x if right.right else device.x + end
+        bottom, top = template.activ(device.kind, device.width)
+        shapes.append(("Activ", Box(x0, bottom, x1, top)))
+
+    return shapes
+
+
+def draw(placement, routing, template, subckt, path):
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell(placement.cell)
+    width = placement.width
+    regions = {}
+
+    def put(name, box):
+        regions.setdefault(name, db.Region()).insert(rect(box))
+
+    for name, box in template_shapes(width, template.rules) + device_shapes(placement, template):
+        put(name, box)
+    nets = {}
+    for name, box, net in routing.shapes:
+        put(name, box)
+        if name == "Metal1":
+            nets.setdefault(net, db.Region()).insert(rect(box))
+
+    for name, region in regions.items():
+        cell.shapes(layer(layout, name)).insert(region.merged())
+
+    ports = [port for port in subckt.ports]
+    text_layer, pin_layer = layer(layout, "Metal1.text"), layer(layout, "Metal1.pin")
+    for port in ports:
+        if port not in nets:
+            raise DrawError(f"{placement.cell}: port {port} has no Metal1")
+        metal = nets[port].merged()
+        cell.shapes(pin_layer).insert(metal)
+        if port in ("VDD", "VSS"):
+            y = tpl.ROW_HEIGHT if port == "VDD" else 0
+            point = (width // 2, y)
+        else:
+            point = routing.pins[port][0]
+            point = ((point.x0 + point.x1) // 2, (point.y0 + point.y1) // 2)
+        cell.shapes(text_layer).insert(db.Text(port, db.Trans(db.Vector(*point))))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+    return layout

@@ -1,0 +1,40 @@
+from pathlib import Path
+
+import pytest
+
+from kawa import netlist, place, route, rules as kit_rules
+from kawa.template import Template
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Limits for the small test cells, the same as the library's own cells use
+PLACE_LIMIT = 20_000_000
+ROUTE_LIMIT = 60.0
+ROUTE_ROUNDS = 20
+
+
+@pytest.fixture(scope="session")
+def rules():
+    return kit_rules.load()
+
+
+@pytest.fixture(scope="session")
+def template(rules):
+    return Template(rules)
+
+
+@pytest.fixture(scope="session")
+def routed(template):
+    """Place and route a case from tests/cases once per session: (subckt, placement, routing)."""
+    done = {}
+
+    def run(name):
+        if name not in done:
+            subckt = netlist.read(CASES / f"{name}.cdl")
+            placement = place.place(subckt, template, PLACE_LIMIT)
+            routing = route.route(placement, subckt, template, ROUTE_LIMIT, ROUTE_ROUNDS)
+            done[name] = subckt, placement, routing
+        return done[name]
+
+    return run

@@ -1,0 +1,120 @@
+import klayout.db as db
+import pytest
+
+from kawa import abstract, draw
+from kawa.abstract import AbstractError
+from kawa.cell import GENERATOR
+from kawa.draw import LAYERS
+from kawa.template import RAIL_HALF, ROW_HEIGHT
+
+DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+
+
+@pytest.fixture(scope="module")
+def inverter(routed, template, tmp_path_factory):
+    """The inverter drawn to GDS and abstracted: (subckt, placement, gds, lef)."""
+    subckt, placement, routing = routed("inv")
+    folder = tmp_path_factory.mktemp("inv")
+    gds = folder / "inv.gds"
+    draw.draw(placement, routing, template, subckt, gds)
+    lef = folder / "inv.lef"
+    abstract.write(gds, "inv", subckt, lef, GENERATOR)
+    return subckt, placement, gds, lef
+
+
+def nm(text):
+    return round(float(text) * 1000)
+
+
+def read_lef(text):
+    """Size, site, pins and obstructions of a single-macro LEF, with RECTs in nm."""
+    macro = {"pins": {}, "obs": []}
+    rects, layer = None, None
+    for line in text.splitlines():
+        words = line.replace(";", "").split()
+        if not words:
+            continue
+        if words[0] == "SIZE":
+            macro["size"] = (nm(words[1]), nm(words[3]))
+        elif words[0] == "SITE":
+            macro["site"] = words[1]
+        elif words[0] == "PIN":
+            pin = macro["pins"][words[1]] = {"rects": []}
+            rects = pin["rects"]
+        elif words[0] in ("DIRECTION", "USE", "SHAPE"):
+            pin[words[0].lower()] = words[1]
+        elif words[0] == "OBS":
+            rects = macro["obs"]
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            rects.append((layer, tuple(nm(word) for word in words[1:5])))
+    return macro
+
+
+def test_lef_contents(inverter):
+    subckt, placement, _, lef = inverter
+    text = lef.read_text()
+    assert text.splitlines()[0] == f"# {GENERATOR}"
+
+    macro = read_lef(text)
+    assert macro["size"] == (placement.width, ROW_HEIGHT)
+    assert macro["site"] == "CoreSite"
+    assert list(macro["pins"]) == subckt.ports
+    assert text.count("  PIN ") == len(subckt.ports)
+    for name, pin in macro["pins"].items():
+        assert pin["direction"] == DIRECTIONS[name]
+        assert pin["rects"], name
+    assert (macro["pins"]["VDD"]["use"], macro["pins"]["VDD"]["shape"]) == ("POWER", "ABUTMENT")
+    assert (macro["pins"]["VSS"]["use"], macro["pins"]["VSS"]["shape"]) == ("GROUND", "ABUTMENT")
+    assert macro["pins"]["A"]["use"] == macro["pins"]["Y"]["use"] == "SIGNAL"
+
+
+def test_lef_rects_inside_cell(inverter):
+    _, _, _, lef = inverter
+    macro = read_lef(lef.read_text())
+    width, height = macro["size"]
+    listed = [(name, rect) for name, pin in macro["pins"].items() for rect in pin["rects"]]
+    listed += [("OBS", rect) for rect in macro["obs"]]
+    for name, (layer, (x0, y0, x1, y1)) in listed:
+        # The rails are centred on the row edges and shared with the next row, as in the kit's own cells.
+        overhang = RAIL_HALF if name in ("VDD", "VSS") else 0
+        assert 0 <= x0 < x1 <= width, (name, layer, x0, y0, x1, y1)
+        assert -overhang <= y0 < y1 <= height + overhang, (name, layer, x0, y0, x1, y1)
+
+
+def test_pin_metal_not_obstruction(inverter):
+    _, _, _, lef = inverter
+    macro = read_lef(lef.read_text())
+    pin_rects = {rect for pin in macro["pins"].values() for layer, rect in pin["rects"] if layer == "Metal1"}
+    obstruction = {rect for layer, rect in macro["obs"] if layer == "Metal1"}
+    assert not pin_rects & obstruction
+
+
+def test_written_twice_identical(inverter, tmp_path):
+    subckt, _, gds, lef = inverter
+    again = tmp_path / "inv.lef"
+    abstract.write(gds, "inv", subckt, again, GENERATOR)
+    assert again.read_bytes() == lef.read_bytes()
+
+
+# broken GDS
+def test_gds_without_cell(inverter, tmp_path):
+    subckt = inverter[0]
+    layout = db.Layout()
+    layout.create_cell("other")
+    gds = tmp_path / "other.gds"
+    layout.write(str(gds))
+    with pytest.raises(AbstractError, match="no cell inv"):
+        abstract.write(gds, "inv", subckt, tmp_path / "inv.lef", GENERATOR)
+
+
+def test_gds_without_boundary(inverter, tmp_path):
+    subckt, _, built, _ = inverter
+    layout = db.Layout()
+    layout.read(str(built))
+    layout.clear_layer(layout.layer(*LAYERS["prBoundary"]))
+    gds = tmp_path / "inv.gds"
+    layout.write(str(gds))
+    with pytest.raises(AbstractError, match="prBoundary"):
+        abstract.write(gds, "inv", subckt, tmp_path / "inv.lef", GENERATOR)

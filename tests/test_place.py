@@ -1,0 +1,161 @@
+import itertools
+
+import pytest
+
+from kawa import cell, netlist, order, place
+from kawa.place import PlaceError, Spacing
+from kawa.template import PSD_OVERHANG, SITE_WIDTH
+
+from conftest import ROOT
+
+XOR = "kawa_xor2tg_1"
+CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if (path / f"{path.name}.cdl").is_file())
+
+
+@pytest.fixture(scope="module")
+def xor():
+    return cell.schematic(ROOT, XOR)
+
+
+@pytest.fixture(scope="module")
+def xor_placement(xor, template):
+    return place.place(xor, template, cell.source(ROOT, XOR)["PLACE_LIMIT"])
+
+
+@pytest.fixture(scope="module")
+def xor_best(xor, template):
+    return order.search(xor, template)
+
+
+# Every library cell is placed once per module; kawa_fa_1 takes about 20 s.
+@pytest.fixture(scope="module", params=CELLS)
+def library_placement(request, template):
+    values = cell.source(ROOT, request.param)
+    subckt = cell.schematic(ROOT, request.param)
+    return values, place.place(subckt, template, values["PLACE_LIMIT"], values.get("GROUPS"))
+
+
+def mos(name, drain, source):
+    return netlist.Mos(name, drain, "G", source, "VSS", "sg13_lv_nmos", 740, 130)
+
+
+# against the brute-force search
+def test_z3_matches_brute_force(xor_placement, xor_best):
+    assert xor_placement.extent == xor_best.extent
+    assert xor_placement.breaks == xor_best.breaks
+
+
+def test_brute_force_width_by_hand(rules, xor, xor_best):
+    length = 130
+    end = length // 2 + rules.nm("Cnt_f") + rules.nm("Cnt_a") + rules.nm("Cnt_c")
+    contacted = length + 2 * rules.nm("Cnt_f") + rules.nm("Cnt_a")
+    broken = 2 * end + rules.nm("Act_b")
+    # Half of Act_b to the cell edge, on the 5 nm grid, unless the pSD overhang needs more
+    margin = max(-(-rules.nm("Act_b") // 10) * 5, rules.nm("pSD_c") - PSD_OVERHANG)
+
+    # No xor net qualifies for an uncontacted diffusion, so every shared diffusion is contacted.
+    assert not place.eligible_nets(xor)
+    devices = {device.name: device for device in xor.devices}
+    widths = []
+    for row in xor_best.orders:
+        nets = [place.sides(devices[name], flip) for name, flip in row]
+        gaps = [contacted if left[1] == right[0] else broken for left, right in zip(nets, nets[1:])]
+        widths.append(2 * (margin + end) + sum(gaps))
+
+    # The PMOS row has one contacted diffusion and one break: 2 * (110 + 405) + 510 + 1020 = 2560 nm.
+    assert xor_best.extent == max(widths)
+    assert xor_best.breaks == 1
+
+
+# rlimit
+def test_reported_rlimit_is_enough(xor, template, xor_placement):
+    again = place.place(xor, template, xor_placement.rlimit)
+    assert again.extent == xor_placement.extent
+
+
+def test_rlimit_one_short_fails(xor, template):
+    proof = place.place(xor, template, cell.source(ROOT, XOR)["PLACE_LIMIT"])
+    with pytest.raises(PlaceError, match="rlimit"):
+        place.place(xor, template, proof.rlimit - 1)
+
+
+def test_library_cells_found():
+    assert {"kawa_fa_1", "kawa_xor2tg_1"} <= set(CELLS)
+
+
+def test_library_cell_within_half_limit(library_placement):
+    values, placement = library_placement
+    assert 0 < placement.rlimit <= values["PLACE_LIMIT"] // 2
+    assert placement.width % SITE_WIDTH == 0
+    assert placement.width >= placement.extent
+
+
+# diffusion breaks
+@pytest.mark.parametrize("devices, breaks", [
+    ([], 0),
+    ([mos("M0", "a", "b")], 0),
+    ([mos("M0", "a", "b"), mos("M1", "c", "b"), mos("M2", "c", "d")], 0),
+    ([mos("M0", "a", "b"), mos("M1", "b", "c"), mos("M2", "x", "y"), mos("M3", "y", "z")], 1),
+    ([mos("M0", "hub", "a"), mos("M1", "hub", "b"), mos("M2", "c", "hub")], 1),
+])
+def test_euler_breaks(devices, breaks):
+    assert place.euler_breaks(devices) == breaks
+
+
+# groups
+def test_group_missing_device(xor, template):
+    groups = {"left": ["MN0", "MP0", "MN1"], "right": ["MP1", "MN2"]}
+    with pytest.raises(PlaceError, match="MP2"):
+        place.place(xor, template, 1_000_000, groups)
+
+
+def test_group_repeats_device(xor, template):
+    groups = {"left": ["MN0", "MP0", "MN1", "MP1"], "right": ["MN2", "MP2", "MN0"]}
+    with pytest.raises(PlaceError, match="every device once"):
+        place.place(xor, template, 1_000_000, groups)
+
+
+# spreading
+@pytest.mark.parametrize("spare_sites", [1, 3])
+def test_spread(xor_placement, rules, spare_sites):
+    spread = place.spread(xor_placement, spare_sites)
+    assert spread.width == xor_placement.width + spare_sites * SITE_WIDTH
+
+    before = {device.name: device for device in xor_placement.devices}
+    after = {device.name: device for device in spread.devices}
+    for a, b in itertools.combinations(before, 2):
+        assert abs(after[a].x - after[b].x) >= abs(before[a].x - before[b].x), (a, b)
+    for name, device in after.items():
+        assert device.pad - device.x == before[name].pad - before[name].x
+
+    spacing = Spacing.from_rules(rules, 130)
+    xs = [device.x for device in spread.devices]
+    assert min(xs) - spacing.end - spacing.margin >= 0
+    assert max(xs) + spacing.end + spacing.margin <= spread.width
+
+
+# spacing
+def test_spacing_from_rules(rules):
+    length = 130
+    cnt_a, cnt_c, cnt_d, cnt_f = (rules.nm(key) for key in ("Cnt_a", "Cnt_c", "Cnt_d", "Cnt_f"))
+    gat_b, act_b = rules.nm("Gat_b"), rules.nm("Act_b")
+    end = length // 2 + cnt_f + cnt_a + cnt_c
+    pad = cnt_a // 2 + cnt_d
+    assert Spacing.from_rules(rules, length) == Spacing(
+        end=end,
+        contacted=length + 2 * cnt_f + cnt_a,
+        uncontacted=length + gat_b,
+        broken=2 * end + act_b,
+        margin=max(-(-act_b // 10) * 5, rules.nm("pSD_c") - PSD_OVERHANG),
+        pad=pad,
+        pad_to_pad=2 * pad + gat_b,
+        pad_to_line=pad + gat_b + length // 2,
+        reach=pad - length // 2,
+    )
+    # The kit's table today: 65 + 110 + 160 + 70 and 130 + 220 + 160
+    assert (end, length + 2 * cnt_f + cnt_a) == (405, 510)
+
+
+def test_short_gate_refused(rules):
+    with pytest.raises(PlaceError, match="Gat.a"):
+        Spacing.from_rules(rules, rules.nm("Gat_a") - 10)

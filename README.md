@@ -1,0 +1,48 @@
+# kawa-carry
+
+kawa-carry is a small library of adder and carry cells for the IHP SG13G2 kit
+(1.2 V thin-oxide devices, sg13_lv_nmos and sg13_lv_pmos), made for teams that
+build multiply-accumulate datapaths. Every cell starts as a CDL schematic. Our
+generator places the transistors with Z3, routes Metal1 and Metal2 with OR-Tools
+CP-SAT and draws the layout with klayout.db on a template that abuts the kit's
+sg13g2_stdcell rows. The LEF is written from the drawn layout.
+
+| Cell | Function | Devices | Sites |
+|---|---|---|---|
+| kawa_xor2tg_1 | Y = A ^ B, transmission-gate XOR of type A, pass output | 6 | see doc/template.md |
+| kawa_fa_1 | S, CO of A + B + CI, mirror adder at drive 1 | 28 | see doc/template.md |
+
+The plan for the rest of the library, the routed block and the synthesis study
+is in signoff/pending until each part is built.
+
+## Set-up and use
+
+Two commands do all of the set-up on a fresh machine:
+
+```
+make        # builds every cell from source and copies the built views onto the committed ones
+make test   # runs the tests
+```
+
+Both need `PDK_ROOT` to name the folder that holds `ihp-sg13g2`. The first run
+makes a Python virtual environment in `.venv` from `requirements.txt`. `make
+signoff` builds the cells and runs the sign-off, which is what CI (`.ci/run`)
+does after the tests.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges the library against the
+specification in `signoff/kawa_carry.limits.toml` (a locked copy of the
+specification's limits) and the project's own `signoff/kawa_carry.toml`. Only a
+run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
+`SIGNOFF OPEN` has every failing item listed in `signoff/pending` with its
+reason, and CI prints that list.
+
+## Where the dependencies come from
+
+| Dependency | Source |
+|---|---|
+| klayout, z3-solver, ortools, networkx, numpy, liberty-parser, jinja2, pytest | PyPI, pinned in requirements.txt |
+| make, patch, git, python3-venv | Debian packages, installed by .ci/run |
+| IHP SG13G2 kit 0.3.0 (rule tables, cells, models) | the machine's `PDK_ROOT` |
+| signoff, with the KLayout, Magic, Netgen, ngspice, OpenSTA and Yosys that it runs | installed on the machine |
