@@ -1,20 +1,23 @@
-"""Device counts of the cells' schematics, printed for the specification rows."""
+"""Transistors of the extracted cell that signoff names, printed for the specification rows."""
 
+import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kawa import netlist  # noqa: E402
+from kawa import extracted  # noqa: E402
 
-FIGURES = {"fa_mirror": "kawa_fa_1"}
+FIGURES = {"kawa_fa_1": "fa_mirror"}
 
 
 def main():
-    for figure, name in FIGURES.items():
-        subckt = netlist.read(ROOT / "cells" / name / f"{name}.cdl", name)
-        print(f"{figure} = {subckt.count()}")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    cell = next(line.split()[1] for line in netlist.read_text().splitlines() if line.lower().startswith(".subckt"))
+    if cell not in FIGURES:
+        sys.exit(f"no device-count figure for {cell}")
+    print(f"{FIGURES[cell]} = {sum(extracted.devices(netlist).values())}")
 
 
 if __name__ == "__main__":

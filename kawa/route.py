@@ -2,6 +2,7 @@
 
 import collections
 import dataclasses
+import heapq
 import itertools
 
 import klayout.db as db
@@ -13,13 +14,18 @@ from .geometry import Box, clash
 RAIL = "rail"
 GRID_UNIT = 5
 METAL2_EXTRA = 3
-VIA_COST = 400
+VIA_COST = 2000
 CLASH_COST = 50
-PRESSURE_CAP = 2 ** 24
-WINDOW = 720  # nm a connection may stray beyond its tree and target
+PRESSURE_CAP = 64
+HISTORY_WEIGHT = 8
+NOTCH_COST = 4000
 
 
 class RouteError(Exception):
+    pass
+
+
+class Infeasible(RouteError):
     pass
 
 
@@ -79,6 +85,10 @@ class Grid:
         width = placement.width
         self.width = width
         self.rows = template.rows()
+        # Metal2 has the block's horizontal tracks too, whose 420 nm pitch fits its space; vias sit only
+        # where these meet the Metal1 rows.
+        track_rows = range(tpl.TRACK_PITCH_Y, tpl.ROW_HEIGHT, tpl.TRACK_PITCH_Y)
+        self.layer_rows = {"Metal1": self.rows, "Metal2": sorted(set(self.rows) | set(track_rows))}
         self.rail_rows = {0: "VSS", tpl.ROW_HEIGHT: "VDD"}
         ports = [port for port in subckt.ports if port not in ("VDD", "VSS")]
         self.ports = ports
@@ -125,7 +135,7 @@ class Grid:
             kind = "m1node" if layer == "Metal1" else "m2node"
             gates = {self.column_of[x]: net for x, net in self.gate_columns.items()}
             for x in self.columns:
-                for y in self.rows:
+                for y in self.layer_rows[layer]:
                     nets = everyone | {"VDD", "VSS"} if layer == "Metal1" else everyone
                     shapes = [(layer, self.node_box(layer, x, y))]
                     if layer == "Metal1" and y == self.template.channel and x in gates:
@@ -142,12 +152,13 @@ class Grid:
         for layer in layers:
             kind = "m1edge" if layer == "Metal1" else "m2edge"
             nets = everyone | {"VDD", "VSS"} if layer == "Metal1" else everyone
-            for y in self.rows:
+            rows = self.layer_rows[layer]
+            for y in rows:
                 for a, b in zip(self.columns, self.columns[1:]):
                     self.edge_index[layer, (a, y), (b, y)] = self.add(
                         kind, [(layer, a, y), (layer, b, y)], [(layer, self.wire_box(layer, (a, y), (b, y)))], b - a, nets)
             for x in self.columns:
-                for a, b in zip(self.rows, self.rows[1:]):
+                for a, b in zip(rows, rows[1:]):
                     self.edge_index[layer, (x, a), (x, b)] = self.add(
                         kind, [(layer, x, a), (layer, x, b)], [(layer, self.wire_box(layer, (x, a), (x, b)))], b - a, nets)
         # Supply drops: from the outer rows straight into the rails.
@@ -182,7 +193,7 @@ class Grid:
     def bridges(self, layer, gap):
         """Wires whose metal fills a gap along one row or column, or None."""
         half = (self.m1_width if layer == "Metal1" else self.m2_width) // 2
-        for y in self.rows:
+        for y in self.layer_rows[layer]:
             if y - half <= gap.y0 and gap.y1 <= y + half:
                 wires = [index for a, b, index in self.row_wires.get((layer, y), []) if a < gap.x1 and b > gap.x0]
                 return wires or None
@@ -314,6 +325,9 @@ class NetModel:
                 self.notches[first].append((second, bridges))
                 self.notches[second].append((first, bridges))
         self.wires = [index for index in self.allowed if grid.resources[index].kind in ("m1edge", "m2edge", "via")]
+        self.adjacency = None
+        self.blocked = frozenset()
+        self.last = False
         groups = grid.terminals[net]
         for label, options in groups:
             if not any(index in self.allowed for index in options):
@@ -355,21 +369,107 @@ class NetModel:
             cost += 1  # a node or contact that no wire needs is left out
         return cost
 
-    def solve(self, penalty, weights, limit, seed, hint):
-        """The net's tree under the given costs, and the deterministic seconds spent."""
+    def root(self, penalty, weights, blocked):
+        """Where a signal net's tree starts, and the terminals left to join. A gate's contact options all
+        sit on its column's node, so the tree starts at that node and picks the contact last, beside
+        what the other terminals brought; any other first terminal starts at its cheapest option."""
         grid = self.grid
-        spent = 0.0
+        label, options = self.groups[0]
+        usable = [index for index in options if index in self.allowed and index not in blocked
+                  and grid.node_index[grid.resources[index].nodes[0]] not in blocked]
+        if not usable:
+            raise RouteError(f"{grid.subckt.name}: net {self.net}, {label}: every option is taken")
+        if label.startswith("gate"):
+            return {grid.node_index[grid.resources[usable[0]].nodes[0]]}, self.groups[1:] + [self.groups[0]]
+        best = min(usable, key=lambda index: (self.cost(index, penalty, weights), index))
+        return {best, grid.node_index[grid.resources[best].nodes[0]]}, self.groups[1:]
+
+    def sketch(self, penalty, weights):
+        """A quick tree of cheapest paths for the negotiation; the exact models come after it."""
+        grid = self.grid
         if self.start is not None:
             tree, groups = set(self.start), self.groups
         else:
-            label, options = self.groups[0]
-            usable = [index for index in options if index in self.allowed]
-            best = min(usable, key=lambda index: (self.cost(index, penalty, weights), index))
-            tree = {best, grid.node_index[grid.resources[best].nodes[0]]}
-            groups = self.groups[1:]
+            tree, groups = self.root(penalty, weights, frozenset())
         for label, options in groups:
             if any(index in tree for index in options):
                 continue
+            tree |= self.cheapest(tree, options, self.notch_penalty(tree, penalty), weights, label)
+        if self.start is not None:
+            ends = {grid.node_index[node] for index in tree if grid.resources[index].kind.endswith("edge")
+                    for node in grid.resources[index].nodes}
+            tree -= self.start - ends
+        return tree
+
+    def notch_penalty(self, tree, penalty):
+        """The penalties, with a notch against the tree so far priced as a clash with another net."""
+        extra = dict(penalty)
+        for first in tree:
+            for second, bridges in self.notches.get(first, ()):
+                if second not in tree and (bridges is None or not set(bridges) <= tree):
+                    extra[second] = extra.get(second, 0) + NOTCH_COST
+        return extra
+
+    def cheapest(self, tree, options, penalty, weights, label):
+        """Dijkstra from every node of the tree to the cheapest option of one terminal."""
+        grid = self.grid
+        if self.adjacency is None:
+            self.adjacency = collections.defaultdict(list)
+            for index in self.wires:
+                a, b = (grid.node_index[node] for node in grid.resources[index].nodes)
+                self.adjacency[a].append((index, b))
+                self.adjacency[b].append((index, a))
+        targets = {}
+        for index in options:
+            if index in self.allowed:
+                node = grid.node_index[grid.resources[index].nodes[0]]
+                cost = self.cost(index, penalty, weights)
+                if node not in targets or (cost, index) < targets[node]:
+                    targets[node] = (cost, index)
+        heap = [(0, index, -1) for index in sorted(tree) if grid.resources[index].kind.endswith("node")]
+        heapq.heapify(heap)
+        best, back, done = {}, {}, set()
+        while heap:
+            distance, node, sink = heapq.heappop(heap)
+            if sink >= 0:
+                path, at = {sink}, node
+                while at in back:
+                    at, wire = back[at]
+                    path.add(wire)
+                path.update(index for index in self.path_nodes(path) if index not in tree)
+                return {index for index in path if index not in tree}
+            if node in done:
+                continue
+            done.add(node)
+            if node in targets:
+                heapq.heappush(heap, (distance + targets[node][0], node, targets[node][1]))
+            for wire, other in self.adjacency[node]:
+                if other in done:
+                    continue
+                step = (0 if wire in tree else self.cost(wire, penalty, weights)) + (0 if other in tree else self.cost(other, penalty, weights))
+                if distance + step < best.get(other, float("inf")):
+                    best[other] = distance + step
+                    back[other] = (node, wire)
+                    heapq.heappush(heap, (distance + step, other, -1))
+        raise RouteError(f"{grid.subckt.name}: net {self.net}, {label}: no path")
+
+    def path_nodes(self, path):
+        return {self.grid.node_index[node] for index in path for node in self.grid.resources[index].nodes}
+
+    def solve(self, penalty, weights, limit, seed, blocked=frozenset()):
+        """The net's exact tree under the given costs, kept off the blocked resources, and the deterministic
+        seconds spent."""
+        grid = self.grid
+        spent = 0.0
+        self.blocked = blocked
+        if self.start is not None:
+            tree, groups = set(self.start), self.groups
+        else:
+            tree, groups = self.root(penalty, weights, blocked)
+        for number, (label, options) in enumerate(groups):
+            if any(index in tree for index in options):
+                continue
+            self.last = number == len(groups) - 1
             path, time = self.connect(tree, options, penalty, weights, max(limit - spent, 0.0), seed, label)
             spent += time
             tree |= path
@@ -380,12 +480,27 @@ class NetModel:
         return tree, spent
 
     def connect(self, tree, options, penalty, weights, limit, seed, label):
+        """The cheapest path from the tree to one of the options. A Metal1 path that costs less than two
+        vias can't be beaten on Metal2, so the smaller Metal1 model is tried first."""
+        inside = self.allowed - self.blocked
+        reach = inside | tree
+        inside = {index for index in inside if self.grid.resources[index].kind.endswith("node")
+                  or all(self.grid.node_index[node] in reach for node in self.grid.resources[index].nodes)}
+        metal1 = {index for index in inside if all(layer == "Metal1" for layer, _, _ in self.grid.resources[index].nodes)}
+        spent = 0.0
+        if metal1 != inside:
+            try:
+                path, cost, spent = self.path(tree, options, metal1, penalty, weights, limit, seed, label)
+                if cost < 2 * weights["vias"]:
+                    return path, spent
+            except Infeasible:
+                pass
+        path, cost, time = self.path(tree, options, inside, penalty, weights, limit - spent, seed, label)
+        return path, spent + time
+
+    def path(self, tree, options, inside, penalty, weights, limit, seed, label):
         grid = self.grid
         model = cp_model.CpModel()
-        xs = [x for index in tree | {index for index in options if index in self.allowed}
-              for _, x, _ in grid.resources[index].nodes]
-        low, high = min(xs) - WINDOW, max(xs) + WINDOW
-        inside = {index for index in self.allowed if all(low <= x <= high for _, x, _ in grid.resources[index].nodes)}
         used = {index: model.NewBoolVar("") for index in inside if index not in tree}
 
         def state(index):
@@ -427,8 +542,11 @@ class NetModel:
             solver.parameters.num_workers = 1
             solver.parameters.random_seed = seed
             solver.parameters.max_deterministic_time = limit - spent
+            solver.parameters.cp_model_probing_level = 0
             status = solver.Solve(model)
             spent += solver.deterministic_time
+            if status == cp_model.INFEASIBLE:
+                raise Infeasible(f"{grid.subckt.name}: net {self.net}, {label}: no path within its window")
             if status != cp_model.OPTIMAL:
                 raise RouteError(f"{grid.subckt.name}: net {self.net}, {label}: {solver.status_name(status)} after "
                                  f"{spent:.2f} of {limit:.2f} deterministic seconds; only OPTIMAL passes")
@@ -438,9 +556,9 @@ class NetModel:
                       if second in drawn and (bridges is None or not set(bridges) <= drawn)]
             broken = [(first, second, bridges) for first, second, bridges in broken
                       if (first in used or first in tree) and (second in used or second in tree)]
-            small = [] if options is not self.groups[-1][1] else self.small_metal(drawn, used)
+            small = self.small_metal(drawn, used) if self.last else []
             if not broken and not small:
-                return path, spent
+                return path, round(solver.objective_value), spent
             for first, second, bridges in broken:
                 pair = [] if first in tree else [used[first].Not()]
                 pair += [] if second in tree else [used[second].Not()]
@@ -486,8 +604,9 @@ class Router:
         self.models = {net: NetModel(grid, self.conflicts, net, self.region(net)) for net in self.nets}
         # Costs in 5 nm of Metal1: Metal2 is dearer by METAL2_EXTRA times its length, and a via costs VIA_COST.
         self.weights = {"vias": VIA_COST, "metal2": METAL2_EXTRA}
-        # Taking room from another net starts cheap and doubles each round, so that nets first share and
-        # then give way to each other.
+        # Taking room from another net starts cheap and doubles each round up to a cap, while every place
+        # that stays contested grows dearer for good. A net that can't move away from a supply, say, then
+        # pushes the net that holds its way out.
         self.clash_cost = CLASH_COST
 
     def order(self, net):
@@ -509,41 +628,106 @@ class Router:
         return {x for x in grid.columns if min(xs) - reach <= x <= max(xs) + reach}
 
     def run(self):
+        """Negotiate with quick trees until no two nets clash, then solve each net exactly with the other
+        nets' metal as obstacles."""
         if self.rounds < 1:
             raise RouteError(f"{self.grid.subckt.name}: the router needs at least one round")
         owner = collections.defaultdict(set)  # resource: nets drawing it
         chosen = {net: set() for net in self.nets}
         history = collections.defaultdict(int)
-        pressure, spent, self.most = 1, 0.0, 0.0
+        pressure, best = 1, None
         for round_number in range(1, self.rounds + 1):
             for net in self.nets:
                 for index in chosen[net]:
                     owner[index].discard(net)
-                penalty = {}
-                for index in self.models[net].allowed:
-                    present = len(owner[index]) + sum(1 for other in self.conflicts.between.get(index, ()) if owner[other])
-                    if present or history[index]:
-                        penalty[index] = self.clash_cost * (history[index] + pressure * present)
-                chosen[net], time = self.models[net].solve(penalty, self.weights, self.limit, self.seed, chosen[net])
-                spent += time
-                self.most = max(self.most, time)
+                chosen[net] = self.models[net].sketch(self.penalties(net, owner, history, pressure), self.weights)
                 for index in chosen[net]:
                     owner[index].add(net)
-            clashes = self.clashes(owner)
+            clashes = self.clashes(owner) | self.notched(chosen)
             if self.trace:
-                print(f"round {round_number}: {len(clashes)} clashes, {spent:.2f} s", flush=True)
-                for index in sorted(clashes)[:12]:
-                    resource = self.grid.resources[index]
-                    print("   ", resource.kind, resource.nodes, sorted(owner[index]),
-                          sorted({net for other in self.conflicts.between.get(index, ()) for net in owner[other]}), flush=True)
+                print(f"round {round_number}: {len(clashes)} clashes", flush=True)
+                if round_number == self.rounds:
+                    for index in sorted(clashes):
+                        resource = self.grid.resources[index]
+                        print("   ", resource.kind, resource.nodes, sorted(owner[index]),
+                              sorted({net for other in self.conflicts.between.get(index, ()) for net in owner[other]}))
+            if best is None or len(clashes) < best[0]:
+                best = (len(clashes), {net: set(tree) for net, tree in chosen.items()})
             if not clashes:
-                self.fill_contacts(chosen)
-                self.check_area(chosen)
-                return self.result(chosen, round_number, spent)
+                break
             for index in clashes:
                 history[index] += 1
             pressure = min(2 * pressure, PRESSURE_CAP)
-        raise RouteError(f"{self.grid.subckt.name}: nets still clash at {len(clashes)} places after {self.rounds} rounds")
+        else:
+            chosen = self.repair(best[1])
+
+        spent, self.most = 0.0, 0.0
+        for net in self.nets:
+            for index in chosen[net]:
+                owner[index].discard(net)
+            blocked = {index for index in self.models[net].allowed
+                       if owner[index] or any(owner[other] for other in self.conflicts.between.get(index, ()))}
+            chosen[net], time = self.models[net].solve({}, self.weights, self.limit, self.seed, blocked)
+            spent += time
+            self.most = max(self.most, time)
+            for index in chosen[net]:
+                owner[index].add(net)
+        clashes = self.clashes(owner)
+        if clashes:
+            raise RouteError(f"{self.grid.subckt.name}: the exact trees clash at {len(clashes)} places")
+        self.fill_contacts(chosen)
+        self.check_area(chosen)
+        return self.result(chosen, round_number, spent)
+
+    def repair(self, chosen):
+        """The negotiation ended with clashes: rip up each net in a clash and solve it exactly around the
+        others' metal, until none is left or no such net can move."""
+        owner = collections.defaultdict(set)
+        for net, tree in chosen.items():
+            for index in tree:
+                owner[index].add(net)
+        clashes = self.clashes(owner) | self.notched(chosen)
+        for net in self.nets:
+            if not clashes:
+                return chosen
+            if not any(net in owner[index] for index in clashes):
+                continue
+            for index in chosen[net]:
+                owner[index].discard(net)
+            blocked = {index for index in self.models[net].allowed
+                       if owner[index] or any(owner[other] for other in self.conflicts.between.get(index, ()))}
+            try:
+                tree, _ = self.models[net].solve({}, self.weights, self.limit, self.seed, blocked)
+            except RouteError:
+                tree = chosen[net]
+            chosen[net] = tree
+            for index in tree:
+                owner[index].add(net)
+            clashes = self.clashes(owner) | self.notched(chosen)
+        if clashes:
+            raise RouteError(f"{self.grid.subckt.name}: nets still clash at {len(clashes)} places after "
+                             f"{self.rounds} rounds and the exact repair")
+        return chosen
+
+    def notched(self, chosen):
+        """Resources of a quick tree that make a notch with others of their own net: the quick trees
+        don't see the notch rules, so these count as clashes too, and grow dearer."""
+        found = set()
+        for net, tree in chosen.items():
+            notches = self.models[net].notches
+            for first in tree:
+                for second, bridges in notches.get(first, ()):
+                    if second in tree and (bridges is None or not set(bridges) <= tree):
+                        found.update((first, second))
+        return found
+
+    def penalties(self, net, owner, history, pressure):
+        penalty = {}
+        for index in self.models[net].allowed:
+            present = len(owner[index]) + sum(1 for other in self.conflicts.between.get(index, ()) if owner[other])
+            if present or history[index]:
+                penalty[index] = self.clash_cost * (HISTORY_WEIGHT * history[index] + pressure * present)
+        return penalty
 
     def fill_contacts(self, chosen):
         """Add each contact that fits beside the finished routing, joined straight along its column to a
@@ -605,7 +789,8 @@ class Router:
             if len(nets) > 1:
                 found.add(index)
             for other in self.conflicts.between.get(index, ()):
-                if owner[other] and (owner[other] - nets or nets - owner[other]) and nets:
+                others = owner.get(other, set())
+                if others and (others - nets or nets - others) and nets:
                     found.update((index, other))
         return found
 

@@ -14,4 +14,4 @@ SPARE_SITES = 2
 # Solver limits: Z3 rlimit counts, CP-SAT deterministic seconds per net model, negotiation rounds
 PLACE_LIMIT = 20_000_000
 ROUTE_LIMIT = 30.0
-ROUTE_ROUNDS = 20
+ROUTE_ROUNDS = 60
