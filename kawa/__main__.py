@@ -5,13 +5,23 @@ import concurrent.futures
 import os
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 from . import cell, rules
 
 
 def cell_names(root):
-    return sorted(path.name for path in (root / "cells").iterdir() if (path / f"{path.name}.cdl").is_file())
+    """The library's cells, as the sign-off configuration lists them."""
+    path = root / "signoff" / "kawa_carry.toml"
+    try:
+        names = tomllib.loads(path.read_text())["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SystemExit(f"{path.name}: no list of library cells ({error})")
+    missing = [name for name in names if not (root / "cells" / name / f"{name}.cdl").is_file()]
+    if missing:
+        raise SystemExit(f"{path.name} names cells without a schematic: {', '.join(missing)}")
+    return names
 
 
 def one(args):

@@ -74,13 +74,16 @@ class Grid:
         cap_m1_cont = rules.nm("M1_c1")
         cap_m1_via, side_m1_via = rules.nm("V1_c1"), rules.nm("V1_c")
         cap_m2_via, side_m2_via = rules.nm("Vn_c1"), rules.nm("Mn_c")
-        # Diffusion contacts and vias take their end caps along x on Metal1, so any wire may leave them.
-        # Poly contacts take theirs along y, which leaves the contact columns beside a gate free.
+        # Diffusion contacts take their Metal1 end caps along x or along y, whichever leaves the neighbours
+        # room. Poly contacts take theirs along y, which leaves the contact columns beside a gate free.
         self.cont_pad = (self.cont + 2 * cap_m1_cont, self.cont)
         self.poly_cont_pad = (self.cont, self.cont + 2 * cap_m1_cont)
         self.least_area = {"Metal1": round(rules["M1_d"] * 1e6), "Metal2": round(rules["Mn_d"] * 1e6)}
         self.via_m1_pad = (self.via + 2 * cap_m1_via, self.via + 2 * side_m1_via)
         self.via_m2_pad = (max(self.via + 2 * side_m2_via, self.m2_width), self.via + 2 * cap_m2_via)
+        # A via either way round: end caps along x on Metal1 and along y on Metal2, or the reverse
+        turned = (self.via + 2 * cap_m2_via, max(self.via + 2 * side_m2_via, self.m2_width))
+        self.via_pads = [(self.via_m1_pad, self.via_m2_pad), (self.via_m1_pad[::-1], turned)]
 
         width = placement.width
         self.width = width
@@ -181,10 +184,11 @@ class Grid:
         self.via_index = {}
         for x in self.columns if self.metal2 else []:
             for y in self.rows:
-                shapes = [("Via1", Box.around(x, y, self.via, self.via)),
-                          ("Metal1", Box.around(x, y, *self.via_m1_pad)),
-                          ("Metal2", Box.around(x, y, *self.via_m2_pad))]
-                self.via_index[x, y] = self.add("via", [("Metal1", x, y), ("Metal2", x, y)], shapes, 0, everyone)
+                for m1_pad, m2_pad in self.via_pads:
+                    shapes = [("Via1", Box.around(x, y, self.via, self.via)),
+                              ("Metal1", Box.around(x, y, *m1_pad)),
+                              ("Metal2", Box.around(x, y, *m2_pad))]
+                    self.via_index[x, y] = self.add("via", [("Metal1", x, y), ("Metal2", x, y)], shapes, 0, everyone)
 
         self.contacts()
         self.gate_pads()
@@ -213,9 +217,10 @@ class Grid:
             column = self.column_of[junction.x]
             for y in self.template.slots(junction.kind):
                 if all(self.template.slot_fits(junction.kind, y, width) for width in widths):
-                    shapes = [("Cont", Box.around(junction.x, y, self.cont, self.cont)),
-                              ("Metal1", Box.around(junction.x, y, *self.cont_pad))]
-                    options.append(self.add("cont", [("Metal1", column, y)], shapes, 0, {junction.net}))
+                    for pad in (self.cont_pad, self.cont_pad[::-1]):
+                        shapes = [("Cont", Box.around(junction.x, y, self.cont, self.cont)),
+                                  ("Metal1", Box.around(junction.x, y, *pad))]
+                        options.append(self.add("cont", [("Metal1", column, y)], shapes, 0, {junction.net}))
             if not options:
                 raise RouteError(f"{self.subckt.name}: no contact fits the diffusion at x={junction.x} nm")
             label = f"diffusion {junction.net} at x={junction.x}"
@@ -381,8 +386,9 @@ class NetModel:
             raise RouteError(f"{grid.subckt.name}: net {self.net}, {label}: every option is taken")
         if label.startswith("gate"):
             return {grid.node_index[grid.resources[usable[0]].nodes[0]]}, self.groups[1:] + [self.groups[0]]
-        best = min(usable, key=lambda index: (self.cost(index, penalty, weights), index))
-        return {best, grid.node_index[grid.resources[best].nodes[0]]}, self.groups[1:]
+        node = {index: grid.node_index[grid.resources[index].nodes[0]] for index in usable}
+        best = min(usable, key=lambda index: (self.cost(index, penalty, weights) + self.cost(node[index], penalty, weights), index))
+        return {best, node[best]}, self.groups[1:]
 
     def sketch(self, penalty, weights):
         """A quick tree of cheapest paths for the negotiation; the exact models come after it."""
@@ -634,7 +640,7 @@ class Router:
             raise RouteError(f"{self.grid.subckt.name}: the router needs at least one round")
         owner = collections.defaultdict(set)  # resource: nets drawing it
         chosen = {net: set() for net in self.nets}
-        history = collections.defaultdict(int)
+        history = self.history = collections.defaultdict(int)
         pressure, best = 1, None
         for round_number in range(1, self.rounds + 1):
             for net in self.nets:
@@ -680,34 +686,59 @@ class Router:
         return self.result(chosen, round_number, spent)
 
     def repair(self, chosen):
-        """The negotiation ended with clashes: rip up each net in a clash and solve it exactly around the
-        others' metal, until none is left or no such net can move."""
+        """The negotiation ended with clashes. The nets in them are ripped up together and solved exactly
+        around the others' metal, in routing order and then in reverse; failing that, one at a time."""
+        clashing = self.clashing(chosen)
+        signals = [net for net in self.nets if net not in ("VDD", "VSS")]
+        for order in (clashing, clashing[::-1], signals, signals[::-1]):
+            trial = {net: set(tree) for net, tree in chosen.items()}
+            for net in order:
+                trial[net] = set()
+            try:
+                for net in order:
+                    trial[net] = self.exact(net, trial)
+            except RouteError:
+                continue
+            if not self.clashing(trial):
+                return trial
+        for net in clashing:
+            try:
+                chosen[net] = self.exact(net, chosen)
+            except RouteError:
+                pass
+        left = self.clashing(chosen)
+        if left:
+            raise RouteError(f"{self.grid.subckt.name}: {', '.join(left)} still clash after {self.rounds} rounds "
+                             f"and the exact repair")
+        return chosen
+
+    def contested(self, net):
+        """What the negotiation's history charges the net, so that exact trees keep off fought-over places."""
+        return {index: self.clash_cost * HISTORY_WEIGHT * self.history[index]
+                for index in self.models[net].allowed if self.history.get(index)}
+
+    def clashing(self, chosen):
+        """Nets drawing a clash or a notch, in routing order."""
+        owner = self.owners(chosen)
+        clashes = self.clashes(owner) | self.notched(chosen)
+        return [net for net in self.nets if any(net in owner.get(index, ()) for index in clashes)
+                or any(index in chosen[net] for index in clashes)]
+
+    def owners(self, chosen, leave=None):
         owner = collections.defaultdict(set)
         for net, tree in chosen.items():
-            for index in tree:
-                owner[index].add(net)
-        clashes = self.clashes(owner) | self.notched(chosen)
-        for net in self.nets:
-            if not clashes:
-                return chosen
-            if not any(net in owner[index] for index in clashes):
-                continue
-            for index in chosen[net]:
-                owner[index].discard(net)
-            blocked = {index for index in self.models[net].allowed
-                       if owner[index] or any(owner[other] for other in self.conflicts.between.get(index, ()))}
-            try:
-                tree, _ = self.models[net].solve({}, self.weights, self.limit, self.seed, blocked)
-            except RouteError:
-                tree = chosen[net]
-            chosen[net] = tree
-            for index in tree:
-                owner[index].add(net)
-            clashes = self.clashes(owner) | self.notched(chosen)
-        if clashes:
-            raise RouteError(f"{self.grid.subckt.name}: nets still clash at {len(clashes)} places after "
-                             f"{self.rounds} rounds and the exact repair")
-        return chosen
+            if net != leave:
+                for index in tree:
+                    owner[index].add(net)
+        return owner
+
+    def exact(self, net, chosen):
+        """The net's exact tree with every other net's metal and its neighbourhood blocked."""
+        owner = self.owners(chosen, leave=net)
+        blocked = {index for index in self.models[net].allowed
+                   if owner.get(index) or any(owner.get(other) for other in self.conflicts.between.get(index, ()))}
+        tree, _ = self.models[net].solve(self.contested(net), self.weights, self.limit, self.seed, blocked)
+        return tree
 
     def notched(self, chosen):
         """Resources of a quick tree that make a notch with others of their own net: the quick trees
@@ -742,7 +773,7 @@ class Router:
                     continue
                 anchors = [grid.resources[index].nodes[0] for index in options if index in chosen[net]]
                 for index in options:
-                    if index in chosen[net]:
+                    if index in chosen[net] or grid.resources[index].nodes[0] in anchors:
                         continue
                     layer, x, y = grid.resources[index].nodes[0]
                     anchor = min(anchors, key=lambda node: abs(node[2] - y))

@@ -82,6 +82,13 @@ def test_tiny_limit_fails(routed, template):
         route.route(placement, subckt, template, 1e-4, ROUTE_ROUNDS)
 
 
+def test_limit_just_short_fails(routed, template):
+    subckt, placement, routing = routed("nand2")
+    assert 0 < routing.most <= ROUTE_LIMIT
+    with pytest.raises(RouteError, match="OPTIMAL"):
+        route.route(placement, subckt, template, routing.most * 0.99, ROUTE_ROUNDS)
+
+
 def test_no_rounds_fails(routed, template):
     subckt, placement, _ = routed("inv")
     with pytest.raises(RouteError):
