@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 
 import pytest
@@ -159,3 +160,10 @@ def test_spacing_from_rules(rules):
 def test_short_gate_refused(rules):
     with pytest.raises(PlaceError, match="Gat.a"):
         Spacing.from_rules(rules, rules.nm("Gat_a") - 10)
+
+
+# the least width does not depend on the schematic's device order
+def test_search_input_order_free(xor, template, xor_best):
+    reversed_xor = dataclasses.replace(xor, devices=list(reversed(xor.devices)))
+    again = order.search(reversed_xor, template)
+    assert (again.breaks, again.extent) == (xor_best.breaks, xor_best.extent)
