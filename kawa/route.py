@@ -102,12 +102,15 @@ class Grid:
         # Gates sit on their columns, and a poly contact's pad may sit beside its gate's column.
         points = {(x, (self.cont_pad[0] - self.m1_width) // 2) for x in contact_columns}
         points |= {(x, 0) for x in self.gate_columns}
-        pin_points = range(tpl.SITE_WIDTH, width, tpl.SITE_WIDTH)
-        reach = (self.via_m1_pad[0] - self.m1_width) // 2
-        points |= {(x, reach) for x in pin_points}
         self.column_of = cluster(points)
         self.columns = sorted(set(self.column_of.values()))
-        self.pin_points = {x: self.column_of[x] for x in pin_points}
+        # A pin reaches from a column to the nearest track crossing, at most half a site away, so the
+        # crossings add no columns of their own.
+        self.pin_points = {}
+        for column in self.columns:
+            point = min(range(tpl.SITE_WIDTH, width, tpl.SITE_WIDTH), key=lambda x: (abs(x - column), x))
+            if abs(point - column) <= tpl.SITE_WIDTH // 2:
+                self.pin_points[column] = point
         self.resources = []
         self.fixed = []  # (layer, Box, net)
         self.terminals = collections.defaultdict(list)  # net: [(label, [resource index])]
@@ -173,6 +176,21 @@ class Grid:
             self.edge_index["Metal1", (x, high), (x, tpl.ROW_HEIGHT)] = self.add(
                 "m1edge", [("Metal1", x, high), ("Metal1", x, tpl.ROW_HEIGHT)],
                 [("Metal1", self.wire_box("Metal1", (x, high), (x, tpl.ROW_HEIGHT)))], tpl.ROW_HEIGHT - high, {"VDD"})
+
+        # A gate contact shifted off its column leaves the column itself free of Metal1, so the channel
+        # row also has wires that leave the gate from the shifted contact's far edge.
+        channel, half = self.template.channel, self.m1_width // 2
+        shift = self.template.poly_pad() - self.placement.devices[0].length // 2
+        gates = {self.column_of[x]: net for x, net in self.gate_columns.items()}
+        for left, right in zip(self.columns, self.columns[1:]):
+            if left in gates:
+                box = Box(left + shift - half, channel - half, right + half, channel + half)
+                self.add("m1edge", [("Metal1", left, channel), ("Metal1", right, channel)], [("Metal1", box)],
+                         right - left, {gates[left]})
+            if right in gates:
+                box = Box(left - half, channel - half, right - shift + half, channel + half)
+                self.add("m1edge", [("Metal1", left, channel), ("Metal1", right, channel)], [("Metal1", box)],
+                         right - left, {gates[right]})
 
         self.row_wires, self.column_wires = collections.defaultdict(list), collections.defaultdict(list)
         for (layer, a, b), index in self.edge_index.items():
@@ -261,10 +279,13 @@ class Grid:
     def pins(self):
         for net in self.ports:
             options = []
-            for x, column in sorted(self.pin_points.items()):
+            for column, x in sorted(self.pin_points.items()):
                 for y in self.template.pin_rows:
-                    shapes = [("Metal1", Box.around(x, y, *self.via_m1_pad))]
-                    options.append(self.add("pin", [("Metal1", column, y)], shapes, 0, {net}))
+                    for pad in (self.via_m1_pad, self.via_m1_pad[::-1]):
+                        box = Box.around(x, y, *pad)
+                        box = Box(min(box.x0, column - self.m1_width // 2), box.y0,
+                                  max(box.x1, column + self.m1_width // 2), box.y1)
+                        options.append(self.add("pin", [("Metal1", column, y)], [("Metal1", box)], 0, {net}))
             self.terminals[net].append((f"pin {net}", options))
 
 

@@ -14,8 +14,10 @@ GROUPS = {
     "outputs": ["MN12", "MP12", "MN13", "MP13"],
 }
 
-SPARE_SITES = 3
+# Eight spare sites make 26, the most that keeps the area of the kit's xor2 + xor2 + mux2. The router
+# does not close the cell yet at this or any width we tried (signoff/pending).
+SPARE_SITES = 8
 
 PLACE_LIMIT = 1_000_000_000
 ROUTE_LIMIT = 60.0
-ROUTE_ROUNDS = 24
+ROUTE_ROUNDS = 120

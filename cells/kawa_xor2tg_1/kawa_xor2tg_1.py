@@ -7,9 +7,9 @@ FUNCTION = {"Y": "A ^ B"}
 PASS_OUTPUTS = ("Y",)
 PASS_INPUTS = ("A", "B")
 
-# Two spare sites give the router room for the crossings of B, Y and AN on Metal2. With one, the
-# negotiation did not settle within its rounds.
-SPARE_SITES = 2
+# One spare site gives the router room for the crossings of B, Y and AN. With none, the
+# negotiation and the exact repair leave B, AN and Y clashing.
+SPARE_SITES = 1
 
 # Solver limits: Z3 rlimit counts, CP-SAT deterministic seconds per net model, negotiation rounds
 PLACE_LIMIT = 20_000_000

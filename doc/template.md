@@ -61,12 +61,15 @@ Metal1 and Metal2 run on these rows:
 
 Metal2 also has the block's horizontal tracks at y = 420 j. Via1 sits only
 where a Metal2 row meets a Metal1 row. The pin rows are the rows that fall on
-the block's 420 nm tracks, and a pin point is at x = 480 k on one of them, so
-that a Via1 of the block's router lands on a track crossing inside the pin.
+the block's 420 nm tracks. A pin is a Metal1 bar on one of them that reaches
+from a column to the nearest x = 480 k, at most half a site away, and covers
+that track crossing with a Via1 pad, so that the block's router lands a via
+inside the pin.
 
-Columns are the contacted diffusions, the gate centre lines and the pin
-points, merged where they lie within what a contact pad or via pad may
-overhang. A diffusion contact takes its Metal1 end caps along x or along y,
+Columns are the contacted diffusions and the gate centre lines, merged where a
+contact pad may overhang its column. A gate contact shifted off its column
+takes its channel-row wires from its own far edge, so the column beside it
+stays free. A diffusion contact takes its Metal1 end caps along x or along y,
 and a via takes its Metal1 end caps along one axis and its Metal2 end caps
 along the other, whichever leaves the neighbours room. Poly contacts take
 their end caps along y.
@@ -80,8 +83,8 @@ used come from the build report (build/report/CELL.json) of `make cells`.
 
 | Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit |
 |---|---|---|---|---|---|---|---|
-| kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 2 | 8 sites | 192071 / 20000000 | 27 / 60 | 0.03 / 30 s |
-| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | none yet | does not route | 96927392 / 1000000000 | | |
+| kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 1 | 7 sites | 192071 / 20000000 | 13 / 60 | 0.06 / 30 s |
+| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 8 in its source | does not route | 96927392 / 1000000000 | | |
 
 kawa_fa_1 is placed in three groups (carry, sum and outputs) because the flat
 model is not proved within a practical rlimit. Its routing is open in
