@@ -14,7 +14,7 @@ FIGURES = {"kawa_fa_1": "fa_mirror"}
 
 def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    cell = next(line.split()[1] for line in netlist.read_text().splitlines() if line.lower().startswith(".subckt"))
+    cell = extracted.cell_name(netlist)
     if cell not in FIGURES:
         sys.exit(f"no device-count figure for {cell}")
     print(f"{FIGURES[cell]} = {sum(extracted.devices(netlist).values())}")

@@ -19,7 +19,7 @@ FIGURES = {"kawa_xor2tg_1": "xor2_gap"}
 
 def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    name = next(line.split()[1] for line in netlist.read_text().splitlines() if line.lower().startswith(".subckt"))
+    name = extracted.cell_name(netlist)
     if name not in FIGURES:
         sys.exit(f"no order figure for {name}")
     subckt = cell.schematic(ROOT, name)

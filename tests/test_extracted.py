@@ -46,3 +46,18 @@ def test_garbled_netlist_fails(tmp_path, body, message):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(netlist.NetlistError, match="can't read"):
         extracted.devices(tmp_path / "absent.spice")
+
+
+def test_cell_name(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* extracted\n.SUBCKT kawa_one A Y VDD VSS\nM0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
+    assert extracted.cell_name(path) == "kawa_one"
+
+
+def test_cell_name_without_subckt_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* extracted\nM0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n")
+    with pytest.raises(netlist.NetlistError, match="no .subckt"):
+        extracted.cell_name(path)
+    with pytest.raises(netlist.NetlistError, match="can't read"):
+        extracted.cell_name(tmp_path / "missing.spice")

@@ -3,7 +3,9 @@
 # Logic, written once here for the Verilog and Liberty views
 FUNCTION = {"Y": "A ^ B"}
 
-# Y is driven through the transmission gate from B and through the pair from A and AN.
+# Y is driven through the transmission gate from B and through the pair from A and AN. The
+# characterisation must hold each static pass input with sg13g2_inv_1, the weakest driver that the
+# datasheet allows on a pass input, because that driver's resistance is in series with the gate.
 PASS_OUTPUTS = ("Y",)
 PASS_INPUTS = ("A", "B")
 
