@@ -62,7 +62,7 @@ def main(argv=None):
     parser.add_argument("names", nargs="*")
     parser.add_argument("--out", default="build")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
     root = Path.cwd()
     out = root / args.out
     if args.command == "views":

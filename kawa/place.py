@@ -419,7 +419,27 @@ class BlockModel(Model):
         self.breaks = z3.Int("breaks", self.ctx)
         opt.add(self.breaks == (z3.Sum(breaks) if breaks else 0) + sum(self.internal_breaks(block) for block in self.blocks))
         self.columns = z3.IntVal(len({(block.name, local[3]) for block in self.blocks for local in block.local.values()}), self.ctx)
-        self.objectives = [opt.minimize(self.breaks), opt.minimize(self.extent)]
+        # After breaks and width, the shortest spans of the nets shared between blocks, so that the
+        # router is not left to carry a block's output across the whole cell.
+        self.objectives = [opt.minimize(self.breaks), opt.minimize(self.extent), opt.minimize(self.wiring())]
+
+    def wiring(self):
+        """Sum over the nets that reach into more than one block of their spans, from device centres."""
+        touching = {}
+        for block in self.blocks:
+            for device in block.devices:
+                for net in {device.gate, device.drain, device.source} - {"VDD", "VSS"}:
+                    touching.setdefault(net, []).append((block, device))
+        total = []
+        for net, members in sorted(touching.items()):
+            if len({block.name for block, _ in members}) < 2:
+                continue
+            high, low = z3.Int(f"high_{net}", self.ctx), z3.Int(f"low_{net}", self.ctx)
+            for block, device in members:
+                x = z3.If(self.mirror[block.name], self.device_x(block, device, True), self.device_x(block, device, False))
+                self.opt.add(high >= x, low <= x)
+            total.append(high - low)
+        return z3.Sum(total) if total else z3.IntVal(0, self.ctx)
 
     def internal_breaks(self, block):
         s = self.spacing

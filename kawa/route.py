@@ -800,7 +800,9 @@ class Router:
                     anchor = min(anchors, key=lambda node: abs(node[2] - y))
                     low, high = sorted((anchor[2], y))
                     path = [index, grid.node_index[layer, x, y]]
-                    path += [wire for a, b, wire in grid.column_wires.get((layer, x), []) if low <= a and b <= high]
+                    wires = [wire for a, b, wire in grid.column_wires.get((layer, x), []) if low <= a and b <= high]
+                    # The nodes between the wires count too: another net may cross the column there.
+                    path += wires + [grid.node_index[node] for wire in wires for node in grid.resources[wire].nodes]
                     extra = [item for item in path if item not in chosen[net]]
                     if fits(net, extra):
                         chosen[net].update(extra)

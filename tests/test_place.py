@@ -167,3 +167,25 @@ def test_search_input_order_free(xor, template, xor_best):
     reversed_xor = dataclasses.replace(xor, devices=list(reversed(xor.devices)))
     again = order.search(reversed_xor, template)
     assert (again.breaks, again.extent) == (xor_best.breaks, xor_best.extent)
+
+
+# the block level keeps a net shared between blocks short
+def nmos(name, drain, gate, source):
+    return netlist.Mos(name, drain, gate, source, "VSS", "sg13_lv_nmos", 740, 130)
+
+
+SHARED = netlist.Subckt("shared", ["OUT"], {}, [
+    nmos("M0", "X", "IN", "P"),
+    nmos("M1", "Q", "OUT", "X"),
+    nmos("M2", "Z", "OUT", "W"),
+])
+
+
+@pytest.mark.parametrize("groups", [
+    {"left": ["M0", "M1"], "right": ["M2"]},
+    {"right": ["M2"], "left": ["M0", "M1"]},
+])
+def test_blocks_keep_shared_net_short(template, groups):
+    placed = place.place(SHARED, template, 20_000_000, groups)
+    x = {device.name: device.x for device in placed.devices}
+    assert abs(x["M1"] - x["M2"]) < abs(x["M0"] - x["M2"])

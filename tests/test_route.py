@@ -4,12 +4,13 @@ import itertools
 import klayout.db as db
 import pytest
 
-from kawa import draw, route
+from kawa import cell, draw, place, route
+from kawa.__main__ import cell_names
 from kawa.draw import LAYERS
 from kawa.route import RouteError
 from kawa.template import ROW_HEIGHT
 
-from conftest import ROUTE_LIMIT, ROUTE_ROUNDS
+from conftest import ROOT, ROUTE_LIMIT, ROUTE_ROUNDS
 
 
 @pytest.fixture(params=["inv", "nand2"])
@@ -41,8 +42,7 @@ def test_every_net_routed(case):
     assert routing.status == "OPTIMAL"
 
 
-def test_nets_do_not_touch(case):
-    _, _, routing = case
+def assert_apart(routing):
     boxes = metal1_by_net(routing)
     for first, second in itertools.combinations(sorted(boxes), 2):
         for a in boxes[first]:
@@ -50,6 +50,20 @@ def test_nets_do_not_touch(case):
                 # Shared edges and corners count, because they would merge the two nets.
                 touching = min(a.x1, b.x1) >= max(a.x0, b.x0) and min(a.y1, b.y1) >= max(a.y0, b.y0)
                 assert not touching, (first, a, second, b)
+
+
+def test_nets_do_not_touch(case):
+    assert_apart(case[2])
+
+
+# The library cells as make cells routes them, with the contacts filled in after routing
+@pytest.mark.parametrize("name", cell_names(ROOT))
+def test_library_nets_do_not_touch(name, template):
+    values = cell.source(ROOT, name)
+    subckt = cell.schematic(ROOT, name)
+    placement = place.spread(place.place(subckt, template, values["PLACE_LIMIT"], values.get("GROUPS")),
+                             values["SPARE_SITES"])
+    assert_apart(route.route(placement, subckt, template, values["ROUTE_LIMIT"], values["ROUTE_ROUNDS"]))
 
 
 def test_draw(case, template, tmp_path):

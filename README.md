@@ -10,11 +10,11 @@ sg13g2_stdcell rows. The LEF is written from the drawn layout.
 | Cell | Function | Devices | Sites |
 |---|---|---|---|
 | kawa_xor2tg_1 | Y = A ^ B, transmission-gate XOR of type A, pass output | 6 | 8 |
-| kawa_fa_1 | S, CO of A + B + CI, mirror adder at drive 1 | 28 | placed in 18, not routed yet |
+| kawa_fa_1 | S, CO of A + B + CI, mirror adder at drive 1 | 28 | 26 |
 
 The library's cells are the ones that signoff/kawa_carry.toml lists, and `make`
-builds exactly those. kawa_fa_1 has its schematic and generator source but is
-left out of that list until our router closes it (signoff/pending).
+builds exactly those. doc/template.md gives the template and each cell's
+solver limits.
 
 The plan for the rest of the library, the routed block and the synthesis study
 is in signoff/pending until each part is built.

@@ -84,11 +84,16 @@ used come from the build report (build/report/CELL.json) of `make cells`.
 | Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit |
 |---|---|---|---|---|---|---|---|
 | kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 1 | 7 sites | 192071 / 20000000 | 13 / 60 | 0.06 / 30 s |
-| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 8 in its source | does not route | 96927392 / 1000000000 | | |
+| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 8 | 26 sites | 97148435 / 1000000000 | 29 / 120 | 0.12 / 60 s |
 
 kawa_fa_1 is placed in three groups (carry, sum and outputs) because the flat
-model is not proved within a practical rlimit. Its routing is open in
-signoff/pending.
+model is not proved within a practical rlimit. At the block level the placer
+minimises, after breaks and width, the spans of the nets that reach into more
+than one block. Without that third objective the gate of COB in the sum block
+sat at the far end from the carry block, COB crossed the whole cell, and the
+router did not close the cell at any width from 18 to 34 sites. With it, the
+cell routes at 26 sites. At 21, 22, 24 and 25 sites two to five nets were left
+clashing.
 
 ## Where the generator differs from the plan
 
@@ -98,13 +103,15 @@ signoff/pending.
   is then solved exactly in CP-SAT, one connection at a time, with the other
   nets' metal blocked, and only OPTIMAL passes. If the negotiation runs out of
   rounds, the nets that still clash are ripped up together and solved exactly
-  around the rest. One flat model of a cell with 13 nets was not proved within
-  any limit we could give CI.
+  around the rest. One flat model of the full adder's nets found no solution
+  within 120 deterministic seconds.
 - The exact models minimise one weighted length rather than Metal2 length,
   vias and length in turn. Metal2 counts four times its length and a via
   counts as 10 um of Metal1.
 - Each pin has one access point. The second point that the plan asks for
   where the width allows is not placed yet.
 - Cells are widened by spare sites after placement, shared out evenly between
-  the poly columns, to give the router room. The placed width and the final width are
-  both reported.
+  the poly columns, to give the router room. The placed width and the final
+  width are both reported.
+- The block level of the placer has a third objective, the spans of the nets
+  shared between blocks, which the plan does not name.
