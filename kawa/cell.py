@@ -57,7 +57,7 @@ def build(root, name, out, rules):
         "place_rlimit_used": compact.rlimit,
         "place_rlimit_limit": compact.limit,
         "route_rounds": routing.rounds,
-        "route_rounds_limit": values["ROUTE_ROUNDS"],
+        "route_rounds_limit": values["ROUTE_ROUNDS"] * len(route.HISTORY_WEIGHTS),
         "route_most_deterministic_s": routing.most,
         "route_total_deterministic_s": routing.deterministic_time,
         "route_limit_deterministic_s": routing.limit,

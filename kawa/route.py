@@ -17,7 +17,9 @@ METAL2_EXTRA = 3
 VIA_COST = 2000
 CLASH_COST = 50
 PRESSURE_CAP = 64
-HISTORY_WEIGHT = 8
+# The negotiation starts with contested places growing dearer slowly; if it does not settle within
+# its rounds, it starts again with them growing faster.
+HISTORY_WEIGHTS = (8, 32)
 NOTCH_COST = 4000
 
 
@@ -659,36 +661,21 @@ class Router:
         nets' metal as obstacles."""
         if self.rounds < 1:
             raise RouteError(f"{self.grid.subckt.name}: the router needs at least one round")
-        owner = collections.defaultdict(set)  # resource: nets drawing it
-        chosen = {net: set() for net in self.nets}
-        history = self.history = collections.defaultdict(int)
-        pressure, best = 1, None
-        for round_number in range(1, self.rounds + 1):
-            for net in self.nets:
-                for index in chosen[net]:
-                    owner[index].discard(net)
-                chosen[net] = self.models[net].sketch(self.penalties(net, owner, history, pressure), self.weights)
-                for index in chosen[net]:
-                    owner[index].add(net)
-            clashes = self.clashes(owner) | self.notched(chosen)
-            if self.trace:
-                print(f"round {round_number}: {len(clashes)} clashes", flush=True)
-                if round_number == self.rounds:
-                    for index in sorted(clashes):
-                        resource = self.grid.resources[index]
-                        print("   ", resource.kind, resource.nodes, sorted(owner[index]),
-                              sorted({net for other in self.conflicts.between.get(index, ()) for net in owner[other]}))
-            if best is None or len(clashes) < best[0]:
-                best = (len(clashes), {net: set(tree) for net, tree in chosen.items()})
-            if not clashes:
+        best, self.rounds_used = None, 0
+        for weight in HISTORY_WEIGHTS:
+            settled, result, used = self.negotiate(weight)
+            self.rounds_used += used
+            if settled:
+                chosen = result
                 break
-            for index in clashes:
-                history[index] += 1
-            pressure = min(2 * pressure, PRESSURE_CAP)
+            if best is None or len(result[0]) < len(best[0]):
+                best = result
         else:
-            chosen = self.repair(best[1])
+            _, trees, self.history_weight, self.history = best
+            chosen = self.repair(trees)
 
         spent, self.most = 0.0, 0.0
+        owner = self.owners(chosen)
         for net in self.nets:
             for index in chosen[net]:
                 owner[index].discard(net)
@@ -704,7 +691,34 @@ class Router:
             raise RouteError(f"{self.grid.subckt.name}: the exact trees clash at {len(clashes)} places")
         self.fill_contacts(chosen)
         self.check_area(chosen)
-        return self.result(chosen, round_number, spent)
+        return self.result(chosen, self.rounds_used, spent)
+
+    def negotiate(self, weight):
+        """One negotiation from scratch: (settled, trees, rounds used). Unsettled, the trees are the round
+        with the fewest clashes, as (clashes, trees, weight, history)."""
+        owner = collections.defaultdict(set)  # resource: nets drawing it
+        chosen = {net: set() for net in self.nets}
+        history = self.history = collections.defaultdict(int)
+        self.history_weight = weight
+        pressure, best = 1, None
+        for round_number in range(1, self.rounds + 1):
+            for net in self.nets:
+                for index in chosen[net]:
+                    owner[index].discard(net)
+                chosen[net] = self.models[net].sketch(self.penalties(net, owner, history, pressure), self.weights)
+                for index in chosen[net]:
+                    owner[index].add(net)
+            clashes = self.clashes(owner) | self.notched(chosen)
+            if self.trace:
+                print(f"weight {weight}, round {round_number}: {len(clashes)} clashes", flush=True)
+            if not clashes:
+                return True, chosen, round_number
+            if best is None or len(clashes) < len(best[0]):
+                best = (clashes, {net: set(tree) for net, tree in chosen.items()}, weight, dict(history))
+            for index in clashes:
+                history[index] += 1
+            pressure = min(2 * pressure, PRESSURE_CAP)
+        return False, best, self.rounds
 
     def repair(self, chosen):
         """The negotiation ended with clashes. The nets in them are ripped up together and solved exactly
@@ -735,7 +749,7 @@ class Router:
 
     def contested(self, net):
         """What the negotiation's history charges the net, so that exact trees keep off fought-over places."""
-        return {index: self.clash_cost * HISTORY_WEIGHT * self.history[index]
+        return {index: self.clash_cost * self.history_weight * self.history[index]
                 for index in self.models[net].allowed if self.history.get(index)}
 
     def clashing(self, chosen):
@@ -778,7 +792,7 @@ class Router:
         for index in self.models[net].allowed:
             present = len(owner[index]) + sum(1 for other in self.conflicts.between.get(index, ()) if owner[other])
             if present or history[index]:
-                penalty[index] = self.clash_cost * (HISTORY_WEIGHT * history[index] + pressure * present)
+                penalty[index] = self.clash_cost * (self.history_weight * history[index] + pressure * present)
         return penalty
 
     def fill_contacts(self, chosen):

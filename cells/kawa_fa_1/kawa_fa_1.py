@@ -14,9 +14,9 @@ GROUPS = {
     "outputs": ["MN12", "MP12", "MN13", "MP13"],
 }
 
-# Eight spare sites make 26, the most that keeps the area of the kit's xor2 + xor2 + mux2. With
-# three to seven, the negotiation and the exact repair leave two to five nets clashing.
-SPARE_SITES = 8
+# Five spare sites make 23. With four, the negotiation and the exact repair leave eight nets
+# clashing.
+SPARE_SITES = 5
 
 PLACE_LIMIT = 1_000_000_000
 ROUTE_LIMIT = 60.0

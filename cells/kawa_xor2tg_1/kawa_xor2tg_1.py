@@ -13,7 +13,7 @@ PASS_INPUTS = ("A", "B")
 # negotiation and the exact repair leave B, AN and Y clashing.
 SPARE_SITES = 1
 
-# Solver limits: Z3 rlimit counts, CP-SAT deterministic seconds per net model, negotiation rounds
+# Solver limits: Z3 rlimit count, CP-SAT deterministic seconds per net, rounds of each negotiation
 PLACE_LIMIT = 20_000_000
 ROUTE_LIMIT = 30.0
 ROUTE_ROUNDS = 60

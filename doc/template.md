@@ -78,13 +78,14 @@ their end caps along y.
 
 Each cell's generator source (cells/CELL/CELL.py) holds its limits. The
 placer's limit is a Z3 rlimit count, the router's is a CP-SAT deterministic
-time for each net, and the negotiation has a number of rounds. The figures
-used come from the build report (build/report/CELL.json) of `make cells`.
+time for each net, and each of the two negotiations has a number of rounds.
+The figures used come from the build report (build/report/CELL.json) of
+`make cells`.
 
 | Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit |
 |---|---|---|---|---|---|---|---|
-| kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 1 | 7 sites | 192071 / 20000000 | 13 / 60 | 0.06 / 30 s |
-| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 8 | 26 sites | 97148435 / 1000000000 | 29 / 120 | 0.12 / 60 s |
+| kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 1 | 7 sites | 192071 / 20000000 | 13 / 120 | 0.06 / 30 s |
+| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 5 | 23 sites | 97148435 / 1000000000 | 177 / 240 | 0.13 / 60 s |
 
 kawa_fa_1 is placed in three groups (carry, sum and outputs) because the flat
 model is not proved within a practical rlimit. At the block level the placer
@@ -92,14 +93,17 @@ minimises, after breaks and width, the spans of the nets that reach into more
 than one block. Without that third objective the gate of COB in the sum block
 sat at the far end from the carry block, COB crossed the whole cell, and the
 router did not close the cell at any width from 18 to 34 sites. With it, the
-cell routes at 26 sites. At 21, 22, 24 and 25 sites two to five nets were left
-clashing.
+cell routes at 23 sites. At 22 sites eight nets were left clashing after 150
+rounds at the faster history growth and the exact repair.
 
 ## Where the generator differs from the plan
 
 - The router does not solve one CP-SAT model for the whole cell. The nets
   first negotiate for room with quick shortest-path trees, paying more each
-  round for what they take from each other, until no two nets clash. Each net
+  round for what they take from each other, until no two nets clash. A place
+  that stays contested grows dearer by 8 clash costs a round. If that does not
+  settle within the cell's rounds, the negotiation starts again at 32, which
+  closes kawa_fa_1 at 23 sites where 8 leaves it clashing. Each net
   is then solved exactly in CP-SAT, one connection at a time, with the other
   nets' metal blocked, and only OPTIMAL passes. If the negotiation runs out of
   rounds, the nets that still clash are ripped up together and solved exactly
