@@ -116,7 +116,9 @@ Second review
        inputs, so the resistance of the driver that holds the pass input is
        left out of the delay.
      - Pass cells are to be characterised with each static pass input held by
-       sg13g2_inv_1, the weakest driver that the datasheet allows.
+       sg13g2_inv_1, the weakest driver that the datasheet allows. The rule
+       stands beside the pass inputs in the generator source of
+       kawa_xor2tg_1.
      - Open until characterisation (issue 3), listed as
        ``review:pass_input_driver``.
    * - 2
