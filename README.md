@@ -9,7 +9,7 @@ sg13g2_stdcell rows. The LEF is written from the drawn layout.
 
 | Cell | Function | Devices | Sites |
 |---|---|---|---|
-| kawa_xor2tg_1 | Y = A ^ B, transmission-gate XOR of type A, pass output | 6 | 8 |
+| kawa_xor2tg_1 | Y = A ^ B, transmission-gate XOR of type A, pass output | 6 | 7 |
 | kawa_fa_1 | S, CO of A + B + CI, mirror adder at drive 1 | 28 | 23 |
 
 The library's cells are the ones that signoff/kawa_carry.toml lists, and `make`
