@@ -3,20 +3,13 @@
 import collections
 from pathlib import Path
 
-from .netlist import MOS_MODELS, NetlistError, logical_lines, value
-
-
-def read(path):
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise NetlistError(f"can't read {path}: {error.strerror}") from None
+from .netlist import MOS_MODELS, NetlistError, logical_lines, read_text, value
 
 
 def cell_name(path):
     """The name of the netlist's first subcircuit."""
     path = Path(path)
-    text = read(path)
+    text = read_text(path)
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
@@ -27,7 +20,7 @@ def cell_name(path):
 def devices(path):
     """Counter of (model, w nm, l nm), each finger and multiplier counted once."""
     path = Path(path)
-    text = read(path)
+    text = read_text(path)
     found = collections.Counter()
     for number, line in logical_lines(text, path):
         where = f"{path}:{number}"

@@ -87,13 +87,16 @@ def logical_lines(text, path):
     return lines
 
 
-def read(path, cell=None):
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise NetlistError(f"can't read {path}: {error.strerror}") from None
-    return parse(text, path, cell)
+
+
+def read(path, cell=None):
+    path = Path(path)
+    return parse(read_text(path), path, cell)
 
 
 def parse(text, path="netlist", cell=None):

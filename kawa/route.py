@@ -98,6 +98,7 @@ class Grid:
         ports = [port for port in subckt.ports if port not in ("VDD", "VSS")]
         self.ports = ports
         contact_columns = [junction.x for junction in placement.junctions if junction.contacted]
+        self.pad_shift = template.poly_pad() - placement.devices[0].length // 2
         self.pad_options = self.poly_options()
         self.gate_columns = {device.x: device.gate for device in placement.devices}
         # A diffusion contact or pin point may sit off its column by what its pad overhangs the wire.
@@ -139,9 +140,9 @@ class Grid:
         everyone = set(signal_nets)
         self.node_index = {}
         layers = ("Metal1", "Metal2") if self.metal2 else ("Metal1",)
+        gates = {self.column_of[x]: net for x, net in self.gate_columns.items()}
         for layer in layers:
             kind = "m1node" if layer == "Metal1" else "m2node"
-            gates = {self.column_of[x]: net for x, net in self.gate_columns.items()}
             for x in self.columns:
                 for y in self.layer_rows[layer]:
                     nets = everyone | {"VDD", "VSS"} if layer == "Metal1" else everyone
@@ -181,9 +182,7 @@ class Grid:
 
         # A gate contact shifted off its column leaves the column itself free of Metal1, so the channel
         # row also has wires that leave the gate from the shifted contact's far edge.
-        channel, half = self.template.channel, self.m1_width // 2
-        shift = self.template.poly_pad() - self.placement.devices[0].length // 2
-        gates = {self.column_of[x]: net for x, net in self.gate_columns.items()}
+        channel, half, shift = self.template.channel, self.m1_width // 2, self.pad_shift
         for left, right in zip(self.columns, self.columns[1:]):
             if left in gates:
                 box = Box(left + shift - half, channel - half, right + half, channel + half)
@@ -201,14 +200,13 @@ class Grid:
             else:
                 self.column_wires[layer, a[0]].append((a[1], b[1], index))
 
-        self.via_index = {}
         for x in self.columns if self.metal2 else []:
             for y in self.rows:
                 for m1_pad, m2_pad in self.via_pads:
                     shapes = [("Via1", Box.around(x, y, self.via, self.via)),
                               ("Metal1", Box.around(x, y, *m1_pad)),
                               ("Metal2", Box.around(x, y, *m2_pad))]
-                    self.via_index[x, y] = self.add("via", [("Metal1", x, y), ("Metal2", x, y)], shapes, 0, everyone)
+                    self.add("via", [("Metal1", x, y), ("Metal2", x, y)], shapes, 0, everyone)
 
         self.contacts()
         self.gate_pads()
@@ -248,7 +246,7 @@ class Grid:
 
     def poly_options(self):
         """Where each poly column may put its contact: centred on the gate or shifted either way."""
-        reach = self.template.poly_pad() - self.placement.devices[0].length // 2
+        reach = self.pad_shift
         options = {}
         for device in self.placement.devices:
             choices = {device.pad, device.x - reach, device.x, device.x + reach}
@@ -413,22 +411,29 @@ class NetModel:
         best = min(usable, key=lambda index: (self.cost(index, penalty, weights) + self.cost(node[index], penalty, weights), index))
         return {best, node[best]}, self.groups[1:]
 
+    def begin(self, penalty, weights, blocked):
+        """The tree a net grows from, and the terminals still to join: a supply starts from its rails."""
+        if self.start is not None:
+            return set(self.start), self.groups
+        return self.root(penalty, weights, blocked)
+
+    def trim(self, tree):
+        """A supply keeps only the rail nodes that its wires reach."""
+        if self.start is None:
+            return tree
+        grid = self.grid
+        ends = {grid.node_index[node] for index in tree if grid.resources[index].kind.endswith("edge")
+                for node in grid.resources[index].nodes}
+        return tree - (self.start - ends)
+
     def sketch(self, penalty, weights):
         """A quick tree of cheapest paths for the negotiation; the exact models come after it."""
-        grid = self.grid
-        if self.start is not None:
-            tree, groups = set(self.start), self.groups
-        else:
-            tree, groups = self.root(penalty, weights, frozenset())
+        tree, groups = self.begin(penalty, weights, frozenset())
         for label, options in groups:
             if any(index in tree for index in options):
                 continue
             tree |= self.cheapest(tree, options, self.notch_penalty(tree, penalty), weights, label)
-        if self.start is not None:
-            ends = {grid.node_index[node] for index in tree if grid.resources[index].kind.endswith("edge")
-                    for node in grid.resources[index].nodes}
-            tree -= self.start - ends
-        return tree
+        return self.trim(tree)
 
     def notch_penalty(self, tree, penalty):
         """The penalties, with a notch against the tree so far priced as a clash with another net."""
@@ -488,13 +493,9 @@ class NetModel:
     def solve(self, penalty, weights, limit, seed, blocked=frozenset()):
         """The net's exact tree under the given costs, kept off the blocked resources, and the deterministic
         seconds spent."""
-        grid = self.grid
         spent = 0.0
         self.blocked = blocked
-        if self.start is not None:
-            tree, groups = set(self.start), self.groups
-        else:
-            tree, groups = self.root(penalty, weights, blocked)
+        tree, groups = self.begin(penalty, weights, blocked)
         for number, (label, options) in enumerate(groups):
             if any(index in tree for index in options):
                 continue
@@ -502,11 +503,7 @@ class NetModel:
             path, time = self.connect(tree, options, penalty, weights, max(limit - spent, 0.0), seed, label)
             spent += time
             tree |= path
-        if self.start is not None:
-            ends = {grid.node_index[node] for index in tree if grid.resources[index].kind.endswith("edge")
-                    for node in grid.resources[index].nodes}
-            tree -= self.start - ends
-        return tree, spent
+        return self.trim(tree), spent
 
     def connect(self, tree, options, penalty, weights, limit, seed, label):
         """The cheapest path from the tree to one of the options. A Metal1 path that costs less than two
@@ -575,7 +572,7 @@ class NetModel:
             status = solver.Solve(model)
             spent += solver.deterministic_time
             if status == cp_model.INFEASIBLE:
-                raise Infeasible(f"{grid.subckt.name}: net {self.net}, {label}: no path within its window")
+                raise Infeasible(f"{grid.subckt.name}: net {self.net}, {label}: no path around the blocked metal")
             if status != cp_model.OPTIMAL:
                 raise RouteError(f"{grid.subckt.name}: net {self.net}, {label}: {solver.status_name(status)} after "
                                  f"{spent:.2f} of {limit:.2f} deterministic seconds; only OPTIMAL passes")
@@ -675,18 +672,11 @@ class Router:
             chosen = self.repair(trees)
 
         spent, self.most = 0.0, 0.0
-        owner = self.owners(chosen)
         for net in self.nets:
-            for index in chosen[net]:
-                owner[index].discard(net)
-            blocked = {index for index in self.models[net].allowed
-                       if owner[index] or any(owner[other] for other in self.conflicts.between.get(index, ()))}
-            chosen[net], time = self.models[net].solve({}, self.weights, self.limit, self.seed, blocked)
+            chosen[net], time = self.models[net].solve({}, self.weights, self.limit, self.seed, self.blocked(net, chosen))
             spent += time
             self.most = max(self.most, time)
-            for index in chosen[net]:
-                owner[index].add(net)
-        clashes = self.clashes(owner)
+        clashes = self.clashes(self.owners(chosen))
         if clashes:
             raise RouteError(f"{self.grid.subckt.name}: the exact trees clash at {len(clashes)} places")
         self.fill_contacts(chosen)
@@ -743,7 +733,7 @@ class Router:
                 pass
         left = self.clashing(chosen)
         if left:
-            raise RouteError(f"{self.grid.subckt.name}: {', '.join(left)} still clash after {self.rounds} rounds "
+            raise RouteError(f"{self.grid.subckt.name}: {', '.join(left)} still clash after {self.rounds_used} rounds "
                              f"and the exact repair")
         return chosen
 
@@ -756,8 +746,7 @@ class Router:
         """Nets drawing a clash or a notch, in routing order."""
         owner = self.owners(chosen)
         clashes = self.clashes(owner) | self.notched(chosen)
-        return [net for net in self.nets if any(net in owner.get(index, ()) for index in clashes)
-                or any(index in chosen[net] for index in clashes)]
+        return [net for net in self.nets if any(net in owner.get(index, ()) for index in clashes)]
 
     def owners(self, chosen, leave=None):
         owner = collections.defaultdict(set)
@@ -767,12 +756,15 @@ class Router:
                     owner[index].add(net)
         return owner
 
-    def exact(self, net, chosen):
-        """The net's exact tree with every other net's metal and its neighbourhood blocked."""
+    def blocked(self, net, chosen):
+        """Every other net's metal and what lies too close to it."""
         owner = self.owners(chosen, leave=net)
-        blocked = {index for index in self.models[net].allowed
-                   if owner.get(index) or any(owner.get(other) for other in self.conflicts.between.get(index, ()))}
-        tree, _ = self.models[net].solve(self.contested(net), self.weights, self.limit, self.seed, blocked)
+        return {index for index in self.models[net].allowed
+                if owner.get(index) or any(owner.get(other) for other in self.conflicts.between.get(index, ()))}
+
+    def exact(self, net, chosen):
+        """The net's exact tree around the others, kept off the places the negotiation fought over."""
+        tree, _ = self.models[net].solve(self.contested(net), self.weights, self.limit, self.seed, self.blocked(net, chosen))
         return tree
 
     def notched(self, chosen):

@@ -4,13 +4,14 @@ import itertools
 import pytest
 
 from kawa import cell, netlist, order, place
+from kawa.__main__ import cell_names
 from kawa.place import PlaceError, Spacing
 from kawa.template import PSD_OVERHANG, SITE_WIDTH
 
 from conftest import ROOT
 
 XOR = "kawa_xor2tg_1"
-CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if (path / f"{path.name}.cdl").is_file())
+CELLS = cell_names(ROOT)
 
 
 @pytest.fixture(scope="module")
