@@ -14,8 +14,8 @@ GROUPS = {
     "outputs": ["MN12", "MP12", "MN13", "MP13"],
 }
 
-# Five spare sites make 23. With four, the negotiation and the exact repair leave eight nets
-# clashing.
+# Five spare sites make 23. With four, make cells fails with VSS and X1 still clashing after
+# both negotiations and the exact repair.
 SPARE_SITES = 5
 
 PLACE_LIMIT = 1_000_000_000

@@ -9,8 +9,8 @@ FUNCTION = {"Y": "A ^ B"}
 PASS_OUTPUTS = ("Y",)
 PASS_INPUTS = ("A", "B")
 
-# One spare site gives the router room for the crossings of B, Y and AN. With none, the
-# negotiation and the exact repair leave B, AN and Y clashing.
+# One spare site gives the router room for the crossings of B, Y and AN. With none, make cells
+# fails with A, B, AN and Y still clashing after both negotiations and the exact repair.
 SPARE_SITES = 1
 
 # Solver limits: Z3 rlimit count, CP-SAT deterministic seconds per net, rounds of each negotiation

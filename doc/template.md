@@ -90,11 +90,10 @@ The figures used come from the build report (build/report/CELL.json) of
 kawa_fa_1 is placed in three groups (carry, sum and outputs) because the flat
 model is not proved within a practical rlimit. At the block level the placer
 minimises, after breaks and width, the spans of the nets that reach into more
-than one block. Without that third objective the gate of COB in the sum block
-sat at the far end from the carry block, COB crossed the whole cell, and the
-router did not close the cell at any width from 18 to 34 sites. With it, the
-cell routes at 23 sites. At 22 sites eight nets were left clashing after 150
-rounds at the faster history growth and the exact repair.
+than one block, so that COB, the carry block's output, need not cross the
+whole cell to reach its gates in the sum block. The cell routes at 23 sites.
+With one spare site less (22 sites), `make cells` fails with VSS and X1 still
+clashing after both negotiations and the exact repair.
 
 ## Where the generator differs from the plan
 
@@ -102,13 +101,14 @@ rounds at the faster history growth and the exact repair.
   first negotiate for room with quick shortest-path trees, paying more each
   round for what they take from each other, until no two nets clash. A place
   that stays contested grows dearer by 8 clash costs a round. If that does not
-  settle within the cell's rounds, the negotiation starts again at 32, which
-  closes kawa_fa_1 at 23 sites where 8 leaves it clashing. Each net
+  settle within the cell's rounds, the negotiation starts again at 32. The
+  build report of kawa_fa_1 counts 177 rounds, so its first negotiation used
+  all of its 120 and the second settled after 57. Each net
   is then solved exactly in CP-SAT, one connection at a time, with the other
   nets' metal blocked, and only OPTIMAL passes. If the negotiation runs out of
   rounds, the nets that still clash are ripped up together and solved exactly
-  around the rest. One flat model of the full adder's nets found no solution
-  within 120 deterministic seconds.
+  around the rest. The plan's single model for the whole cell is not
+  built.
 - The exact models minimise one weighted length rather than Metal2 length,
   vias and length in turn. Metal2 counts four times its length and a via
   counts as 10 um of Metal1.
