@@ -1,4 +1,4 @@
-# kawa-carry: build the cells, copy their views, test and sign off
+# kawa-carry: build the cells, copy their views, test and sign off; make cases judges the generator's own cases
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -9,7 +9,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all cells views test signoff clean
+.PHONY: all cells views test signoff cases clean
 
 all: views
 
@@ -29,6 +29,11 @@ test: $(VENV)/done
 
 signoff: cells
 	signoff run signoff/kawa_carry.toml
+
+# The generator's layout cases, judged by the kit's deck alone
+cases: $(VENV)/done
+	$(PY) -m kawa cases --jobs $(JOBS)
+	signoff run signoff/kawa_cases.toml --only drc,lvs,lef,abutment
 
 clean:
 	rm -rf build

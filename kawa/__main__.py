@@ -1,4 +1,4 @@
-"""Command line: python -m kawa cells [CELL ...] | views."""
+"""Command line: python -m kawa cells [CELL ...] | cases [CASE ...] | views."""
 
 import argparse
 import concurrent.futures
@@ -11,28 +11,32 @@ from pathlib import Path
 from . import cell, rules
 
 
-def cell_names(root):
-    """The library's cells, as the sign-off configuration lists them."""
-    path = root / "signoff" / "kawa_carry.toml"
+LIBRARY = "kawa_carry.toml"
+CASES = "kawa_cases.toml"
+
+
+def cell_names(root, configuration=LIBRARY, folder=None):
+    """The cells that a sign-off configuration lists: the library's, or the generator's cases."""
+    path = root / "signoff" / configuration
     try:
         names = tomllib.loads(path.read_text())["library"]["cells"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise SystemExit(f"{path.name}: no list of library cells ({error})")
-    missing = [name for name in names if not (root / "cells" / name / f"{name}.cdl").is_file()]
+        raise SystemExit(f"{path.name}: no list of cells ({error})")
+    missing = [name for name in names if not ((folder or root / "cells" / name) / f"{name}.cdl").is_file()]
     if missing:
         raise SystemExit(f"{path.name} names cells without a schematic: {', '.join(missing)}")
     return names
 
 
 def one(args):
-    root, name, out = args
-    return cell.build(root, name, out, rules.load())
+    root, name, out, folder = args
+    return cell.build(root, name, out, rules.load(), folder)
 
 
-def cells(root, names, out, jobs):
+def cells(root, names, out, jobs, folder=None):
     failed = []
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(one, (root, name, out)): name for name in names}
+        futures = {pool.submit(one, (root, name, out, folder)): name for name in names}
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
             try:
@@ -58,7 +62,7 @@ def views(root, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kawa")
-    parser.add_argument("command", choices=("cells", "views"))
+    parser.add_argument("command", choices=("cells", "cases", "views"))
     parser.add_argument("names", nargs="*")
     parser.add_argument("--out", default="build")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
@@ -68,6 +72,11 @@ def main(argv=None):
     if args.command == "views":
         views(root, out)
         return 0
+    if args.command == "cases":
+        folder = root / "tests" / "cases"
+        names = args.names or cell_names(root, CASES, folder)
+        failed = cells(root, names, out / "cases", args.jobs, folder)
+        return 1 if failed else 0
     names = args.names or cell_names(root)
     failed = cells(root, names, out, args.jobs)
     return 1 if failed else 0

@@ -15,9 +15,9 @@ class SourceError(Exception):
     pass
 
 
-def source(root, name):
+def source(root, name, folder=None):
     """The cell's generator source: its function, groups and solver limits."""
-    path = Path(root) / "cells" / name / f"{name}.py"
+    path = Path(folder or Path(root) / "cells" / name) / f"{name}.py"
     if not path.is_file():
         raise SourceError(f"{name}: no generator source {path.name}")
     values = runpy.run_path(str(path))
@@ -27,15 +27,16 @@ def source(root, name):
     return values
 
 
-def schematic(root, name):
-    return netlist.read(Path(root) / "cells" / name / f"{name}.cdl", name)
+def schematic(root, name, folder=None):
+    return netlist.read(Path(folder or Path(root) / "cells" / name) / f"{name}.cdl", name)
 
 
-def build(root, name, out, rules):
-    """Place, route, draw and abstract one cell under out; returns its build report."""
+def build(root, name, out, rules, folder=None):
+    """Place, route, draw and abstract one cell under out; returns its build report. Cells come from
+    cells/CELL/, and a folder such as tests/cases may be named instead."""
     template = Template(rules)
-    values = source(root, name)
-    subckt = schematic(root, name)
+    values = source(root, name, folder)
+    subckt = schematic(root, name, folder)
     placement = place.place(subckt, template, values["PLACE_LIMIT"], values.get("GROUPS"))
     compact = placement
     placement = place.spread(placement, values["SPARE_SITES"])

@@ -52,24 +52,42 @@ def template_shapes(width, rules):
 
 
 def device_shapes(placement, template):
-    """Activ of each device, reaching to the middle of a shared diffusion. Gate poly comes with the routing."""
+    """Activ of each device, out to its contact or to its share of a diffusion. Gate poly comes with the routing."""
     rules = template.rules
-    shapes = []
-    junctions = {}
+    devices = {device.name: device for device in placement.devices}
+    ends = {}
     for junction in placement.junctions:
-        if junction.left:
-            junctions[junction.left, "right"] = junction
-        if junction.right:
-            junctions[junction.right, "left"] = junction
+        if junction.left and junction.right:
+            left, right = devices[junction.left], devices[junction.right]
+            ends[left.name, "right"], ends[right.name, "left"] = shared_ends(left, right, junction.x, rules)
+    shapes = []
     for device in placement.devices:
-        left, right = junctions[device.name, "left"], junctions[device.name, "right"]
         end = device.length // 2 + rules.nm("Cnt_f") + rules.nm("Cnt_a") + rules.nm("Cnt_c")
-        x0 = left.x if left.left else device.x - end
-        x1 = right.x if right.right else device.x + end
+        x0 = ends.get((device.name, "left"), device.x - end)
+        x1 = ends.get((device.name, "right"), device.x + end)
         bottom, top = template.activ(device.kind, device.width)
         shapes.append(("Activ", Box(x0, bottom, x1, top)))
-
     return shapes
+
+
+def shared_ends(left, right, middle, rules):
+    """Where the Activ of two devices ends inside the diffusion that they share, as (left end, right end).
+
+    Equal widths meet in the middle. Where the widths differ, the wider Activ reaches at least Act.c past
+    its gate edge, because the deck measures Act.c from every gate edge to the Activ edge facing it,
+    and the step must keep Gat.d from the narrower gate.
+    """
+    if left.width == right.width:
+        return middle, middle
+    if left.width > right.width:
+        step = max(middle, left.x + left.length // 2 + rules.nm("Act_c"))
+        room = right.x - right.length // 2 - step
+    else:
+        step = min(middle, right.x - right.length // 2 - rules.nm("Act_c"))
+        room = step - (left.x + left.length // 2)
+    if room < rules.nm("Gat_d"):
+        raise DrawError(f"{left.name} and {right.name} are {right.x - left.x} nm apart, too close for their width step")
+    return (step, middle) if left.width > right.width else (middle, step)
 
 
 def draw(placement, routing, template, subckt, path):

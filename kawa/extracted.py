@@ -17,34 +17,86 @@ def cell_name(path):
     raise NetlistError(f"{path}: no .subckt line")
 
 
-def devices(path):
-    """Counter of (model, w nm, l nm), each finger and multiplier counted once."""
+def devices(path, cell=None):
+    """Counter of (model, w nm, l nm) in one subcircuit, each finger and multiplier counted once.
+
+    Without a cell name the netlist must hold exactly one subcircuit.
+    """
     path = Path(path)
+    found = subcircuits(path)
+    if cell is None:
+        if len(found) > 1:
+            raise NetlistError(f"{path}: {len(found)} subcircuits ({', '.join(found)}); name one")
+        cell = next(iter(found))
+    if cell not in found:
+        raise NetlistError(f"{path}: no subcircuit {cell}")
+    if not found[cell]:
+        raise NetlistError(f"{path}: {cell} has no transistor")
+    return found[cell]
+
+
+def subcircuits(path):
+    """Device counts of every subcircuit in the file, by name."""
     text = read_text(path)
-    found = collections.Counter()
+    found, current = {}, None
     for number, line in logical_lines(text, path):
         where = f"{path}:{number}"
-        if not line or line.startswith("*") or line[0] in "RrCc" or line.startswith("."):
+        if not line or line.startswith("*"):
             continue
-        if line[0] not in "XxMm":
-            raise NetlistError(f"{where}: unexpected element {line.split()[0]}")
         words = line.split()
-        models = [word for word in words if word in MOS_MODELS]
-        if len(models) != 1:
-            raise NetlistError(f"{where}: {words[0]} is not one of our transistors")
-        params = {}
-        for word in words[words.index(models[0]) + 1:]:
-            key, equals, text_value = word.partition("=")
-            if not equals:
-                raise NetlistError(f"{where}: parameter {word!r} has no value")
-            params[key.lower()] = text_value
-        if "w" not in params or "l" not in params:
-            raise NetlistError(f"{where}: {words[0]} has no w or l")
-        count = int(value(params.get("m", "1"), where)) * int(value(params.get("ng", params.get("nf", "1")), where))
-        found[models[0], round(value(params["w"], where) * 1e9), round(value(params["l"], where) * 1e9)] += count
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt inside {current}")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            if words[1] in found:
+                raise NetlistError(f"{where}: a second subcircuit {words[1]}")
+            current = words[1]
+            found[current] = collections.Counter()
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"{where}: .ends without .subckt")
+            current = None
+        elif line.startswith("."):
+            continue
+        elif line[0] in "RrCc":
+            if current is None:
+                raise NetlistError(f"{where}: {words[0]} outside a subcircuit")
+        elif line[0] in "XxMm":
+            if current is None:
+                raise NetlistError(f"{where}: device {words[0]} outside a subcircuit")
+            key, count = transistor(words, where)
+            found[current][key] += count
+        else:
+            raise NetlistError(f"{where}: unexpected element {words[0]}")
+    if current is not None:
+        raise NetlistError(f"{path}: subcircuit {current} has no .ends")
     if not found:
-        raise NetlistError(f"{path}: no transistor")
+        raise NetlistError(f"{path}: no subcircuit")
     return found
+
+
+def transistor(words, where):
+    """One device line: its (model, w nm, l nm) and how many fingers and multiples it stands for."""
+    models = [word for word in words if word in MOS_MODELS]
+    if len(models) != 1:
+        raise NetlistError(f"{where}: {words[0]} is not one of our transistors")
+    params = {}
+    for word in words[words.index(models[0]) + 1:]:
+        key, equals, text = word.partition("=")
+        if not equals:
+            raise NetlistError(f"{where}: parameter {word!r} has no value")
+        params[key.lower()] = text
+    if "w" not in params or "l" not in params:
+        raise NetlistError(f"{where}: {words[0]} has no w or l")
+    count = 1
+    for key in ("m", "ng" if "ng" in params else "nf"):
+        number = value(params.get(key, "1"), where)
+        if number != int(number) or number < 1:
+            raise NetlistError(f"{where}: {key} of {words[0]} must be a positive whole number")
+        count *= int(number)
+    return (models[0], round(value(params["w"], where) * 1e9), round(value(params["l"], where) * 1e9)), count
 
 
 def schematic_devices(subckt):

@@ -166,11 +166,15 @@ def mos(words, where):
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{where}: {name} has no {key}")
+    sizes = {key: round(params[key] * 1e9) for key in ("w", "l")}
+    for key, nm in sizes.items():
+        if nm < 1:
+            raise NetlistError(f"{where}: {key} of {name} must be at least 1 nm")
     for key in ("ng", "m"):
         number = params.get(key, 1)
         if number != int(number) or number < 1:
-            raise NetlistError(f"{where}: {key} of {name} must be a whole number")
-    return Mos(name, drain, gate, source, bulk, model, round(params["w"] * 1e9), round(params["l"] * 1e9),
+            raise NetlistError(f"{where}: {key} of {name} must be a positive whole number")
+    return Mos(name, drain, gate, source, bulk, model, sizes["w"], sizes["l"],
                int(params.get("ng", 1)), int(params.get("m", 1)))
 
 
@@ -185,6 +189,10 @@ def check(subckt, path):
     for port in subckt.ports:
         if port not in subckt.directions:
             raise NetlistError(f"{path}: {subckt.name} port {port} has no PININFO direction")
+    used = {net for device in subckt.devices for net in (device.drain, device.gate, device.source)}
+    for port in subckt.ports:
+        if port not in SUPPLIES and port not in used:
+            raise NetlistError(f"{path}: {subckt.name} port {port} reaches no device")
     for device in subckt.devices:
         wanted = "VSS" if device.kind == "n" else "VDD"
         if device.bulk != wanted:

@@ -19,12 +19,12 @@ def row_options(devices, eligible, spacing):
         for flips in itertools.product((False, True), repeat=len(order)):
             nets = [sides(device, flip) for device, flip in zip(order, flips)]
             gaps, breaks = [], 0
-            for (_, right), (left, _) in zip(nets, nets[1:]):
+            for (_, right), (left, _), first, second in zip(nets, nets[1:], order, order[1:]):
                 if right != left:
                     breaks += 1
                     gaps.append(spacing.broken)
                 else:
-                    gaps.append(spacing.uncontacted if right in eligible else spacing.contacted)
+                    gaps.append(spacing.shared(right not in eligible, first.w, second.w))
             yield breaks, tuple((device.name, device.gate) for device in order), tuple(gaps), tuple(zip(
                 (device.name for device in order), flips))
 

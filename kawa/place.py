@@ -22,6 +22,7 @@ class Spacing:
     contacted: int  # two gates around a shared, contacted diffusion
     uncontacted: int  # two gates around a shared diffusion without contact
     broken: int  # two gates of separate diffusions
+    stepped: int  # two gates around a shared diffusion whose widths differ
     margin: int  # Activ to the cell edge
     pad: int  # half size of a poly contact's poly square
     pad_to_pad: int  # between the centres of two poly pads
@@ -32,6 +33,7 @@ class Spacing:
     def from_rules(cls, rules, length):
         gat_b, cnt_a, cnt_c = rules.nm("Gat_b"), rules.nm("Cnt_a"), rules.nm("Cnt_c")
         cnt_f, cnt_d, act_b = rules.nm("Cnt_f"), rules.nm("Cnt_d"), rules.nm("Act_b")
+        act_c, gat_d = rules.nm("Act_c"), rules.nm("Gat_d")
         if length < rules.nm("Gat_a"):
             raise PlaceError(f"gate length {length} nm is under Gat.a")
         end = length // 2 + cnt_f + cnt_a + cnt_c
@@ -41,12 +43,19 @@ class Spacing:
             contacted=length + 2 * cnt_f + cnt_a,
             uncontacted=length + gat_b,
             broken=2 * end + act_b,
+            stepped=length + act_c + gat_d,
             margin=max(-(-act_b // (2 * GRID)) * GRID, rules.nm("pSD_c") - tpl.PSD_OVERHANG),
             pad=pad,
             pad_to_pad=2 * pad + gat_b,
             pad_to_line=pad + gat_b + length // 2,
             reach=pad - length // 2,
         )
+
+    def shared(self, contacted, left_width, right_width):
+        """Gate pitch around a shared diffusion. A width step needs Act.c beside the wider gate and
+        Gat.d beside the narrower one, which the uncontacted pitch does not leave."""
+        pitch = self.contacted if contacted else self.uncontacted
+        return pitch if left_width == right_width else max(pitch, self.stepped)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -240,7 +249,9 @@ class Model:
                     bare.append(combo)
         is_shared = z3.Or(shared) if shared else z3.BoolVal(False, self.ctx)
         uncontacted = z3.Or(bare) if bare else z3.BoolVal(False, self.ctx)
-        gap = z3.If(z3.Not(is_shared), self.unit(s.broken), z3.If(uncontacted, self.unit(s.uncontacted), self.unit(s.contacted)))
+        bare_pitch = s.shared(False, left.w, right.w)
+        contacted_pitch = s.shared(True, left.w, right.w)
+        gap = z3.If(z3.Not(is_shared), self.unit(s.broken), z3.If(uncontacted, self.unit(bare_pitch), self.unit(contacted_pitch)))
         opt.add(z3.Implies(adjacent, z3.And(self.x[right.name] - self.x[left.name] >= gap,
                                             self.pos[right.name] == self.pos[left.name] + 1)))
         opt.add(z3.Implies(self.pos[left.name] < self.pos[right.name],
@@ -345,6 +356,9 @@ class Block:
     def span(self):
         return max(x for x, _, _, _ in self.local.values())
 
+    def has(self, kind):
+        return any(device.kind == kind for device in self.devices)
+
     def ends(self, kind, mirrored):
         """(left net, right net, left device, right device) of one row, or None."""
         row = sorted((device for device in self.devices if device.kind == kind), key=lambda device: self.local[device.name][0])
@@ -388,9 +402,13 @@ class BlockModel(Model):
 
         breaks = []
         for left, right in itertools.permutations(self.blocks, 2):
-            adjacent = self.order[right.name] == self.order[left.name] + 1
             before = self.order[left.name] < self.order[right.name]
             for kind in ("n", "p"):
+                # Diffusion spacing holds between row neighbours, also across a block with no device in
+                # that row.
+                between = [z3.And(self.order[left.name] < self.order[block.name], self.order[block.name] < self.order[right.name])
+                           for block in self.blocks if block not in (left, right) and block.has(kind)]
+                neighbours = z3.And(before, z3.Not(z3.Or(between))) if between else before
                 for left_mirror, right_mirror in itertools.product((False, True), repeat=2):
                     left_end, right_end = left.ends(kind, left_mirror), right.ends(kind, right_mirror)
                     if not left_end or not right_end:
@@ -399,8 +417,8 @@ class BlockModel(Model):
                     if net != other:
                         gap = s.broken
                     else:
-                        gap = s.uncontacted if net in self.eligible else s.contacted
-                    state = z3.And(adjacent, self.mirror[left.name] == left_mirror, self.mirror[right.name] == right_mirror)
+                        gap = s.shared(net not in self.eligible, left_end[3].w, right_end[2].w)
+                    state = z3.And(neighbours, self.mirror[left.name] == left_mirror, self.mirror[right.name] == right_mirror)
                     last_x = self.device_x(left, left_end[3], left_mirror)
                     first_x = self.device_x(right, right_end[2], right_mirror)
                     opt.add(z3.Implies(state, first_x - last_x >= self.unit(gap)))
@@ -415,7 +433,6 @@ class BlockModel(Model):
                         xb, pb = self.device_x(right, b, right_mirror), self.device_pad(right, b, right_mirror)
                         opt.add(z3.Implies(state, z3.And(pb - pa >= self.unit(s.pad_to_pad), xb - pa >= self.unit(s.pad_to_line),
                                                          pb - xa >= self.unit(s.pad_to_line))))
-        internal = sum(len(block.devices) for block in self.blocks)
         self.breaks = z3.Int("breaks", self.ctx)
         opt.add(self.breaks == (z3.Sum(breaks) if breaks else 0) + sum(self.internal_breaks(block) for block in self.blocks))
         self.columns = z3.IntVal(len({(block.name, local[3]) for block in self.blocks for local in block.local.values()}), self.ctx)
@@ -517,6 +534,8 @@ def spread(placement, spare_sites):
 
     Every distance between two columns only grows, so every spacing the placer proved still holds.
     """
+    if isinstance(spare_sites, bool) or not isinstance(spare_sites, int) or spare_sites < 0:
+        raise PlaceError(f"{placement.cell}: spare sites must be a whole number, 0 or more, not {spare_sites!r}")
     width = placement.width + spare_sites * tpl.SITE_WIDTH
     xs = sorted({device.x for device in placement.devices})
     step = (width - placement.extent) // max(len(xs) - 1, 1) // GRID * GRID

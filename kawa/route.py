@@ -49,7 +49,6 @@ class Routing:
     width: int
     shapes: list  # (layer, Box, net)
     pins: dict  # net: [Box] of pin points
-    status: str
     counts: dict  # metal2 length, vias, second pin points, contacts, length
     deterministic_time: float
     limit: float
@@ -404,7 +403,7 @@ class NetModel:
         usable = [index for index in options if index in self.allowed and index not in blocked
                   and grid.node_index[grid.resources[index].nodes[0]] not in blocked]
         if not usable:
-            raise RouteError(f"{grid.subckt.name}: net {self.net}, {label}: every option is taken")
+            raise Infeasible(f"{grid.subckt.name}: net {self.net}, {label}: every option is taken")
         if label.startswith("gate"):
             return {grid.node_index[grid.resources[usable[0]].nodes[0]]}, self.groups[1:] + [self.groups[0]]
         node = {index: grid.node_index[grid.resources[index].nodes[0]] for index in usable}
@@ -485,7 +484,7 @@ class NetModel:
                     best[other] = distance + step
                     back[other] = (node, wire)
                     heapq.heappush(heap, (distance + step, other, -1))
-        raise RouteError(f"{grid.subckt.name}: net {self.net}, {label}: no path")
+        raise Infeasible(f"{grid.subckt.name}: net {self.net}, {label}: no path")
 
     def path_nodes(self, path):
         return {self.grid.node_index[node] for index in path for node in self.grid.resources[index].nodes}
@@ -591,7 +590,7 @@ class NetModel:
                 missing = [] if bridges is None else [index for index in bridges if index not in tree]
                 if bridges is None or any(index not in used for index in missing):
                     if not pair:
-                        raise RouteError(f"{grid.subckt.name}: net {self.net} holds a notch it can't fill")
+                        raise Infeasible(f"{grid.subckt.name}: net {self.net} holds a notch it can't fill")
                     model.AddBoolOr(pair)
                 else:
                     for index in missing:
@@ -610,7 +609,7 @@ class NetModel:
                 border = [index for index in used if index not in drawn and grid.resources[index].kind.endswith("edge")
                           and grid.resources[index].nodes[0][0] == layer and set(grid.resources[index].nodes) & nodes]
                 if not any(index in used for index in members) and not border:
-                    raise RouteError(f"{grid.subckt.name}: {layer} of net {self.net} at {piece.bbox()} is under the least area")
+                    raise Infeasible(f"{grid.subckt.name}: {layer} of net {self.net} at {piece.bbox()} is under the least area")
                 found.append((sorted(members), border))
         return found
 
@@ -722,14 +721,14 @@ class Router:
             try:
                 for net in order:
                     trial[net] = self.exact(net, trial)
-            except RouteError:
+            except Infeasible:
                 continue
             if not self.clashing(trial):
                 return trial
         for net in clashing:
             try:
                 chosen[net] = self.exact(net, chosen)
-            except RouteError:
+            except Infeasible:
                 pass
         left = self.clashing(chosen)
         if left:
@@ -873,7 +872,7 @@ class Router:
             shapes.append((layer, box, net))
         if pads != len(grid.gate_groups):
             raise RouteError(f"{grid.subckt.name}: {pads} poly contacts for {len(grid.gate_groups)} poly columns")
-        return Routing(grid.subckt.name, grid.width, shapes, pins, "OPTIMAL", totals, spent, self.limit, rounds, self.most)
+        return Routing(grid.subckt.name, grid.width, shapes, pins, totals, spent, self.limit, rounds, self.most)
 
 
 def small_pieces(grid, indices, layer, least):

@@ -23,6 +23,10 @@ PSD_OVERHANG = 70
 TRACK_PITCH_Y = 420
 
 
+class TemplateError(ValueError):
+    pass
+
+
 @dataclasses.dataclass(frozen=True)
 class Template:
     """Every y position of the single-height template, in nm."""
@@ -45,8 +49,11 @@ class Template:
     def n_top(self):
         """NMOS Activ is aligned to its top edge, so that its first contact row is block track 3."""
         top = 3 * TRACK_PITCH_Y + self.rules.nm("Cnt_a") // 2 + self.rules.nm("Cnt_c")
-        assert top <= NWELL_BOTTOM - self.rules.nm("NW_d"), "NMOS too close to the NWell"
-        assert top <= self.channel - self.rules.nm("Cnt_a") // 2 - self.rules.nm("Cnt_e"), "NMOS under the poly contacts"
+        if top > NWELL_BOTTOM - self.rules.nm("NW_d"):
+            raise TemplateError(f"NMOS Activ top at {top} nm is closer than NW_d to the NWell at {NWELL_BOTTOM} nm")
+        if top > self.channel - self.rules.nm("Cnt_a") // 2 - self.rules.nm("Cnt_e"):
+            raise TemplateError(f"NMOS Activ top at {top} nm is closer than Cnt_e to the poly contacts "
+                                f"at {self.channel} nm")
         return top
 
     @property
@@ -71,7 +78,7 @@ class Template:
     def activ(self, kind, width):
         """(bottom, top) of a device's Activ."""
         if width > self.max_width(kind):
-            raise ValueError(f"{kind}MOS width {width} nm is over the template's {self.max_width(kind)} nm")
+            raise TemplateError(f"{kind}MOS width {width} nm is over the template's {self.max_width(kind)} nm")
         if kind == "n":
             return self.n_top - width, self.n_top
         return self.p_top - width, self.p_top

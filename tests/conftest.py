@@ -8,7 +8,7 @@ from kawa.template import Template
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
-# Limits for the small test cells, the same as the library's own cells use
+# Limits for the small test cells of tests/cases
 PLACE_LIMIT = 20_000_000
 ROUTE_LIMIT = 60.0
 ROUTE_ROUNDS = 20

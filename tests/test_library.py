@@ -32,10 +32,10 @@ def test_cell_without_schematic_fails(tmp_path):
 @pytest.mark.parametrize("config", ['[library]\ncells = ["kawa_one"\n', "[bench]\nname = 'x'\n", ""])
 def test_garbled_or_missing_list_fails(tmp_path, config):
     root = project(tmp_path, config)
-    with pytest.raises(SystemExit, match="no list of library cells"):
+    with pytest.raises(SystemExit, match="no list of cells"):
         cell_names(root)
 
 
 def test_missing_configuration_fails(tmp_path):
-    with pytest.raises(SystemExit, match="no list of library cells"):
+    with pytest.raises(SystemExit, match="no list of cells"):
         cell_names(tmp_path)

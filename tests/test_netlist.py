@@ -49,6 +49,17 @@ def test_si_suffixes(width, nm):
     assert netlist.parse(text).devices[0].w == nm
 
 
+@pytest.mark.parametrize("old, new, sizes", [
+    ("w=740.00n", "w=1n", (1, 130, 1, 1)),
+    ("w=740.00n", "w=0.6n", (1, 130, 1, 1)),
+    ("l=130.00n", "l=1n", (740, 1, 1, 1)),
+    ("l=130.00n", "l=130.00n ng=1 m=1", (740, 130, 1, 1)),
+])
+def test_smallest_accepted(old, new, sizes):
+    device = netlist.parse(INVERTER.replace(old, new, 1)).devices[0]
+    assert (device.w, device.l, device.ng, device.m) == sizes
+
+
 def test_multipliers_counted():
     text = INVERTER.replace("w=740.00n l=130.00n", "w=740.00n l=130.00n ng=2 m=3")
     assert netlist.parse(text).count() == 7
@@ -73,6 +84,15 @@ def test_continuation_error_points_at_first_line():
     ("A:I Y:O", "A:I", "port Y has no PININFO"),
     ("MN0 Y A VSS VSS", "MN0 Y A VSS VDD", "MN0 bulk is VDD"),
     ("MP0 ", "MN0 ", "names MN0 twice"),
+    ("Y A VDD VSS\n*.PININFO A:I", "Y A B VDD VSS\n*.PININFO A:I B:I", "port B reaches no device"),
+    ("w=740.00n", "w=0", "w of MN0 must be at least 1 nm"),
+    ("w=740.00n", "w=-740n", "w of MN0 must be at least 1 nm"),
+    ("w=740.00n", "w=0.4n", "w of MN0 must be at least 1 nm"),
+    ("l=130.00n", "l=0", "l of MN0 must be at least 1 nm"),
+    ("w=1.12u l=130.00n", "w=1.12u l=-1n", "l of MP0 must be at least 1 nm"),
+    ("l=130.00n", "l=130.00n ng=0", "ng of MN0 must be a positive whole number"),
+    ("l=130.00n", "l=130.00n m=1.5", "m of MN0 must be a positive whole number"),
+    ("l=130.00n", "l=130.00n m=0", "m of MN0 must be a positive whole number"),
 ])
 def test_fault(old, new, message):
     text = INVERTER.replace(old, new, 1)

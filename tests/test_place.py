@@ -65,7 +65,9 @@ def test_brute_force_width_by_hand(rules, xor, xor_best):
         widths.append(2 * (margin + end) + sum(gaps))
 
     # The PMOS row has one contacted diffusion and one break: 2 * (110 + 405) + 510 + 1020 = 2560 nm.
-    assert xor_best.extent == max(widths)
+    assert (margin, end, contacted, broken) == (110, 405, 510, 1020)
+    assert max(widths) == 2 * (110 + 405) + 510 + 1020 == 2560
+    assert xor_best.extent == 2560
     assert xor_best.breaks == 1
 
 
@@ -136,26 +138,41 @@ def test_spread(xor_placement, rules, spare_sites):
     assert max(xs) + spacing.end + spacing.margin <= spread.width
 
 
-# spacing
+@pytest.mark.parametrize("spare_sites", [-1, 1.5, True, None])
+def test_spread_refuses(xor_placement, spare_sites):
+    with pytest.raises(PlaceError, match="spare sites"):
+        place.spread(xor_placement, spare_sites)
+
+
+def test_spread_none_keeps_width(xor_placement):
+    assert place.spread(xor_placement, 0).width == xor_placement.width
+
+
+# spacing, against the numbers that doc/template.md gives
 def test_spacing_from_rules(rules):
-    length = 130
-    cnt_a, cnt_c, cnt_d, cnt_f = (rules.nm(key) for key in ("Cnt_a", "Cnt_c", "Cnt_d", "Cnt_f"))
-    gat_b, act_b = rules.nm("Gat_b"), rules.nm("Act_b")
-    end = length // 2 + cnt_f + cnt_a + cnt_c
-    pad = cnt_a // 2 + cnt_d
-    assert Spacing.from_rules(rules, length) == Spacing(
-        end=end,
-        contacted=length + 2 * cnt_f + cnt_a,
-        uncontacted=length + gat_b,
-        broken=2 * end + act_b,
-        margin=max(-(-act_b // 10) * 5, rules.nm("pSD_c") - PSD_OVERHANG),
-        pad=pad,
-        pad_to_pad=2 * pad + gat_b,
-        pad_to_line=pad + gat_b + length // 2,
-        reach=pad - length // 2,
+    assert Spacing.from_rules(rules, 130) == Spacing(
+        end=405,
+        contacted=510,
+        uncontacted=310,
+        broken=1020,
+        stepped=430,
+        margin=110,
+        pad=150,
+        pad_to_pad=480,
+        pad_to_line=395,
+        reach=85,
     )
-    # The kit's table today: 65 + 110 + 160 + 70 and 130 + 220 + 160
-    assert (end, length + 2 * cnt_f + cnt_a) == (405, 510)
+
+
+@pytest.mark.parametrize("contacted, left, right, pitch", [
+    (True, 740, 740, 510),
+    (True, 640, 740, 510),
+    (False, 740, 740, 310),
+    (False, 640, 740, 430),
+    (False, 740, 640, 430),
+])
+def test_shared_pitch(rules, contacted, left, right, pitch):
+    assert Spacing.from_rules(rules, 130).shared(contacted, left, right) == pitch
 
 
 def test_short_gate_refused(rules):

@@ -7,7 +7,7 @@ import pytest
 from kawa import cell, draw, place, route
 from kawa.__main__ import cell_names
 from kawa.draw import LAYERS
-from kawa.route import RouteError
+from kawa.route import Infeasible, RouteError
 from kawa.template import ROW_HEIGHT
 
 from conftest import ROOT, ROUTE_LIMIT, ROUTE_ROUNDS
@@ -39,7 +39,6 @@ def test_every_net_routed(case):
     for port in subckt.ports:
         if port not in ("VDD", "VSS"):
             assert routing.pins.get(port), port
-    assert routing.status == "OPTIMAL"
 
 
 def assert_apart(routing):
@@ -101,6 +100,51 @@ def test_limit_just_short_fails(routed, template):
     assert 0 < routing.most <= ROUTE_LIMIT
     with pytest.raises(RouteError, match="OPTIMAL"):
         route.route(placement, subckt, template, routing.most * 0.99, ROUTE_ROUNDS)
+
+
+# One round leaves both negotiations unsettled, so the exact repair has to close the cell.
+def repair_run(placement, subckt, template, limit):
+    router = route.Router(route.Grid(placement, subckt, template), limit, 1)
+    repair, clashing = router.repair, []
+
+    def spy(trees):
+        clashing.extend(router.clashing(trees))
+        return repair(trees)
+
+    router.repair = spy
+    return router, clashing
+
+
+@pytest.mark.parametrize("name", ["inv", "nand2"])
+def test_repair_closes_unsettled_negotiation(routed, template, name):
+    subckt, placement, _ = routed(name)
+    router, clashing = repair_run(placement, subckt, template, ROUTE_LIMIT)
+    routing = router.run()
+    assert clashing
+    assert_apart(routing)
+
+
+@pytest.mark.parametrize("name", ["inv", "nand2"])
+def test_repair_stops_at_unproved_net(routed, template, name):
+    subckt, placement, _ = routed(name)
+    router, clashing = repair_run(placement, subckt, template, 1e-4)
+    with pytest.raises(RouteError, match="only OPTIMAL passes") as error:
+        router.run()
+    assert clashing
+    assert not isinstance(error.value, Infeasible)
+    assert "still clash" not in str(error.value)
+    assert any(entry.name == "repair" for entry in error.traceback)
+
+
+def test_no_room_is_infeasible(routed, template):
+    subckt, placement, _ = routed("inv")
+    router = route.Router(route.Grid(placement, subckt, template), ROUTE_LIMIT, ROUTE_ROUNDS)
+    model = router.models["Y"]
+    label, options = model.groups[0]
+    with pytest.raises(Infeasible, match="every option is taken"):
+        model.root({}, router.weights, frozenset(options))
+    with pytest.raises(Infeasible, match="no path"):
+        model.cheapest(model.root({}, router.weights, frozenset())[0], [], {}, router.weights, label)
 
 
 def test_no_rounds_fails(routed, template):

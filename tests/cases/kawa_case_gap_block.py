@@ -1,0 +1,19 @@
+"""Generator source of kawa_case_gap_block, a layout case of the generator."""
+
+# A layout case with no logic view
+FUNCTION = {}
+
+# The PMOS-only block sits between the other two, so the NMOS rows meet across it.
+GROUPS = {
+    "left": ["MN0", "MN1", "MN3", "MP0"],
+    "middle": ["MP1"],
+    "right": ["MN2", "MN4", "MN5", "MP2"],
+}
+
+# Two spare sites: with none, make cases fails with Y and Z still clashing after both negotiations
+# and the exact repair, and with one, net C finds no path.
+SPARE_SITES = 2
+
+PLACE_LIMIT = 50_000_000
+ROUTE_LIMIT = 30.0
+ROUTE_ROUNDS = 60
