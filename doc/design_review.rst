@@ -127,3 +127,40 @@ Second review
      - The kit groups' CI and C4 nets are to be kept through synthesis and
        the path through both is to be set false, in layout and in reports.
      - Open until the study, listed as ``review:bypass_false_path``.
+
+Review of the second round of work
+----------------------------------
+
+The generator repairs, the mirror adder's sizing and the router's density
+work were reviewed once more before they were filed. Rows 13 and 15 belong to
+the generator repairs, and the rest come with the issues that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The placement fault written as an exchange of two devices gives
+       overlapping Activ (a short) or a router failure, and a move before the
+       spread is healed by the spread.
+     - high
+     - The fault patches the drawn placement after the spread: the first
+       diffusion break is closed to 10 nm under Act.b, read from the rule
+       table, so it holds whatever the cell's width.
+     - The fault ``diffusion_space_short``, which rebuilds kawa_xor2tg_1 and
+       must fail ``drc`` in every ``signoff run`` (CI runs it whole).
+   * - 15
+     - A 5-minute build budget per cell, faults that rebuild both cells and a
+       second sign-off run for the cases would pass the 60-minute CI limit
+       once ten cells exist.
+     - high
+     - All library cells build in 4 minutes on two cores, each case in under
+       20 s, the cases with their sign-off in 2 minutes, and each fault
+       rebuilds only the cell that it needs.
+     - The step times that ``.ci/run`` prints, recorded for each issue's CI
+       run under ``taskset -c 0,1`` in ``doc/characterisation.md``.

@@ -31,7 +31,9 @@ make test   # runs the tests
 Both need `PDK_ROOT` to name the folder that holds `ihp-sg13g2`. The first run
 makes a Python virtual environment in `.venv` from `requirements.txt`. `make
 signoff` builds the cells and runs the sign-off, which is what CI (`.ci/run`)
-does after the tests.
+does after the tests. `make cases` then builds the generator's own layout
+cases from `tests/cases` and has the kit's deck judge them (drc, lvs, lef and
+abutment) under `signoff/kawa_cases.toml`. doc/template.md lists the cases.
 
 ## Sign-off
 
@@ -48,5 +50,5 @@ reason, and CI prints that list.
 |---|---|
 | klayout, z3-solver, ortools, networkx, numpy, liberty-parser, jinja2, pytest | PyPI, pinned in requirements.txt |
 | make, patch, git, python3-venv | Debian packages, installed by .ci/run |
-| IHP SG13G2 kit 0.3.0 (rule tables, cells, models) | the machine's `PDK_ROOT` |
+| IHP SG13G2 kit (rule tables, cells, models), which states no release number of its own | the machine's `PDK_ROOT` |
 | signoff, with the KLayout, Magic, Netgen, ngspice, OpenSTA and Yosys that it runs | installed on the machine |

@@ -29,7 +29,8 @@ same numbers in every cell, two cells abut in either orientation.
 The NMOS Activ is aligned to its top edge at y = 1410 and the PMOS Activ to
 its top edge at y = 3300. The widest devices are 930 (NMOS, down to the
 substrate tap's pSD space) and 1240 (PMOS, down to the NWell and pSD
-enclosures). Every device is sg13_lv_nmos or sg13_lv_pmos with L = 130.
+enclosures). A wider device is refused with the template's limit in the
+error. Every device is sg13_lv_nmos or sg13_lv_pmos with L = 130.
 
 The placer keeps these centre-to-centre distances, all derived from the kit's
 rule table:
@@ -38,14 +39,27 @@ rule table:
 |---|---|---|
 | Two gates around a contacted diffusion | 510 | Gat.a + 2 Cnt.f + Cnt.a |
 | Two gates around an uncontacted diffusion | 310 | Gat.a + Gat.b |
+| Two gates of different widths around a shared diffusion, at least | 430 | Gat.a + Act.c + Gat.d |
 | Two gates on either side of a diffusion break | 1020 | 2 (Gat.a / 2 + Cnt.f + Cnt.a + Cnt.c) + Act.b |
 | Gate to the end of its contacted Activ | 405 | Gat.a / 2 + Cnt.f + Cnt.a + Cnt.c |
 | Activ to the cell edge | 110 | the larger of Act.b / 2 and pSD.c less the 70 pSD overhang |
 | Two poly contact pads | 480 | Cnt.a + 2 Cnt.d + Gat.b |
+| A poly contact pad to another gate's centre line | 395 | Cnt.a / 2 + Cnt.d + Gat.b + Gat.a / 2 |
 
 A poly contact may sit on its gate's centre line or 85 to either side. Only
 the cell width is rounded up to whole sites; the devices are placed to the
-5 nm grid.
+5 nm grid. `pytest tests/test_place.py` holds the placer to every number in
+this table (test_spacing_from_rules, test_shared_pitch).
+
+Where two devices of different widths share a diffusion, the Activ steps
+between them. The kit's deck measures Act.c (0.23) from every gate edge to the
+Activ edge that faces it, so the wider device's Activ reaches at least Act.c
+past its gate, and the step must stay Gat.d (0.07) from the narrower gate's
+poly. At the contacted pitch the step therefore sits 40 nm past the middle of
+the diffusion. The uncontacted pitch of 310 leaves no room for a step, so the
+placer widens it to 430 wherever the widths differ. Spacing holds between row
+neighbours even where a block of the two-level placer between them has no
+device in that row.
 
 ## Routing grid
 
@@ -79,21 +93,50 @@ their end caps along y.
 Each cell's generator source (cells/CELL/CELL.py) holds its limits. The
 placer's limit is a Z3 rlimit count, the router's is a CP-SAT deterministic
 time for each net, and each of the two negotiations has a number of rounds.
-The figures used come from the build report (build/report/CELL.json) of
-`make cells`.
+The figures below come from the build reports (build/report/CELL.json) that
+`make cells` wrote in the CI run of commit f386d49 (`.ci/run` on a clean
+clone, two cores).
 
 | Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit |
 |---|---|---|---|---|---|---|---|
 | kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 1 | 7 sites | 192071 / 20000000 | 13 / 120 | 0.06 / 30 s |
-| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 5 | 23 sites | 97148435 / 1000000000 | 177 / 240 | 0.13 / 60 s |
+| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 5 | 23 sites | 97208455 / 1000000000 | 177 / 240 | 0.13 / 60 s |
 
 kawa_fa_1 is placed in three groups (carry, sum and outputs) because the flat
 model is not proved within a practical rlimit. At the block level the placer
 minimises, after breaks and width, the spans of the nets that reach into more
 than one block, so that COB, the carry block's output, need not cross the
-whole cell to reach its gates in the sum block. The cell routes at 23 sites.
-With one spare site less (22 sites), `make cells` fails with VSS and X1 still
-clashing after both negotiations and the exact repair.
+whole cell to reach its gates in the sum block.
+
+Neither cell routes at fewer spare sites. With `SPARE_SITES` set one lower in
+each generator source at commit f386d49, `python -m kawa cells` fails
+kawa_xor2tg_1 with A, B, AN and Y still clashing after 120 rounds and the
+exact repair, and kawa_fa_1 with VSS and X1 still clashing after 240 rounds and
+the exact repair.
+
+## Generator cases
+
+The cases in tests/cases are netlists that we wrote to test the generator, not
+library cells. `make cases` builds them under build/cases and runs `signoff run
+signoff/kawa_cases.toml --only drc,lvs,lef,abutment`, so the kit's deck judges
+their layout. The table gives what each case holds and its width in the CI run
+of commit f386d49, in which all five passed drc, lvs, lef and abutment.
+
+| Case | What it holds | Spare sites | Width |
+|---|---|---|---|
+| kawa_case_and2_step | a 640/840 NAND2 sharing VSS and VDD with a 740/1120 inverter, so width steps at the contacted pitch | 0 | 5 sites |
+| kawa_case_stack_taper | a precharged NAND3 whose stack tapers 840/740/640, so width steps at the stepped uncontacted pitch of 430 | 0 | 4 sites |
+| kawa_case_domino_taper | a precharged NAND4 with a tapered stack and an output inverter, so steps at both pitches | 1 | 7 sites |
+| kawa_case_gap_block | a PMOS-only block placed between two blocks with NMOS | 2 | 12 sites |
+| kawa_case_inv_wide | an inverter at the template's widest devices, NMOS 930 and PMOS 1240 | 0 | 3 sites |
+
+Two cases need spare sites because the router does not close them at the
+width that the placer proves. kawa_case_domino_taper fails at 0 with net B
+finding no path, and kawa_case_gap_block fails with Y and Z still clashing at
+0 and with net C finding no path at 1. tests/test_cases.py expects both
+failures at 0 spare sites, and signoff/pending lists them. The placement of
+kawa_case_gap_block is checked without spare sites by tests/test_cases.py,
+whose row neighbours must keep the distances of the table above.
 
 ## Where the generator differs from the plan
 
@@ -116,6 +159,7 @@ clashing after both negotiations and the exact repair.
   where the width allows is not placed yet.
 - Cells are widened by spare sites after placement, shared out evenly between
   the poly columns, to give the router room. The placed width and the final
-  width are both reported.
+  width are both reported. The room that rounding up to whole sites leaves is
+  shared out in the same way, also at 0 spare sites.
 - The block level of the placer has a third objective, the spans of the nets
   shared between blocks, which the plan does not name.

@@ -1,0 +1,21 @@
+# Characterisation and CI time
+
+The characteriser (kawa/char/) is not built yet, so this page holds only the
+CI run time that each issue measures. The plan budgets 60 minutes on two
+cores, and we plan for 45.
+
+## CI run time
+
+Each row is one run of `.ci/run` on a clean clone with an empty HOME, pinned to
+two cores with `taskset -c 0,1`. The step times are the ones that `.ci/run`
+prints (`== make STEP: N s`).
+
+| Commit | venv and tests (`make test`) | cells and sign-off (`make signoff`) | generator cases (`make cases`) | Whole run |
+|---|---|---|---|---|
+| f386d49 | 131 s | 76 s | 32 s | 4 min 3 s |
+
+In that run the Debian packages were already on the machine and PyPI was
+reachable, so installing them took a few seconds. `make test` includes
+creating the virtual environment. `make signoff` builds both library cells and
+runs the whole sign-off with its three faults, and `make cases` builds the five
+generator cases and runs their sign-off.
