@@ -20,12 +20,14 @@ def build(name, template, spare_sites=None):
 
 def test_cases_listed():
     names = cell_names(ROOT, CASES, FOLDER)
-    assert {"kawa_case_and2_step", "kawa_case_stack_taper", "kawa_case_gap_block", "kawa_case_inv_wide"} <= set(names)
+    assert {"kawa_case_and2_step", "kawa_case_or4_step", "kawa_case_stack_taper", "kawa_case_gap_block", "kawa_case_gap_pass",
+            "kawa_case_inv_wide"} <= set(names)
 
 
 # the placer keeps row neighbours apart across a block with no device in their row
-def test_gap_block_rows_spaced(template, rules):
-    _, subckt, placement, _ = build("kawa_case_gap_block", template)
+@pytest.mark.parametrize("name", ["kawa_case_gap_block", "kawa_case_gap_pass"])
+def test_gap_block_rows_spaced(template, rules, name):
+    _, subckt, placement, _ = build(name, template)
     spacing = Spacing.from_rules(rules, 130)
     eligible = place.eligible_nets(subckt)
     for kind in ("n", "p"):

@@ -1,6 +1,10 @@
+import klayout.db as db
 import pytest
 
-from kawa.rules import Rules
+from kawa import draw
+from kawa import template as tpl
+from kawa.draw import LAYERS
+from kawa.rules import Rules, kit_root
 from kawa.template import Template, TemplateError
 
 
@@ -12,6 +16,13 @@ def test_kit_template(template):
     assert template.n_top == 1410
     assert template.max_width("n") == 930
     assert template.max_width("p") == 1240
+
+
+# the rows that doc/template.md gives
+def test_routing_rows(template):
+    assert template.rows() == [520, 920, 1260, 1680, 2100, 2470, 2810, 3150]
+    assert template.pin_rows == [1260, 1680, 2100]
+    assert template.p_top == 3300
 
 
 # NMOS top against the NWell (NW_d) and against the poly contact row (Cnt_e), in um
@@ -45,3 +56,37 @@ def test_too_wide_fails(template, kind, width):
 def test_too_wide_is_a_value_error(template):
     with pytest.raises(ValueError):
         template.activ("n", 931)
+
+
+# the template's rails, wells, implant and taps are the kit's own
+@pytest.fixture(scope="module")
+def kit_cells():
+    layout = db.Layout()
+    layout.read(str(kit_root() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"))
+    return layout
+
+
+def boxes(layout, cell, layer):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    return sorted((box.left, box.bottom, box.right, box.top) for box in (polygon.bbox() for polygon in region.each()))
+
+
+@pytest.mark.parametrize("name", ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1"])
+def test_template_is_the_kit_cells(kit_cells, rules, name):
+    cell = kit_cells.cell(name)
+    width = cell.bbox_per_layer(kit_cells.layer(*LAYERS["prBoundary"])).width()
+    assert width % tpl.SITE_WIDTH == 0
+    assert boxes(kit_cells, cell, "prBoundary") == [(0, 0, width, tpl.ROW_HEIGHT)]
+
+    ours = {}
+    for layer, box in draw.template_shapes(width, rules):
+        ours.setdefault(layer, []).append((box.x0, box.y0, box.x1, box.y1))
+    assert boxes(kit_cells, cell, "NWell") == sorted(ours["NWell"])
+    assert boxes(kit_cells, cell, "pSD") == sorted(ours["pSD"])
+    activ = boxes(kit_cells, cell, "Activ")
+    assert set(ours["Activ"]) <= set(activ)
+    taps = [box for box in boxes(kit_cells, cell, "Cont") if box[1] in (-80, tpl.ROW_HEIGHT - 80)]
+    assert taps == sorted(ours["Cont"])
+
+    metal = db.Region(cell.begin_shapes_rec(kit_cells.layer(*LAYERS["Metal1"]))).bbox()
+    assert (metal.bottom, metal.top) == (-tpl.RAIL_HALF, tpl.ROW_HEIGHT + tpl.RAIL_HALF)

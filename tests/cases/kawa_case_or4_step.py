@@ -1,0 +1,10 @@
+"""Generator source of kawa_case_or4_step, a layout case of the generator."""
+
+FUNCTION = {"Z": "A | B | C | D"}
+
+# No spare sites, so that the width step sits at the contacted pitch that the placer proves.
+SPARE_SITES = 0
+
+PLACE_LIMIT = 20_000_000
+ROUTE_LIMIT = 30.0
+ROUTE_ROUNDS = 60

@@ -2,9 +2,11 @@
 
 Every kawa-carry cell sits on the kit's CoreSite rows and abuts the
 sg13g2_stdcell cells on both sides. The numbers below were read from the kit's
-shipped cell GDS, and kawa/template.py holds them. All values are in nm, with
-y measured from the cell's lower edge and x from its left edge (w is the cell
-width).
+shipped cell GDS, and kawa/template.py holds them. `pytest
+tests/test_template.py` compares them with sg13g2_inv_1, sg13g2_nand2_1 and
+sg13g2_xor2_1, and holds the routing rows below to their numbers. All values
+are in nm, with y measured from the cell's lower edge and x from its left edge
+(w is the cell width).
 
 ## Row
 
@@ -120,14 +122,16 @@ The cases in tests/cases are netlists that we wrote to test the generator, not
 library cells. `make cases` builds them under build/cases and runs `signoff run
 signoff/kawa_cases.toml --only drc,lvs,lef,abutment`, so the kit's deck judges
 their layout. The table gives what each case holds and its width in the CI run
-of commit f386d49, in which all five passed drc, lvs, lef and abutment.
+of commit f386d49, in which all of them passed drc, lvs, lef and abutment.
 
 | Case | What it holds | Spare sites | Width |
 |---|---|---|---|
 | kawa_case_and2_step | a 640/840 NAND2 sharing VSS and VDD with a 740/1120 inverter, so width steps at the contacted pitch | 0 | 5 sites |
+| kawa_case_or4_step | a 640 nm NOR4 sharing VSS with a 740 nm inverter, a step at the contacted pitch with 70 nm of rounding room per column gap | 0 | 7 sites |
 | kawa_case_stack_taper | a precharged NAND3 whose stack tapers 840/740/640, so width steps at the stepped uncontacted pitch of 430 | 0 | 4 sites |
 | kawa_case_domino_taper | a precharged NAND4 with a tapered stack and an output inverter, so steps at both pitches | 1 | 7 sites |
 | kawa_case_gap_block | a PMOS-only block placed between two blocks with NMOS | 2 | 12 sites |
+| kawa_case_gap_pass | the same arrangement with other nets, which routes without spare sites | 0 | 11 sites |
 | kawa_case_inv_wide | an inverter at the template's widest devices, NMOS 930 and PMOS 1240 | 0 | 3 sites |
 
 Two cases need spare sites because the router does not close them at the
@@ -135,8 +139,12 @@ width that the placer proves. kawa_case_domino_taper fails at 0 with net B
 finding no path, and kawa_case_gap_block fails with Y and Z still clashing at
 0 and with net C finding no path at 1. tests/test_cases.py expects both
 failures at 0 spare sites, and signoff/pending lists them. The placement of
-kawa_case_gap_block is checked without spare sites by tests/test_cases.py,
-whose row neighbours must keep the distances of the table above.
+both gap cases is checked without spare sites by tests/test_cases.py, whose
+row neighbours must keep the distances of the table above. The placer of
+commit 3bd9aa3, whose block model spaced only neighbouring blocks, put the
+NMOS across the middle block 870 nm apart in kawa_case_gap_block and 790 nm
+apart in kawa_case_gap_pass (kawa.place.place with the cases' groups),
+against 1020 for a break.
 
 ## Where the generator differs from the plan
 
