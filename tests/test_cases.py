@@ -40,7 +40,7 @@ def test_gap_block_rows_spaced(template, rules, name):
             assert right.x - left.x >= least, (left.name, right.name)
 
 
-# a width step at the uncontacted pitch, worked by hand from the rule table
+# a width step at the uncontacted pitch: a hand calculation from the rule table
 def test_stack_taper_width(rules, template):
     _, subckt, placement, _ = build("kawa_case_stack_taper", template)
     length = 130

@@ -13,9 +13,10 @@ prints (`== make STEP: N s`).
 | Commit | venv and tests (`make test`) | cells and sign-off (`make signoff`) | generator cases (`make cases`) | Whole run |
 |---|---|---|---|---|
 | f386d49 | 131 s | 76 s | 32 s | 4 min 3 s |
+| 6b51355 | 93 s | 59 s | 33 s | 3 min 8 s |
 
-In that run the Debian packages were already on the machine and PyPI was
+In both runs the Debian packages were already on the machine and PyPI was
 reachable, so installing them took a few seconds. `make test` includes
 creating the virtual environment. `make signoff` builds both library cells and
-runs the whole sign-off with its three faults, and `make cases` builds the five
-generator cases and runs their sign-off.
+runs the whole sign-off with its three faults, and `make cases` builds the
+generator cases (five at f386d49, seven at 6b51355) and runs their sign-off.

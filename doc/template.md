@@ -96,7 +96,7 @@ Each cell's generator source (cells/CELL/CELL.py) holds its limits. The
 placer's limit is a Z3 rlimit count, the router's is a CP-SAT deterministic
 time for each net, and each of the two negotiations has a number of rounds.
 The figures below come from the build reports (build/report/CELL.json) that
-`make cells` wrote in the CI run of commit f386d49 (`.ci/run` on a clean
+`make cells` wrote in the CI run of commit 6b51355 (`.ci/run` on a clean
 clone, two cores).
 
 | Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit |
@@ -111,7 +111,7 @@ than one block, so that COB, the carry block's output, need not cross the
 whole cell to reach its gates in the sum block.
 
 Neither cell routes at fewer spare sites. With `SPARE_SITES` set one lower in
-each generator source at commit f386d49, `python -m kawa cells` fails
+each generator source at commit f386d49, `python -m kawa cells` failed
 kawa_xor2tg_1 with A, B, AN and Y still clashing after 120 rounds and the
 exact repair, and kawa_fa_1 with VSS and X1 still clashing after 240 rounds and
 the exact repair.
@@ -122,7 +122,7 @@ The cases in tests/cases are netlists that we wrote to test the generator, not
 library cells. `make cases` builds them under build/cases and runs `signoff run
 signoff/kawa_cases.toml --only drc,lvs,lef,abutment`, so the kit's deck judges
 their layout. The table gives what each case holds and its width in the CI run
-of commit f386d49, in which all of them passed drc, lvs, lef and abutment.
+of commit 6b51355, in which all of them passed drc, lvs, lef and abutment.
 
 | Case | What it holds | Spare sites | Width |
 |---|---|---|---|
@@ -135,10 +135,11 @@ of commit f386d49, in which all of them passed drc, lvs, lef and abutment.
 | kawa_case_inv_wide | an inverter at the template's widest devices, NMOS 930 and PMOS 1240 | 0 | 3 sites |
 
 Two cases need spare sites because the router does not close them at the
-width that the placer proves. kawa_case_domino_taper fails at 0 with net B
-finding no path, and kawa_case_gap_block fails with Y and Z still clashing at
-0 and with net C finding no path at 1. tests/test_cases.py expects both
-failures at 0 spare sites, and signoff/pending lists them. The placement of
+width that the placer proves. With `SPARE_SITES` lowered in their generator
+sources at commit f386d49, `python -m kawa cases` failed kawa_case_domino_taper
+at 0 with net B finding no path, and kawa_case_gap_block with Y and Z still
+clashing at 0 and with net C finding no path at 1. tests/test_cases.py expects
+both failures at 0 spare sites, and signoff/pending lists them. The placement of
 both gap cases is checked without spare sites by tests/test_cases.py, whose
 row neighbours must keep the distances of the table above. The placer of
 commit 3bd9aa3, whose block model spaced only neighbouring blocks, put the
