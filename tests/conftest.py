@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from kawa import netlist, place, route, rules as kit_rules
+from kawa import cell, netlist, place, route, rules as kit_rules
 from kawa.template import Template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,3 +38,13 @@ def routed(template):
         return done[name]
 
     return run
+
+
+def placed_cell(name, template, folder=None, spare_sites=None):
+    """A library cell, or a case with its folder, placed as make cells does: (source values, subckt,
+    placement, placement spread by the source's spare sites or the ones given)."""
+    values = cell.source(ROOT, name, folder)
+    subckt = cell.schematic(ROOT, name, folder)
+    placement = place.place(subckt, template, values["PLACE_LIMIT"], values.get("GROUPS"))
+    spare = values["SPARE_SITES"] if spare_sites is None else spare_sites
+    return values, subckt, placement, place.spread(placement, spare)

@@ -1,21 +1,17 @@
 import pytest
 
-from kawa import cell, order, place, route
+from kawa import order, place, route
 from kawa.__main__ import CASES, cell_names
 from kawa.place import Spacing
 from kawa.route import RouteError
 
-from conftest import ROOT
+from conftest import ROOT, placed_cell
 
 FOLDER = ROOT / "tests" / "cases"
 
 
 def build(name, template, spare_sites=None):
-    values = cell.source(ROOT, name, FOLDER)
-    subckt = cell.schematic(ROOT, name, FOLDER)
-    placement = place.place(subckt, template, values["PLACE_LIMIT"], values.get("GROUPS"))
-    spare = values["SPARE_SITES"] if spare_sites is None else spare_sites
-    return values, subckt, placement, place.spread(placement, spare)
+    return placed_cell(name, template, FOLDER, spare_sites)
 
 
 def test_cases_listed():

@@ -4,13 +4,13 @@ import itertools
 import klayout.db as db
 import pytest
 
-from kawa import cell, draw, place, route
+from kawa import draw, route
 from kawa.__main__ import cell_names
 from kawa.draw import LAYERS
 from kawa.route import Infeasible, RouteError
 from kawa.template import ROW_HEIGHT
 
-from conftest import ROOT, ROUTE_LIMIT, ROUTE_ROUNDS
+from conftest import ROOT, ROUTE_LIMIT, ROUTE_ROUNDS, placed_cell
 
 
 @pytest.fixture(params=["inv", "nand2"])
@@ -58,10 +58,7 @@ def test_nets_do_not_touch(case):
 # The library cells as make cells routes them, with the contacts filled in after routing
 @pytest.mark.parametrize("name", cell_names(ROOT))
 def test_library_nets_do_not_touch(name, template):
-    values = cell.source(ROOT, name)
-    subckt = cell.schematic(ROOT, name)
-    placement = place.spread(place.place(subckt, template, values["PLACE_LIMIT"], values.get("GROUPS")),
-                             values["SPARE_SITES"])
+    values, subckt, _, placement = placed_cell(name, template)
     assert_apart(route.route(placement, subckt, template, values["ROUTE_LIMIT"], values["ROUTE_ROUNDS"]))
 
 
