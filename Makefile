@@ -1,4 +1,4 @@
-# kawa-carry: build the cells, copy their views, test and sign off; make cases judges the generator's own cases
+# kawa-carry: build and characterise the cells, copy their views, test and sign off; make cases judges the generator's own cases
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -13,7 +13,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all cells views test signoff probe cases clean
+.PHONY: all cells extract liberty verilog views test signoff probe cases chain clean
 
 all: views
 
@@ -25,13 +25,23 @@ $(VENV)/done: requirements.txt
 cells: $(VENV)/done
 	$(PY) -m kawa cells --jobs $(JOBS) $(CELLS)
 
-views: cells
+# The netlists that signoff simulates, characterised as they are
+extract: cells
+	signoff extract signoff/kawa_carry.toml
+
+liberty: extract
+	$(PY) -m kawa liberty --jobs $(JOBS)
+
+verilog: liberty
+	$(PY) -m kawa verilog
+
+views: cells liberty verilog
 	$(PY) -m kawa views
 
 test: $(VENV)/done
 	$(PY) -m pytest -q tests
 
-signoff: probe
+signoff: verilog probe
 	signoff run signoff/kawa_carry.toml
 
 # The probe block for the routed check: placed and routed from the committed LEFs, streamed with the built GDS
@@ -53,6 +63,10 @@ probe: cells
 cases: $(VENV)/done
 	$(PY) -m kawa cases --jobs $(JOBS)
 	signoff run signoff/kawa_cases.toml --only drc,lvs,lef,abutment
+
+# Two kawa_xor2tg_1 in series, timed by ngspice and by OpenSTA from the built Liberty
+chain:
+	$(PY) benches/chain.py
 
 clean:
 	rm -rf build

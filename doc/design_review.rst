@@ -25,9 +25,11 @@ First review
      - high
      - Every build step writes under ``build/``, ``make views`` copies, and
        signoff compares the committed views with the built ones.
-     - signoff ``rebuilt`` on every committed LEF, and the fault
-       ``stale_lef``, which edits one committed LEF in a copy and must fail
-       ``rebuilt``.
+     - signoff ``rebuilt`` on every committed LEF, Verilog model and
+       Liberty, and the faults ``stale_lef`` and ``stale_liberty``, which
+       edit one committed LEF or raise one Liberty row by 3% in a copy and
+       must fail ``rebuilt``. ``make signoff`` builds the views under
+       ``build/`` and never copies them.
    * - 2
      - Filling a timing table from the side state that is slowest at the middle
        point fails the arcs check, since the kit's slow xor2_1 is slower with
@@ -35,7 +37,10 @@ First review
      - high
      - Each table point takes the maximum over the side states that survive
        screening.
-     - Characterisation (issue 3), with signoff ``arcs`` on every cell.
+     - The characteriser's default groups (``kawa/char/library.py``), tested
+       with unequal states in both orders in ``tests/test_char.py``, and
+       signoff ``arcs`` on every cell at both corners, which compares each
+       default group with the slowest state that it allows.
    * - 3
      - Pass outputs timed as if driven: sixteen TG carries in series read 8.5
        times fast, and the TG XOR's load reaches back through B.
@@ -43,15 +48,20 @@ First review
      - TG cells keep their topology with TG-on input capacitance and a small
        max_capacitance, no pass output drives a pass input, and double-height
        cells buffer every port.
-     - The chain bench of kawa_xor2tg_1 (issue 3) and the study's path check.
+     - The chain bench of kawa_xor2tg_1 (``make chain``, figures in the
+       cell's notes), the bench ``pass_capacitance`` with its goal in every
+       ``signoff run``, and later the study's path check. The block rule
+       comes with the routed block.
    * - 4
      - The energy of a pass cell went negative when the load was charged
        through an input.
      - high
      - The load's CV2 is subtracted only on transitions that the supplies
        drive.
-     - Characterisation (issue 3): signoff ``arcs`` energy items and a hand
-       calculation in the characteriser's tests.
+     - signoff ``arcs`` energy items on both cells at both corners, and in
+       ``tests/test_char.py`` a simulated transmission gate whose rising
+       output must not lose its load's CV2, with hand calculations of both
+       cases.
    * - 5
      - The static chain passed the complement after its second inverter, so
        CI=1 with P0=P1=P2=1 gave C3=0.
@@ -101,7 +111,9 @@ First review
      - high
      - RC extraction, and wins counted on one characterisation of our cells
        and the kit cells used, with the shipped Liberty printed beside.
-     - The study's table and its path check.
+     - Our characteriser reads only the rc netlist of ``signoff extract``
+       and fails without it (``tests/test_char.py``). The study's table and
+       its path check come with the study.
 
 Second review
 -------------
@@ -118,12 +130,15 @@ Second review
      - A pass cell's select arc is timed with ideal sources on its static
        inputs, so the resistance of the driver that holds the pass input is
        left out of the delay.
-     - Pass cells are to be characterised with each static pass input held by
-       sg13g2_inv_1, the weakest driver that the datasheet allows. The rule
-       stands beside the pass inputs in the generator source of
-       kawa_xor2tg_1.
-     - Open until characterisation (issue 3), listed as
-       ``review:pass_input_driver``.
+     - Pass cells were to be characterised with each static pass input held
+       by sg13g2_inv_1. A Liberty made that way is no longer the arc that
+       signoff's ``arcs`` re-simulates with ideal sources, so our Liberty
+       keeps ideal sources. The chain bench times two kawa_xor2tg_1 in
+       series with sg13g2_inv_1 on every input, and OpenSTA on our Liberty
+       was pessimistic on every row, because the gate-on input capacitance
+       loads each driver.
+     - Open as ``review:pass_input_driver``: one lightly loaded pass stage
+       behind a strong driver is not bounded yet.
    * - 2
      - The kit version of bypass16 is timed through a false ripple path that
        our carry cells don't show, which would fake a slack win.

@@ -1,4 +1,4 @@
-"""Command line: python -m kawa cells [CELL ...] | cases [CASE ...] | views."""
+"""Command line: python -m kawa cells [CELL ...] | cases [CASE ...] | liberty | verilog | views."""
 
 import argparse
 import concurrent.futures
@@ -52,17 +52,52 @@ def cells(root, names, out, jobs, folder=None):
 
 
 def views(root, out):
-    """Copy the built views onto the committed ones."""
+    """Copy the built views onto the committed ones: LEF and Verilog of each cell, Liberty of each corner."""
+    from .char import driver, spice
+    copies = []
     for name in cell_names(root):
-        built = out / "lef" / f"{name}.lef"
-        if not built.is_file():
-            raise SystemExit(f"{name}: no built LEF; run make cells first")
-        shutil.copyfile(built, root / "cells" / name / f"{name}.lef")
+        copies.append((out / "lef" / f"{name}.lef", root / "cells" / name / f"{name}.lef"))
+        copies.append((out / "verilog" / f"{name}.v", root / "cells" / name / f"{name}.v"))
+    for corner in spice.CORNERS:
+        library = f"{driver.LIBRARY}_{corner}.lib"
+        copies.append((out / "lib" / library, root / "lib" / library))
+    missing = [str(built.relative_to(root)) for built, _ in copies if not built.is_file()]
+    if missing:
+        raise SystemExit(f"views: not built yet: {', '.join(missing)}; run make cells liberty verilog first")
+    for built, committed in copies:
+        committed.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(built, committed)
+
+
+def liberty(root, out, jobs):
+    from .char import driver, spice
+    from .char.runs import CharError
+    try:
+        written = driver.characterise(root, cell_names(root), list(spice.CORNERS), out, jobs)
+    except (CharError, spice.SpiceError) as error:
+        print(f"liberty: FAILED: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path.relative_to(root)}")
+    return 0
+
+
+def verilog(root, out):
+    from .char import driver
+    from .char.verilog import VerilogError, write
+    try:
+        written = write(root, cell_names(root), out, driver.LIBRARY)
+    except VerilogError as error:
+        print(f"verilog: FAILED: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path.relative_to(root)}")
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kawa")
-    parser.add_argument("command", choices=("cells", "cases", "views"))
+    parser.add_argument("command", choices=("cells", "cases", "liberty", "verilog", "views"))
     parser.add_argument("names", nargs="*")
     parser.add_argument("--out", default="build")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
@@ -72,6 +107,10 @@ def main(argv=None):
     if args.command == "views":
         views(root, out)
         return 0
+    if args.command == "liberty":
+        return liberty(root, out, args.jobs)
+    if args.command == "verilog":
+        return verilog(root, out)
     if args.command == "cases":
         folder = root / "tests" / "cases"
         names = args.names or cell_names(root, CASES, folder)

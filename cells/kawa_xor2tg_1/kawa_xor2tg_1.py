@@ -3,11 +3,16 @@
 # Logic, written once here for the Verilog and Liberty views
 FUNCTION = {"Y": "A ^ B"}
 
-# Y is driven through the transmission gate from B and through the pair from A and AN. The
-# characterisation must hold each static pass input with sg13g2_inv_1, the weakest driver that the
-# datasheet allows on a pass input, because that driver's resistance is in series with the gate.
+# Y is driven through the transmission gate from B and through the pair from A and AN, so the
+# resistance of whatever drives a static pass input is in series with the gate. The Liberty holds
+# static inputs with ideal sources, as signoff's arcs re-simulates them; the chain bench (notes.md)
+# times the cell with every input held by sg13g2_inv_1 instead.
 PASS_OUTPUTS = ("Y",)
 PASS_INPUTS = ("A", "B")
+
+# Four sg13g2_inv_1 inputs (2.87 fF each at typ) and 5 fF of wire, in pF. The pass inputs' capacitance
+# is taken with the gate on and Y at this load, which their driver charges through the gate.
+MAX_CAPACITANCE = {"Y": 0.017}
 
 # No spare sites: the router closes the cell at the width that the placer proves.
 SPARE_SITES = 0

@@ -1,0 +1,240 @@
+"""The simulations of one cell at one corner: table runs, capacitance runs and leakage."""
+
+import dataclasses
+import shutil
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+from .measure import MeasureError
+from .spice import SpiceError
+
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)  # ns, input_net_transition
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)  # pF, total_output_net_capacitance
+RAMP = 1 / (measure.SLEW_HIGH - measure.SLEW_LOW)  # a straight ramp's full length over its 20 to 80% time
+CAPACITANCE_SLEW = 2  # index of the input slew at which pin capacitance is taken
+LEAD = 0.05  # ns before the first edge
+RESISTANCE = 50.0  # kohm, the slowest output that the first window allows for
+WIDENINGS = 3  # times a window is doubled for an output that has not settled
+STEPS = 100  # least time points an edge's window gets
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    netlist: Path
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    pass_outputs: tuple = ()
+    pass_inputs: tuple = ()
+    max_capacitance: tuple = ()  # ((output, pF), ...) for pass outputs
+
+    def limit(self, output):
+        return dict(self.max_capacitance).get(output)
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    slew: float  # ns
+    load: float  # pF
+    window: float  # ns for each edge
+
+    @property
+    def ramp(self):
+        return self.slew * RAMP
+
+    def times(self):
+        """Start of the rising edge, start of the falling edge and end of the run, in ns."""
+        rise = LEAD
+        fall = rise + self.window
+        return rise, fall, fall + self.window
+
+
+def first_window(slew, load):
+    return 0.1 + 2 * slew * RAMP + RESISTANCE * load
+
+
+def deck(cell, corner, pin, state, points, loads_on, title):
+    """One deck that runs every point: pin rises, then falls; the other inputs hold state."""
+    vdd = corner.vdd
+    lines = [spice.header(corner, title), f".include {cell.netlist.resolve()}",
+             f"xcell {' '.join(cell.ports)} {cell.name}",
+             f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0"]
+    held = dict(state)
+    for name in cell.inputs:
+        if name == pin:
+            lines.append(f"vin_{name} {name} 0 pwl(0 0 1 0)")
+        else:
+            lines.append(f"vin_{name} {name} 0 {vdd * held[name]:g}")
+    for output in cell.outputs:
+        lines.append(f"cload_{output} {output} 0 1f")
+    vectors = " ".join([f"v({pin})"] + [f"v({output})" for output in cell.outputs]
+                       + ["i(vvdd)"] + [f"i(vin_{name})" for name in cell.inputs])
+    lines += [".control", "set wr_singlescale"]
+    for index, point in enumerate(points):
+        rise, fall, end = point.times()
+        wave = [(0, 0), (rise, 0), (rise + point.ramp, vdd), (fall, vdd), (fall + point.ramp, 0), (end + 1, 0)]
+        lines.append(f"alter @vin_{pin.lower()}[pwl] = {spice.pwl((time * 1e-9, value) for time, value in wave)}")
+        for output in cell.outputs:
+            load = loads_on(output, point)
+            lines.append(f"alter cload_{output.lower()} = {load * 1e-12:.6e}")
+        step = point.window / STEPS
+        lines.append(f"tran {step * 1e-9:.6e} {(end + step) * 1e-9:.6e} 0 {step * 1e-9:.6e}")
+        lines.append(f"wrdata p{index}.txt {vectors}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def switching(cell, function, pin, state):
+    """Outputs that pin switches with the other inputs at state, each with its sense."""
+    held = dict(state)
+    found = {}
+    for output in cell.outputs:
+        expression = function.outputs[output]
+        low, high = expression.value({**held, pin: 0}), expression.value({**held, pin: 1})
+        if low != high:
+            found[output] = high
+    return found
+
+
+def measure_point(cell, corner, pin, state, senses, point, data):
+    """Timing of every switching output and the charges of both edges at one point."""
+    vdd = corner.vdd
+    time = data[:, 0] * 1e9
+    column = {name: index + 1 for index, name in enumerate([pin] + list(cell.outputs))}
+    supply = len(cell.outputs) + 2
+    sources = {name: supply + 1 + index for index, name in enumerate(cell.inputs)}
+    rise, fall, end = point.times()
+    result = {"slew": point.slew, "load": point.load, "edges": {}}
+    for edge, start, stop in (("rise", rise, fall), ("fall", fall, end)):
+        input_middle = start + point.ramp * measure.DELAY_LEVEL
+        outputs = {}
+        for output, positive in senses.items():
+            rising = positive == (edge == "rise")
+            values = data[:, column[output]]
+            if not measure.settled(time, values, vdd if rising else 0.0, vdd, stop):
+                return None
+            middle, transition = measure.edge(time, values, vdd, rising, start, stop)
+            outputs[output] = {"rising": rising, "delay": middle - input_middle, "transition": transition}
+        current = -data[:, supply]
+        drawn = measure.charge(time, current, start, stop)
+        leakage = (float(np.interp(start, time, current)) + float(np.interp(stop, time, current))) / 2 * (stop - start)
+        delivered = {name: measure.charge(time, -data[:, index], start, stop) for name, index in sources.items()}
+        result["edges"][edge] = {
+            "outputs": outputs,
+            "supply_charge": (drawn - leakage) * 1e-9,  # C, beyond leakage
+            "input_charge": {name: value * 1e-9 for name, value in delivered.items()},
+        }
+    return result
+
+
+def table_run(cell, function, corner, pin, state, folder, slews=SLEWS, loads=LOADS):
+    """Every (slew, load) point of one pin and side state, both edges, in one ngspice process."""
+    senses = switching(cell, function, pin, state)
+    if not senses:
+        raise CharError(f"{cell.name}: {pin} switches no output with {state}")
+    folder = Path(folder)
+    points = {(i, j): Point(slew, load, first_window(slew, load))
+              for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+    results = {}
+    runs, seconds = 0, 0.0
+    for widening in range(WIDENINGS + 1):
+        pending = [key for key in points if key not in results]
+        if not pending:
+            break
+        title = f"{cell.name} {pin} with {' '.join(f'{n}={v}' for n, v in state) or 'no side input'}"
+        text = deck(cell, corner, pin, state, [points[key] for key in pending], lambda output, point: point.load, title)
+        run_folder = folder / f"pass{widening}"
+        if run_folder.exists():
+            shutil.rmtree(run_folder)
+        started = time.perf_counter()
+        spice.run(run_folder, text)
+        seconds += time.perf_counter() - started
+        runs += len(pending)
+        for index, key in enumerate(pending):
+            path = run_folder / f"p{index}.txt"
+            data = spice.read_data(path, 2 + len(cell.outputs) + len(cell.inputs))
+            try:
+                measured = measure_point(cell, corner, pin, state, senses, points[key], data)
+            except MeasureError as error:
+                raise CharError(f"{run_folder}/p{index}: {error}") from None
+            path.unlink()
+            if measured is None:
+                point = points[key]
+                points[key] = Point(point.slew, point.load, point.window * 2)
+            else:
+                results[key] = measured
+    unsettled = [key for key in points if key not in results]
+    if unsettled:
+        i, j = unsettled[0]
+        raise CharError(f"{cell.name} {pin} {state}: an output has not settled at slew {slews[i]} ns, load "
+                        f"{loads[j]} pF after {WIDENINGS} widenings")
+    return {"pin": pin, "state": state, "senses": senses, "points": results, "transients": runs, "seconds": seconds}
+
+
+def capacitance_run(cell, function, corner, folder):
+    """Charge over swing of every input in every side state, at one slew. A pass input is measured with
+    every pass output at its max_capacitance, so that the state with the gate on carries the load."""
+    slew = SLEWS[CAPACITANCE_SLEW]
+    results, runs = {}, 0
+    for pin in cell.inputs:
+        others = [name for name in cell.inputs if name != pin]
+        for state in function.states(others):
+            def load(output, point, pin=pin):
+                limit = cell.limit(output)
+                if pin in cell.pass_inputs and output in cell.pass_outputs and limit is not None:
+                    return limit
+                return LOADS[0]
+            largest = max(load(output, None) for output in cell.outputs)
+            point = Point(slew, largest, first_window(slew, largest))
+            tag = "_".join(f"{n}{v}" for n, v in state) or "alone"
+            run_folder = Path(folder) / f"{pin}_{tag}"
+            text = deck(cell, corner, pin, state, [point], load, f"{cell.name} capacitance of {pin}")
+            spice.run(run_folder, text)
+            runs += 1
+            data = spice.read_data(run_folder / "p0.txt", 2 + len(cell.outputs) + len(cell.inputs))
+            time = data[:, 0] * 1e9
+            index = 2 + len(cell.outputs) + 1 + cell.inputs.index(pin)
+            rise, fall, end = point.times()
+            try:
+                up = measure.charge(time, -data[:, index], rise, fall) * 1e-9
+                down = -measure.charge(time, -data[:, index], fall, end) * 1e-9
+            except MeasureError as error:
+                raise CharError(f"{run_folder}: {error}") from None
+            results[pin, state] = {"rise": up / corner.vdd, "fall": down / corner.vdd}  # F
+    return results, runs
+
+
+def leakage_run(cell, function, corner, folder):
+    """Power that every source gives in each input state, from one operating point each."""
+    vdd = corner.vdd
+    states = list(function.states())
+    lines = [spice.header(corner, f"{cell.name} leakage"), f".include {cell.netlist.resolve()}",
+             f"xcell {' '.join(cell.ports)} {cell.name}", f"vvdd VDD 0 {vdd:g}", "vvss VSS 0 0"]
+    lines += [f"vin_{name} {name} 0 0" for name in cell.inputs]
+    lines += [".control"]
+    for index, state in enumerate(states):
+        for name, value in state:
+            lines.append(f"alter vin_{name.lower()} dc = {vdd * value:g}")
+        lines.append("op")
+        currents = " ".join(f"$&i(vin_{name.lower()})" for name in cell.inputs)
+        lines.append(f"echo leakage {index} $&i(vvdd) {currents}")
+    lines += ["quit", ".endc", ".end", ""]
+    log = spice.run(Path(folder), "\n".join(lines))
+    found = spice.read_echo(log, "leakage", 1 + len(cell.inputs))
+    if sorted(found) != list(range(len(states))):
+        raise CharError(f"{cell.name}: the leakage run printed {len(found)} of {len(states)} states")
+    results = {}
+    for index, state in enumerate(states):
+        supply, *inputs = found[index]
+        power = -supply * vdd - sum(current * vdd * value for current, (_, value) in zip(inputs, state))
+        results[state] = power  # W
+    return results, len(states)

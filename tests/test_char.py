@@ -1,0 +1,346 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from kawa.char import driver, library, logic, measure, runs, spice, verilog
+from kawa.char.logic import LogicError
+from kawa.char.measure import MeasureError
+from kawa.char.runs import CharError
+from kawa.char.spice import SpiceError
+
+from conftest import CASES, ROOT
+
+TYPICAL = spice.CORNERS["typ_1p20V_25C"]
+KIT_LIBERTY = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+
+SWITCH = runs.Cell("kawa_case_switch", CASES / "char_switch.spice", ("Y", "A", "VDD", "VSS"), ("A",), ("Y",))
+PASS = runs.Cell("kawa_case_pass", CASES / "char_pass.spice", ("Y", "A", "B", "VDD", "VSS"), ("A", "B"), ("Y",),
+                 ("Y",), ("A",), (("Y", 0.02),))
+
+
+# function and arcs
+def test_precedence_follows_python():
+    expression = logic.parse("A | B & ~C ^ D")
+    for values in range(16):
+        state = {name: bool(values >> index & 1) for index, name in enumerate("ABCD")}
+        expected = state["A"] | (state["B"] & (not state["C"])) ^ state["D"]
+        assert expression.value(state) == expected
+
+
+def test_liberty_and_verilog_forms():
+    expression = logic.parse("(A & B) | ~CI")
+    assert expression.liberty() == "((A*B)+!CI)"
+    assert expression.verilog() == "((A & B) | ~CI)"
+
+
+@pytest.mark.parametrize("text", ["A &", "(A | B", "A B", "A $ B", "", "& A"])
+def test_garbled_function_fails(text):
+    with pytest.raises(LogicError):
+        logic.parse(text)
+
+
+def test_function_with_an_unknown_pin_fails():
+    with pytest.raises(LogicError, match="D is not an input"):
+        logic.Function({"Y": "A ^ D"}, ["A", "B"])
+
+
+def test_xor_arcs_and_senses():
+    function = logic.Function({"Y": "A ^ B"}, ["A", "B"])
+    arcs = function.arcs()
+    assert len(arcs) == 4
+    assert {(arc.pin, arc.when, arc.positive) for arc in arcs} == {
+        ("A", "!B", True), ("A", "B", False), ("B", "!A", True), ("B", "A", False)}
+    assert function.senses("Y", "A") == "non_unate"
+
+
+def test_full_adder_arcs():
+    function = logic.Function({"CO": "(A & B) | (A & CI) | (B & CI)", "S": "A ^ B ^ CI"}, ["A", "B", "CI"])
+    arcs = function.arcs()
+    assert sum(arc.output == "CO" for arc in arcs) == 6
+    assert sum(arc.output == "S" for arc in arcs) == 12
+    assert function.senses("CO", "A") == "positive_unate"
+    assert function.senses("S", "CI") == "non_unate"
+
+
+# waveform measurement
+def test_crossing_takes_the_last_pass_of_a_glitch():
+    time = [0, 1, 2, 3, 4]
+    values = [0, 1, 0, 1, 1]
+    assert measure.crossing(time, values, 0.5, True) == pytest.approx(2.5)
+
+
+def test_crossing_missing_fails():
+    with pytest.raises(MeasureError, match="no rise"):
+        measure.crossing([0, 1, 2], [0, 0.4, 0.45], 0.5, True)
+
+
+def test_settled_limit_on_both_sides():
+    time = [0.0, 1.0]
+    assert measure.settled(time, [1.2, 1.2 - 0.0119], 1.2, 1.2, 1.0)
+    assert not measure.settled(time, [1.2, 1.2 - 0.0121], 1.2, 1.2, 1.0)
+
+
+def test_charge_of_a_constant_current():
+    time = np.linspace(0, 10, 11)
+    assert measure.charge(time, np.full(11, 2.0), 2.5, 7.5) == pytest.approx(10.0)
+    with pytest.raises(MeasureError):
+        measure.charge(time, np.full(11, 2.0), 5, 11)
+
+
+# ngspice output
+def test_garbled_data_line_fails(tmp_path):
+    path = tmp_path / "p0.txt"
+    path.write_text(" 0.0 1.2 0.0\n 1e-12 1.2 nan-ish\n")
+    with pytest.raises(SpiceError, match="can't read"):
+        spice.read_data(path, 2)
+
+
+def test_short_data_line_fails(tmp_path):
+    path = tmp_path / "p0.txt"
+    path.write_text(" 0.0 1.2 0.0\n 1e-12 1.2\n")
+    with pytest.raises(SpiceError, match="columns"):
+        spice.read_data(path, 2)
+
+
+def test_missing_data_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no p0.txt"):
+        spice.read_data(tmp_path / "p0.txt", 2)
+
+
+def test_garbled_echo_line_fails():
+    with pytest.raises(SpiceError):
+        spice.read_echo("leakage 0 1e-9 2e-9\nleakage 1 oops 3e-9\n", "leakage", 2)
+    with pytest.raises(SpiceError):
+        spice.read_echo("leakage 0 1e-9 2e-9\nleakage 0 1e-9 2e-9\n", "leakage", 2)
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    deck = "\n".join([spice.header(TYPICAL, "broken"), ".include no_such_netlist.spice", "x0 a b no_such_cell",
+                      ".tran 1p 10p", ".end", ""])
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        spice.run(tmp_path / "broken", deck)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharError, match="no extracted netlist"):
+        driver.description(ROOT, "kawa_xor2tg_1", tmp_path)
+
+
+def test_nokit_pdk_root_fails(monkeypatch, tmp_path):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SpiceError, match="holds no ihp-sg13g2"):
+        spice.header(TYPICAL, "nokit")
+
+
+# hand calculation: an ideal switch into R and C, 10 kohm up and 4 kohm down
+@pytest.fixture(scope="module")
+def switch_run(tmp_path_factory):
+    function = logic.Function({"Y": "~A"}, ["A"])
+    return runs.table_run(SWITCH, function, TYPICAL, "A", (), tmp_path_factory.mktemp("switch"),
+                          slews=(0.0186,), loads=(0.0234, 0.108))
+
+
+@pytest.mark.parametrize("load_index", [0, 1])
+def test_switch_delay_is_0693_rc_for_each_edge(switch_run, load_index):
+    point = switch_run["points"][0, load_index]
+    load = point["load"]
+    rising_output = point["edges"]["fall"]["outputs"]["Y"]
+    falling_output = point["edges"]["rise"]["outputs"]["Y"]
+    assert rising_output["rising"] and not falling_output["rising"]
+    assert rising_output["delay"] == pytest.approx(math.log(2) * 10 * load, rel=0.02)
+    assert falling_output["delay"] == pytest.approx(math.log(2) * 4 * load, rel=0.02)
+    assert rising_output["transition"] == pytest.approx(math.log(4) * 10 * load, rel=0.02)
+    assert falling_output["transition"] == pytest.approx(math.log(4) * 4 * load, rel=0.02)
+
+
+def test_switch_tables_put_each_edge_in_its_place(switch_run):
+    tables = library.arc_tables(switch_run, "Y", (1, 2))
+    rise, fall = tables["rise"][0][0], tables["fall"][0][0]
+    assert rise[1] == pytest.approx(math.log(2) * 10 * 0.108, rel=0.02)
+    assert fall[1] == pytest.approx(math.log(2) * 4 * 0.108, rel=0.02)
+
+
+def test_output_that_never_settles_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "RESISTANCE", 0.001)
+    monkeypatch.setattr(runs, "WIDENINGS", 1)
+    function = logic.Function({"Y": "~A"}, ["A"])
+    with pytest.raises(CharError, match="not settled .* after 1 widenings"):
+        runs.table_run(SWITCH, function, TYPICAL, "A", (), tmp_path, slews=(0.0186,), loads=(0.3,))
+
+
+def test_one_widening_more_settles(tmp_path, monkeypatch):
+    # 3 ns pull-up constant: 12.2 ns is short of the 13.8 ns to 1%, twice that is enough
+    monkeypatch.setattr(runs, "RESISTANCE", 40.0)
+    function = logic.Function({"Y": "~A"}, ["A"])
+    result = runs.table_run(SWITCH, function, TYPICAL, "A", (), tmp_path, slews=(0.0186,), loads=(0.3,))
+    assert result["transients"] == 2
+
+
+# energy of a pass transition
+@pytest.fixture(scope="module")
+def pass_point(tmp_path_factory):
+    function = logic.Function({"Y": "A & B"}, ["A", "B"])
+    result = runs.table_run(PASS, function, TYPICAL, "A", (("B", 1),), tmp_path_factory.mktemp("pass"),
+                            slews=(0.0186,), loads=(0.0234,))
+    return result["points"][0, 0]
+
+
+def test_pass_output_load_is_not_taken_from_the_supplies(pass_point):
+    load_energy = 0.0234 * TYPICAL.vdd ** 2  # pJ
+    rise = library.internal_energy(pass_point, "rise", TYPICAL.vdd, PASS.pass_outputs)
+    fall = library.internal_energy(pass_point, "fall", TYPICAL.vdd, PASS.pass_outputs)
+    assert sum(pass_point["edges"]["rise"]["input_charge"].values()) > 0.9 * 0.0234e-12 * TYPICAL.vdd
+    assert abs(rise) < 0.1 * load_energy
+    assert abs(rise + fall) < 0.05 * load_energy
+
+
+def point(supply, inputs, load=0.01, rising=True):
+    return {"load": load, "edges": {"rise": {"supply_charge": supply, "input_charge": inputs,
+                                             "outputs": {"Y": {"rising": rising}}}}}
+
+
+def test_driven_rise_takes_off_the_load():
+    energy = library.internal_energy(point(30e-15, {"A": 2e-15}), "rise", 1.2, ())
+    assert energy == pytest.approx((30e-15 * 1.2 - 10e-15 * 1.44) * 1e12)
+
+
+def test_pass_rise_keeps_the_supply_energy():
+    inputs = {"A": 15e-15, "B": 0.0}
+    assert library.internal_energy(point(2e-15, inputs), "rise", 1.2, ("Y",)) == pytest.approx(2.4e-3)
+    assert library.internal_energy(point(16e-15, inputs), "rise", 1.2, ("Y",)) == pytest.approx(
+        (16e-15 * 1.2 - 10e-15 * 1.44) * 1e12)
+
+
+def test_falling_output_keeps_the_supply_energy():
+    energy = library.internal_energy(point(5e-15, {"A": 1e-15}, rising=False), "rise", 1.2, ())
+    assert energy == pytest.approx(6e-3)
+
+
+# slowest side state
+def test_worst_takes_each_point_from_either_state():
+    first = [[1.0, 5.0], [3.0, 2.0]]
+    second = [[2.0, 4.0], [1.0, 6.0]]
+    assert library.worst([first, second]) == [[2.0, 5.0], [3.0, 6.0]]
+    assert library.worst([second, first]) == [[2.0, 5.0], [3.0, 6.0]]
+    with pytest.raises(library.LibraryError):
+        library.worst([])
+
+
+def synthetic_run(pin, state, positive, delays):
+    """A table run of one point whose rise and fall delays are given."""
+    edges = {}
+    for edge, delay in zip(("rise", "fall"), delays):
+        rising = positive == (edge == "rise")
+        edges[edge] = {"outputs": {"Y": {"rising": rising, "delay": delay, "transition": delay / 2}},
+                       "supply_charge": 1e-15, "input_charge": {"A": 0.0, "B": 0.0}}
+    return {"pin": pin, "state": state, "senses": {"Y": positive},
+            "points": {(0, 0): {"slew": 0.1, "load": 0.01, "edges": edges}}}
+
+
+def test_non_unate_groups_and_default():
+    function = logic.Function({"Y": "A ^ B"}, ["A", "B"])
+    cell = runs.Cell("kawa_case_xor", Path("none"), ("Y", "A", "B", "VDD", "VSS"), ("A", "B"), ("Y",))
+    made = [synthetic_run("A", (("B", 0),), True, (0.10, 0.30)), synthetic_run("A", (("B", 1),), False, (0.20, 0.25)),
+            synthetic_run("B", (("A", 0),), True, (0.11, 0.12)), synthetic_run("B", (("A", 1),), False, (0.13, 0.14))]
+    for order in (made, made[::-1]):
+        timing, power = library.groups(function, cell, order, 1.2, (1, 1))
+        by_when = {(group.pin, group.when): group for group in timing["Y"]}
+        assert set(by_when) == {("A", "!B"), ("A", "B"), ("A", ""), ("B", "!A"), ("B", "A"), ("B", "")}
+        assert by_when["A", "!B"].sense == "positive_unate" and by_when["A", "B"].sense == "negative_unate"
+        # A rising with B=0 raises Y in 0.10; A falling with B=1 raises Y in 0.25
+        assert by_when["A", "!B"].delay.rise == [[0.10]] and by_when["A", "B"].delay.rise == [[0.25]]
+        assert by_when["A", ""].delay.rise == [[0.25]] and by_when["A", ""].delay.fall == [[0.30]]
+        assert by_when["A", ""].sense == "non_unate"
+        assert len(power["Y"]) == 6
+
+
+def test_missing_state_run_fails():
+    function = logic.Function({"Y": "A ^ B"}, ["A", "B"])
+    cell = runs.Cell("kawa_case_xor", Path("none"), ("Y", "A", "B", "VDD", "VSS"), ("A", "B"), ("Y",))
+    made = [synthetic_run("A", (("B", 0),), True, (0.1, 0.3))]
+    with pytest.raises(library.LibraryError, match="no run of A with B"):
+        library.groups(function, cell, made, 1.2, (1, 1))
+
+
+def test_capacitance_takes_the_greatest_state_in_either_order():
+    cell = runs.Cell("kawa_case_xor", Path("none"), ("Y", "A", "B", "VDD", "VSS"), ("A",), ("Y",))
+    low, high = {"rise": 5e-15, "fall": 7e-15}, {"rise": 9e-15, "fall": 6e-15}
+    for measured in ({("A", (("B", 0),)): low, ("A", (("B", 1),)): high},
+                     {("A", (("B", 1),)): high, ("A", (("B", 0),)): low}):
+        pins = library.capacitances(cell, measured)
+        assert pins["A"]["rise"] == pytest.approx(0.009) and pins["A"]["fall"] == pytest.approx(0.007)
+        assert pins["A"]["rise_range"] == pytest.approx((0.005, 0.009))
+        assert pins["A"]["capacitance"] == pytest.approx(0.008)
+
+
+# Liberty and Verilog
+def test_grids_and_units_follow_the_kit():
+    text = (spice.pdk_root().parent / KIT_LIBERTY).read_text()
+    template = text[text.index("lu_table_template (TIMING_DELAY_7x7ds1)"):]
+    template = template[:template.index("}")]
+    assert 'index_1 ("' + ", ".join(f"{value:g}" for value in runs.SLEWS) + '");' in template
+    assert 'index_2 ("' + ", ".join(f"{value:g}" for value in runs.LOADS) + '");' in template
+    ours = driver.render(TYPICAL, [])
+    for line in ("capacitive_load_unit (1,pf);", 'time_unit : "1ns";', 'leakage_power_unit : "1pW";',
+                 "slew_lower_threshold_pct_rise : 20;", "slew_upper_threshold_pct_fall : 80;",
+                 "input_threshold_pct_rise : 50;", "output_threshold_pct_fall : 50;"):
+        assert line in text and line in ours
+
+
+def synthetic_view():
+    function = logic.Function({"Y": "A ^ B"}, ["A", "B"])
+    cell = runs.Cell("kawa_case_xor", Path("none"), ("Y", "A", "B", "VDD", "VSS"), ("A", "B"), ("Y",),
+                     ("Y",), ("A", "B"), (("Y", 0.017),))
+    made = [synthetic_run("A", (("B", 0),), True, (0.10, 0.30)), synthetic_run("A", (("B", 1),), False, (0.20, 0.25)),
+            synthetic_run("B", (("A", 0),), True, (0.11, 0.12)), synthetic_run("B", (("A", 1),), False, (0.13, 0.14))]
+    for run in made:
+        run["points"] = {(i, j): run["points"][0, 0] for i in range(7) for j in range(7)}
+    entry = {"table": made,
+             "capacitance": {(pin, state): {"rise": 6e-15, "fall": 5e-15} for pin, state in
+                             [("A", (("B", 0),)), ("A", (("B", 1),)), ("B", (("A", 0),)), ("B", (("A", 1),))]},
+             "leakage": {state: 1e-10 for state in function.states()}}
+    return driver.cell_view(cell, function, TYPICAL, entry, 10.8864)
+
+
+def test_rendered_liberty_reads_back():
+    text = driver.render(TYPICAL, [synthetic_view()])
+    assert text.startswith("/* Generated by make liberty")
+    parsed = parse_liberty(text)
+    cell = parsed.get_groups("cell")[0]
+    pins = {verilog.text_value(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert float(pins["Y"]["max_capacitance"]) == pytest.approx(0.017)
+    assert float(pins["A"]["capacitance"]) == pytest.approx(0.0055)
+    assert len(pins["Y"].get_groups("timing")) == 6
+    assert len(cell.get_groups("leakage_power")) == 4
+    lines = verilog.specify_lines(cell, "kawa_case_xor")
+    assert "    if (!B) (A +=> Y) = (0.1000, 0.3000);" in lines
+    assert "    if (B) (A -=> Y) = (0.2500, 0.2000);" in lines
+    assert "    ifnone (A => Y) = (0.2500, 0.3000);" in lines
+
+
+def test_verilog_without_liberty_fails(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="no Liberty"):
+        verilog.write(ROOT, ["kawa_xor2tg_1"], tmp_path, driver.LIBRARY)
+
+
+def test_garbled_liberty_fails(tmp_path):
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"{driver.LIBRARY}_{verilog.CORNER}.lib").write_text("library (x) { cell (y) { ")
+    with pytest.raises(verilog.VerilogError, match="can't read"):
+        verilog.write(ROOT, ["kawa_xor2tg_1"], tmp_path, driver.LIBRARY)
+
+
+def test_committed_liberty_holds_the_pass_output_limit():
+    for corner in spice.CORNERS:
+        parsed = parse_liberty((ROOT / "lib" / f"{driver.LIBRARY}_{corner}.lib").read_text())
+        cells = {verilog.text_value(group.args[0]): group for group in parsed.get_groups("cell")}
+        limits = {}
+        for name, cell in cells.items():
+            for pin in cell.get_groups("pin"):
+                if verilog.text_value(pin["direction"]) == "output":
+                    limits[name, verilog.text_value(pin.args[0])] = float(pin["max_capacitance"])
+        assert limits == {("kawa_xor2tg_1", "Y"): 0.017, ("kawa_fa_1", "CO"): 0.3, ("kawa_fa_1", "S"): 0.3}

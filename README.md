@@ -5,7 +5,9 @@ kawa-carry is a small library of adder and carry cells for the IHP SG13G2 kit
 build multiply-accumulate datapaths. Every cell starts as a CDL schematic. Our
 generator places the transistors with Z3, routes Metal1 and Metal2 with OR-Tools
 CP-SAT and draws the layout with klayout.db on a template that abuts the kit's
-sg13g2_stdcell rows. The LEF is written from the drawn layout.
+sg13g2_stdcell rows. The LEF is written from the drawn layout, and the Liberty
+and Verilog come from our own ngspice runs on the netlist that `signoff extract`
+writes for each cell.
 
 | Cell | Function | Devices | Sites |
 |---|---|---|---|
@@ -14,7 +16,13 @@ sg13g2_stdcell rows. The LEF is written from the drawn layout.
 
 The library's cells are the ones that signoff/kawa_carry.toml lists, and `make`
 builds exactly those. doc/template.md gives the template and each cell's
-solver limits.
+solver limits, and doc/characterisation.md the method of the Liberty.
+
+| View | Committed at | Built at | Made by |
+|---|---|---|---|
+| LEF | cells/CELL/CELL.lef | build/lef/ | `make cells` |
+| Liberty, typical and slow | lib/kawa_carry_typ_1p20V_25C.lib, lib/kawa_carry_slow_1p08V_125C.lib | build/lib/ | `make liberty` |
+| Verilog | cells/CELL/CELL.v | build/verilog/ | `make verilog`, delays from the typical Liberty |
 
 The plan for the rest of the library, the routed block and the synthesis study
 is in signoff/pending until each part is built.
@@ -24,18 +32,20 @@ is in signoff/pending until each part is built.
 Two commands do all of the set-up on a fresh machine:
 
 ```
-make        # builds every cell from source and copies the built views onto the committed ones
+make        # builds and characterises every cell and copies the built views onto the committed ones
 make test   # runs the tests
 ```
 
 Both need `PDK_ROOT` to name the folder that holds `ihp-sg13g2`. The first run
 makes a Python virtual environment in `.venv` from `requirements.txt`. `make
-signoff` builds the cells, places and routes the probe block of flow/probe with
+signoff` builds and characterises the cells under build/, places and routes the probe block of flow/probe with
 OpenROAD from the committed LEFs (`make probe`, which needs `FLOW_HOME` to name
 the flow folder of OpenROAD-flow-scripts) and runs the sign-off, which is what
 CI (`.ci/run`) does after the tests. `make cases` then builds the generator's own layout
 cases from `tests/cases` and has the kit's deck judge them (drc, lvs, lef and
 abutment) under `signoff/kawa_cases.toml`. doc/template.md lists the cases.
+`make chain` runs the chain bench of kawa_xor2tg_1 (cells/kawa_xor2tg_1/notes.md)
+on the built cells.
 
 ## Sign-off
 
@@ -54,4 +64,5 @@ reason, and CI prints that list.
 | make, patch, git, python3-venv | Debian packages, installed by .ci/run |
 | IHP SG13G2 kit (rule tables, cells, models), which states no release number of its own | the machine's `PDK_ROOT` |
 | signoff, with the KLayout, Magic, Netgen, ngspice, OpenSTA and Yosys that it runs | installed on the machine |
+| ngspice 45 for the characteriser, OpenSTA (`sta`) for the chain bench | the same installation, on `PATH` |
 | OpenROAD, and the ihp-sg13g2 platform and stream-out scripts of OpenROAD-flow-scripts | installed on the machine (`FLOW_HOME`) |

@@ -1,8 +1,94 @@
 # Characterisation and CI time
 
-The characteriser (kawa/char/) is not built yet, so this page holds only the
-CI run time that each issue measures. The plan budgets 60 minutes on two
-cores, and we plan for 45.
+Our Liberty and Verilog come from kawa/char/, a Python driver around ngspice 45.
+It simulates the netlist that `signoff extract` writes for each cell with
+parasitics = "rc", which is the netlist that signoff's own arcs and logic
+checks simulate. `make liberty` runs it at both corners, and `make verilog`
+then writes the Verilog models from the typical Liberty.
+
+| Corner | Models | VDD | Temperature |
+|---|---|---|---|
+| typ_1p20V_25C | cornerMOSlv.lib mos_tt | 1.20 V | 25 C |
+| slow_1p08V_125C | cornerMOSlv.lib mos_ss | 1.08 V | 125 C |
+
+## Method
+
+Units, thresholds and index grids are the kit's: 50% delay, 20 to 80%
+transition, seven input transitions from 0.0186 to 2.5074 ns and seven loads
+from 0.001 to 0.3 pF, in ns, pF, pW and pJ. An input is a straight ramp whose
+full swing takes the transition over 0.6, which is also how signoff drives
+it. tests/test_char.py holds the grids and units to the kit's typical
+Liberty.
+
+The function in the generator source gives every arc. For each input pin and
+each state of the other inputs in which that pin switches an output, one
+ngspice process runs the whole 7 by 7 table. In each transient the pin rises
+and then falls, so both edges come from one run, and each edge gets a window
+of 0.1 ns plus two ramps plus 50 kohm times the load. An output that has not
+settled within 1% of its rail at the end of a window is run again with the
+window doubled, at most three times, and after that the cell fails. The
+waveforms go to Python, which takes the last crossing of each threshold with
+linear interpolation and integrates currents by the trapezoid rule. The
+simulator runs Gear integration with reltol 1e-3 and trtol 0.1 and at least
+100 time points an edge. Each ngspice process runs one thread, and a pool runs
+as many processes as the machine has cores, each in a run folder of its own
+under build/char/.
+
+**Side states.** Our cells have at most three inputs, so every sensitising
+state of a non-unate arc gets its own `when` group with its own sense and
+`sdf_cond`, and the arc's default group takes at each table point the
+greatest delay and transition over those states. A unate arc with several
+side states (A to CO of kawa_fa_1, with B and CI unequal) is one group that
+takes the greatest over its states at each point. Every state of these cells
+is needed for the S tables anyway, so no state is screened out yet. Classes
+of states and screening at five points come with the nine-input carry slice.
+
+**Energy.** The internal energy of an edge is the charge drawn from VDD
+beyond leakage, times VDD. The leakage current is the mean of the settled
+currents before and after the edge, times the window. The load's CV2 is
+taken off only for an output that rises while the supplies deliver more
+charge than the inputs do. A restoring output's load always comes from VDD,
+but a pass output's comes through an input (B rising with A low charges Y of
+kawa_xor2tg_1 from B's source), and taking CV2 off there gave the negative
+energy of design review row 4. An event that switches both CO and S of
+kawa_fa_1 puts its whole energy in both pins' groups, which is how signoff's
+arcs check reads them. Each group's default is the mean over its states.
+
+**Leakage** is the power that every source gives (VDD and the inputs) at the
+operating point of each input state, and the cell's figure is their mean.
+
+**Pin capacitance** is charge over swing at 0.174 ns, the greatest over side
+states for rise and for fall, with the range beside, and their mean as
+`capacitance`. A pass input is measured with each pass output at its
+max_capacitance, so that in the state with the gate on it carries the load
+that its driver charges through the gate (design review row 3). The
+generator source sets max_capacitance for every pass output. Y of
+kawa_xor2tg_1 takes 17 fF (four sg13g2_inv_1 inputs at 2.87 fF and 5 fF of
+wire), and a restoring output takes 0.3 pF, the end of the grid.
+
+**Static inputs** are ideal sources, which is what a Liberty arc means and
+how signoff's arcs check simulates it. The chain bench of kawa_xor2tg_1
+(cells/kawa_xor2tg_1/notes.md) times two cascaded XORs with every input held
+or driven by sg13g2_inv_1 against OpenSTA on our Liberty.
+
+**Verilog.** Each model takes its function from the generator source and one
+specify line per Liberty timing group: `if` for a `when` group, `ifnone` for
+the default of a non-unate arc, and the cell_rise and cell_fall of the
+typical corner at 0.0966 ns and 0.0234 pF.
+
+## Where signoff and the specification differ
+
+signoff's arcs check takes pin capacitance with 1 fF on the output, so for
+the pass inputs A and B of kawa_xor2tg_1 it finds 5.6 to 10.9 fF where our
+Liberty gives 19.3 to 22.9 fF. Those four items stand in signoff/pending with
+a 'tool:' reason. In their place the bench pass_capacitance re-simulates the
+gate-on figure at both corners with ngspice's own integration, and our own
+specification row pass_capacitance_error in signoff/kawa_carry.toml holds the
+Liberty within 2% of it.
+
+## Transients and time
+
+RUNS
 
 ## CI run time
 
