@@ -64,7 +64,7 @@ cases: $(VENV)/done
 	$(PY) -m kawa cases --jobs $(JOBS)
 	signoff run signoff/kawa_cases.toml --only drc,lvs,lef,abutment
 
-# Two kawa_xor2tg_1 in series, timed by ngspice and by OpenSTA from the built Liberty
+# kawa_xor2tg_1 in two paths with kit drivers, timed by ngspice and by OpenSTA from the built Liberty
 chain:
 	$(PY) benches/chain.py
 

@@ -136,9 +136,11 @@ Second review
        keeps ideal sources. The chain bench times two kawa_xor2tg_1 in
        series with sg13g2_inv_1 on every input, and OpenSTA on our Liberty
        was pessimistic on every row, because the gate-on input capacitance
-       loads each driver.
-     - Open as ``review:pass_input_driver``: one lightly loaded pass stage
-       behind a strong driver is not bounded yet.
+       loads each driver. One kawa_xor2tg_1 behind sg13g2_buf_4, with B held
+       by sg13g2_inv_1, reads up to 11.4% fast from A to Y at the slow
+       corner.
+     - Open as ``review:pass_input_driver``: a single pass stage behind a
+       strong driver is not bounded.
    * - 2
      - The kit version of bypass16 is timed through a false ripple path that
        our carry cells don't show, which would fake a slack win.

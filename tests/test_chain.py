@@ -8,20 +8,28 @@ from conftest import CASES, ROOT
 sys.path.insert(0, str(ROOT / "benches"))
 
 import chain  # noqa: E402
-from chain import ChainError, Row  # noqa: E402
+from chain import CHAIN, STAGE, ChainError, Row  # noqa: E402
 
 GOOD = CASES / "chain_sta_good.txt"
 KEYS = [("b01", "rise", "y2"), ("b01", "fall", "restored")]
+STAGE_REPORT = CASES / "chain_sta_stage.txt"
+STAGE_KEYS = [("b1", "fall", "y"), ("b0", "rise", "restored")]
+BUFFER_ROW = "   0.10840    0.10840 v strong/X (sg13g2_buf_4)\n"
 
 
-def expected(keys=KEYS):
-    every = chain.expected_reports()
+def expected(keys=KEYS, bench=CHAIN):
+    every = chain.expected_reports(bench)
     return {key: every[key] for key in keys}
 
 
 # OpenSTA reports
 def test_good_report():
-    assert chain.read_reports(GOOD.read_text(), expected()) == {KEYS[0]: 0.20870, KEYS[1]: 0.52427}
+    assert chain.read_reports(CHAIN, GOOD.read_text(), expected()) == {KEYS[0]: 0.20870, KEYS[1]: 0.52427}
+
+
+def test_stage_report_takes_y_from_a():
+    found = chain.read_reports(STAGE, STAGE_REPORT.read_text(), expected(STAGE_KEYS, STAGE))
+    assert found == pytest.approx({STAGE_KEYS[0]: 0.13834 - 0.10840, STAGE_KEYS[1]: 0.26543})
 
 
 @pytest.mark.parametrize("name, message", [
@@ -30,7 +38,7 @@ def test_good_report():
 ])
 def test_bad_report_fails(name, message):
     with pytest.raises(ChainError, match=message):
-        chain.read_reports((CASES / name).read_text(), expected())
+        chain.read_reports(CHAIN, (CASES / name).read_text(), expected())
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -44,53 +52,98 @@ def test_bad_report_fails(name, message):
 ], ids=["truncated", "error", "header", "twice", "edge", "after"])
 def test_edited_report_fails(edit, message):
     with pytest.raises(ChainError, match=message):
-        chain.read_reports(edit(GOOD.read_text()), expected())
+        chain.read_reports(CHAIN, edit(GOOD.read_text()), expected())
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(BUFFER_ROW, ""), r"b1 fall y: the path does not pass strong/X \(\w+\) falling once"),
+    (lambda text: text.replace("v strong/X", "^ strong/X"), "does not pass strong/X .* falling"),
+    (lambda text: text.replace(BUFFER_ROW, BUFFER_ROW * 2), "falling once"),
+    (lambda text: text.replace("kawa_xor2tg_1 stage,", "kawa_xor2tg_1 chain,"), "does not begin with"),
+    (lambda text: text.replace("stage report b1", "chain report b1"), "missing: b1 fall y"),
+], ids=["no_reference", "reference_edge", "reference_twice", "chain_header", "chain_marker"])
+def test_edited_stage_report_fails(edit, message):
+    with pytest.raises(ChainError, match=message):
+        chain.read_reports(STAGE, edit(STAGE_REPORT.read_text()), expected(STAGE_KEYS, STAGE))
 
 
 def test_report_left_out_fails():
     with pytest.raises(ChainError, match="missing: b11 rise y2"):
-        chain.read_reports(GOOD.read_text(), expected(KEYS + [("b11", "rise", "y2")]))
+        chain.read_reports(CHAIN, GOOD.read_text(), expected(KEYS + [("b11", "rise", "y2")]))
 
 
-def test_script_asks_for_every_report():
-    text = chain.script(["kit.lib", "ours.lib"], "chain.v")
-    asked = {tuple(line.split('"')[1].split()[2:]) for line in text.splitlines() if 'puts "chain report ' in line}
-    assert asked == set(chain.expected_reports())
-    assert len(asked) == 16
+@pytest.mark.parametrize("bench, count", [(CHAIN, 16), (STAGE, 8)])
+def test_script_asks_for_every_report(bench, count):
+    text = chain.script(bench, ["kit.lib", "ours.lib"], f"{bench.name}.v")
+    marker = f'puts "{bench.name} report '
+    asked = {tuple(line.split('"')[1].split()[2:]) for line in text.splitlines() if marker in line}
+    assert asked == set(chain.expected_reports(bench))
+    assert len(asked) == count
 
 
-# logic of the path
+def test_stage_reference_is_the_buffer_output():
+    every = chain.expected_reports(STAGE)
+    assert every["b0", "rise", "y"] == ("strong/X (sg13g2_buf_4)", True, True)
+    assert every["b1", "rise", "y"] == ("strong/X (sg13g2_buf_4)", True, False)
+    assert every["b1", "fall", "restored"] == ("stage_in (in)", False, False)
+
+
+def test_undriven_net_fails():
+    with pytest.raises(ChainError, match="no instance of the stage drives b2"):
+        chain.driven_at(STAGE, "b2")
+
+
+# logic of the paths
 @pytest.mark.parametrize("state, edge, y2", [((0, 0), "rise", 0), ((0, 1), "rise", 1), ((1, 0), "fall", 0),
                                              ((1, 1), "fall", 1)])
 def test_levels(state, edge, y2):
-    levels = chain.levels(state, edge)
+    levels = chain.levels(CHAIN, state, edge)
     assert (levels["y2"], levels["restored"]) == (y2, 1 - y2)
 
 
+@pytest.mark.parametrize("state, edge, y", [((0,), "rise", 1), ((1,), "rise", 0), ((0,), "fall", 0),
+                                            ((1,), "fall", 1)])
+def test_stage_levels(state, edge, y):
+    levels = chain.levels(STAGE, state, edge)
+    assert (levels["a"], levels["b1"], levels["y"], levels["restored"]) == (edge == "rise", state[0], y, 1 - y)
+
+
 # measurement
-def waves(vdd, shift):
-    """Straight ramps: the input at 0.2 ns, each later net 10 ps after the one before, the last shifted."""
+def waves(vdd, shift, bench=CHAIN, state=(0, 0), step=0.01, late="restored"):
+    """Straight ramps: the input at 0.2 ns, each later net step after the one before, late shifted further."""
     time = np.arange(0, 8.2001, 0.005)
     columns = []
-    for index, net in enumerate(chain.WAVES):
-        rise_start, fall_start = 0.2 + 0.01 * index, 4.2 + 0.01 * index
-        if net == "restored":
+    for index, net in enumerate(bench.waves):
+        rise_start, fall_start = 0.2 + step * index, 4.2 + step * index
+        if net == late:
             rise_start, fall_start = rise_start + shift, fall_start + shift
         up = np.clip((time - rise_start) / 0.1, 0, 1) - np.clip((time - fall_start) / 0.1, 0, 1)
-        low_first = chain.levels((0, 0), "fall")[net] == 0
+        low_first = chain.levels(bench, state, "fall")[net] == 0
         columns.append(vdd * (up if low_first else 1 - up))
     return np.column_stack([time * 1e-9] + columns)
 
 
 def test_delays_interpolate():
-    found = chain.delays(waves(1.2, 0.0), 1.2, (0, 0))
+    found = chain.delays(CHAIN, waves(1.2, 0.0), 1.2, (0, 0))
     assert found == pytest.approx({("rise", "y2"): 0.03, ("rise", "restored"): 0.04,
                                    ("fall", "y2"): 0.03, ("fall", "restored"): 0.04})
 
 
+@pytest.mark.parametrize("state", [(0,), (1,)])
+def test_stage_delays_take_y_from_a(state):
+    found = chain.delays(STAGE, waves(1.08, 0.05, STAGE, state, late="a"), 1.08, state)
+    assert found == pytest.approx({("rise", "y"): 0.01 - 0.05, ("rise", "restored"): 0.03,
+                                   ("fall", "y"): 0.01 - 0.05, ("fall", "restored"): 0.03})
+
+
 def test_unsettled_output_fails():
     with pytest.raises(ChainError, match="restored has not settled"):
-        chain.delays(waves(1.2, 3.95), 1.2, (0, 0))
+        chain.delays(CHAIN, waves(1.2, 3.95), 1.2, (0, 0))
+
+
+def test_unsettled_stage_output_fails():
+    with pytest.raises(ChainError, match="y has not settled"):
+        chain.delays(STAGE, waves(1.2, 3.95, STAGE, (0,), late="y"), 1.2, (0,))
 
 
 # gaps
@@ -114,9 +167,25 @@ def test_worst_is_the_greatest_gap(delays, worst):
     assert chain.worst(rows, "y2").spice == worst
 
 
+@pytest.mark.parametrize("gaps, worst", [((2.9, -13.0), 2.9), ((-13.0, 2.9), 2.9), ((-13.0, -11.7), -11.7),
+                                         ((-11.7, -13.0), -11.7)])
+def test_stage_worst_is_the_greatest_gap(gaps, worst):
+    rows = [Row("slow_1p08V_125C", (n,), "fall", "y", 0.1 * (1 + gap / 100), 0.1) for n, gap in enumerate(gaps)]
+    rows.append(Row("slow_1p08V_125C", (0,), "rise", "restored", 0.5, 0.1))
+    assert chain.worst(rows, "y").gap == pytest.approx(worst)
+
+
 def test_worst_without_rows_fails():
     with pytest.raises(ChainError, match="no delays at y2"):
         chain.worst([Row("typ_1p20V_25C", (0, 0), "rise", "restored", 0.3, 0.2)], "y2")
+
+
+def test_stage_table():
+    rows = [Row("typ_1p20V_25C", (1,), "fall", "y", 0.0326, 0.0299),
+            Row("typ_1p20V_25C", (1,), "fall", "restored", 0.1741, 0.2229)]
+    header, line = chain.table(STAGE, rows).splitlines()
+    assert header.split()[:3] == ["corner", "B", "edge"]
+    assert line.split() == ["typ_1p20V_25C", "1", "fall", "32.6", "29.9", "9.0", "174.1", "222.9", "-21.9"]
 
 
 # inputs
@@ -129,6 +198,26 @@ def test_missing_netlist_fails(tmp_path):
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     (tmp_path / "build" / "extracted" / "sg13g2_inv_1.spice").write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
     with pytest.raises(ChainError, match="kawa_xor2tg_1.spice is missing; signoff extract"):
+        chain.netlists(tmp_path)
+
+
+def write_netlists(folder, cells):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, ports in cells.items():
+        (folder / f"{name}.spice").write_text(f".subckt {name} {ports}\n.ends\n")
+
+
+def test_missing_buffer_netlist_fails(tmp_path):
+    write_netlists(tmp_path / "build" / "extracted",
+                   {"kawa_xor2tg_1": "Y A B VDD VSS", "sg13g2_inv_1": "Y A VDD VSS"})
+    with pytest.raises(ChainError, match="sg13g2_buf_4.spice is missing; signoff extract .* sg13g2_buf_4 writes it"):
+        chain.netlists(tmp_path)
+
+
+def test_buffer_with_wrong_ports_fails(tmp_path):
+    write_netlists(tmp_path / "build" / "extracted",
+                   {"kawa_xor2tg_1": "Y A B VDD VSS", "sg13g2_inv_1": "Y A VDD VSS", "sg13g2_buf_4": "Y A VDD VSS"})
+    with pytest.raises(ChainError, match="sg13g2_buf_4 has the ports Y A VDD VSS, expected A VDD VSS X"):
         chain.netlists(tmp_path)
 
 

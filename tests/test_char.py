@@ -177,7 +177,7 @@ def test_one_widening_more_settles(tmp_path, monkeypatch):
     monkeypatch.setattr(runs, "RESISTANCE", 40.0)
     function = logic.Function({"Y": "~A"}, ["A"])
     result = runs.table_run(SWITCH, function, TYPICAL, "A", (), tmp_path, slews=(0.0186,), loads=(0.3,))
-    assert result["transients"] == 2
+    assert result["transients"] == 4
 
 
 # energy of a pass transition
@@ -344,3 +344,15 @@ def test_committed_liberty_holds_the_pass_output_limit():
                 if verilog.text_value(pin["direction"]) == "output":
                     limits[name, verilog.text_value(pin.args[0])] = float(pin["max_capacitance"])
         assert limits == {("kawa_xor2tg_1", "Y"): 0.017, ("kawa_fa_1", "CO"): 0.3, ("kawa_fa_1", "S"): 0.3}
+
+
+def test_transient_budget_on_both_sides():
+    driver.within_budget("kawa_case_switch", "typ_1p20V_25C", 250, 250)
+    with pytest.raises(CharError, match="251 transients, over its TRANSIENT_LIMIT of 250"):
+        driver.within_budget("kawa_case_switch", "typ_1p20V_25C", 251, 250)
+
+
+def test_library_cells_set_a_budget():
+    for name in ("kawa_xor2tg_1", "kawa_fa_1"):
+        values = driver.cells.source(ROOT, name)
+        assert isinstance(values["TRANSIENT_LIMIT"], int) and values["TRANSIENT_LIMIT"] > 0

@@ -6,6 +6,9 @@ FUNCTION = {"CO": "(A & B) | (A & CI) | (B & CI)", "S": "A ^ B ^ CI"}
 PASS_OUTPUTS = ()
 PASS_INPUTS = ()
 
+# Characterisation budget: transients at each corner, widened windows included
+TRANSIENT_LIMIT = 1400
+
 # The flat model is not proved within any practical rlimit, so the placer orders these groups alone
 # and then places them as blocks.
 GROUPS = {

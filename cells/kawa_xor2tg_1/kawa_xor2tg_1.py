@@ -14,6 +14,9 @@ PASS_INPUTS = ("A", "B")
 # is taken with the gate on and Y at this load, which their driver charges through the gate.
 MAX_CAPACITANCE = {"Y": 0.017}
 
+# Characterisation budget: transients at each corner, widened windows included
+TRANSIENT_LIMIT = 500
+
 # No spare sites: the router closes the cell at the width that the placer proves.
 SPARE_SITES = 0
 

@@ -13,8 +13,8 @@ module kawa_xor2tg_1 (Y, A, B);
     if (B) (A -=> Y) = (0.1000, 0.1707);
     ifnone (A => Y) = (0.1274, 0.1707);
     if (!A) (B +=> Y) = (0.0724, 0.0747);
-    if (A) (B -=> Y) = (0.1227, 0.1547);
-    ifnone (B => Y) = (0.1227, 0.1547);
+    if (A) (B -=> Y) = (0.1228, 0.1547);
+    ifnone (B => Y) = (0.1228, 0.1547);
   endspecify
 endmodule
 `endcelldefine

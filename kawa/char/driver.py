@@ -52,9 +52,18 @@ def description(root, name, extracted):
     if set(function.outputs) != set(outputs):
         raise CharError(f"{name}: FUNCTION names {', '.join(function.outputs)}, the schematic's outputs are "
                         f"{', '.join(outputs)}")
+    if "TRANSIENT_LIMIT" not in values:
+        raise CharError(f"{name}: the generator source sets no TRANSIENT_LIMIT")
     described = runs.Cell(name, netlist, ports, inputs, outputs, pass_outputs,
-                          tuple(values.get("PASS_INPUTS", ())), tuple(sorted(limits.items())))
+                          tuple(values.get("PASS_INPUTS", ())), tuple(sorted(limits.items())),
+                          values["TRANSIENT_LIMIT"])
     return described, function
+
+
+def within_budget(name, corner, count, limit):
+    """A cell's transients at one corner, widened windows included, may not pass its limit."""
+    if count > limit:
+        raise CharError(f"{name} at {corner}: {count} transients, over its TRANSIENT_LIMIT of {limit}")
 
 
 def area(root, name, lef_folder):
@@ -126,6 +135,7 @@ def characterise(root, names, corners, out, jobs):
         for name in names:
             cell_description, function = described[name]
             entry = results[name, corner_name]
+            within_budget(name, corner_name, entry["transients"], cell_description.transient_limit)
             cell_views.append(cell_view(cell_description, function, corner, entry, areas[name]))
             counts[name] = {
                 "transients": entry["transients"],

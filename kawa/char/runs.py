@@ -18,6 +18,7 @@ CAPACITANCE_SLEW = 2  # index of the input slew at which pin capacitance is take
 LEAD = 0.05  # ns before the first edge
 RESISTANCE = 50.0  # kohm, the slowest output that the first window allows for
 WIDENINGS = 3  # times a window is doubled for an output that has not settled
+EDGES = ("rise", "fall")
 STEPS = 100  # least time points an edge's window gets
 
 
@@ -35,6 +36,7 @@ class Cell:
     pass_outputs: tuple = ()
     pass_inputs: tuple = ()
     max_capacitance: tuple = ()  # ((output, pF), ...) for pass outputs
+    transient_limit: int = 0  # of each corner
 
     def limit(self, output):
         return dict(self.max_capacitance).get(output)
@@ -51,10 +53,8 @@ class Point:
         return self.slew * RAMP
 
     def times(self):
-        """Start of the rising edge, start of the falling edge and end of the run, in ns."""
-        rise = LEAD
-        fall = rise + self.window
-        return rise, fall, fall + self.window
+        """Start of the edge and end of its run, in ns."""
+        return LEAD, LEAD + self.window
 
 
 def first_window(slew, load):
@@ -62,7 +62,9 @@ def first_window(slew, load):
 
 
 def deck(cell, corner, pin, state, points, loads_on, title):
-    """One deck that runs every point: pin rises, then falls; the other inputs hold state."""
+    """One deck that runs every point, each edge of pin from the operating point before it; the other
+    inputs hold state. A falling edge that followed a rising one would start with the inner nodes of a
+    stack where the rise left them, which made kawa_fa_1 read 2% fast against runs from rest."""
     vdd = corner.vdd
     lines = [spice.header(corner, title), f".include {cell.netlist.resolve()}",
              f"xcell {' '.join(cell.ports)} {cell.name}",
@@ -79,16 +81,18 @@ def deck(cell, corner, pin, state, points, loads_on, title):
                        + ["i(vvdd)"] + [f"i(vin_{name})" for name in cell.inputs])
     lines += [".control", "set wr_singlescale"]
     for index, point in enumerate(points):
-        rise, fall, end = point.times()
-        wave = [(0, 0), (rise, 0), (rise + point.ramp, vdd), (fall, vdd), (fall + point.ramp, 0), (end + 1, 0)]
-        lines.append(f"alter @vin_{pin.lower()}[pwl] = {spice.pwl((time * 1e-9, value) for time, value in wave)}")
-        for output in cell.outputs:
-            load = loads_on(output, point)
-            lines.append(f"alter cload_{output.lower()} = {load * 1e-12:.6e}")
-        step = point.window / STEPS
-        lines.append(f"tran {step * 1e-9:.6e} {(end + step) * 1e-9:.6e} 0 {step * 1e-9:.6e}")
-        lines.append(f"wrdata p{index}.txt {vectors}")
-        lines.append("destroy all")
+        start, end = point.times()
+        for edge in EDGES:
+            before, after = (0, vdd) if edge == "rise" else (vdd, 0)
+            wave = [(0, before), (start, before), (start + point.ramp, after), (end + 1, after)]
+            lines.append(f"alter @vin_{pin.lower()}[pwl] = {spice.pwl((time * 1e-9, value) for time, value in wave)}")
+            for output in cell.outputs:
+                load = loads_on(output, point)
+                lines.append(f"alter cload_{output.lower()} = {load * 1e-12:.6e}")
+            step = point.window / STEPS
+            lines.append(f"tran {step * 1e-9:.6e} {(end + step) * 1e-9:.6e} 0 {step * 1e-9:.6e}")
+            lines.append(f"wrdata p{index}_{edge}.txt {vectors}")
+            lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -105,39 +109,43 @@ def switching(cell, function, pin, state):
     return found
 
 
-def measure_point(cell, corner, pin, state, senses, point, data):
-    """Timing of every switching output and the charges of both edges at one point."""
+def columns(cell):
+    return 2 + len(cell.outputs) + len(cell.inputs)
+
+
+def measure_edge(cell, corner, pin, senses, point, edge, data):
+    """Timing of every switching output and the charges of one edge, or None where an output has not
+    settled by the end of the window."""
     vdd = corner.vdd
-    time = data[:, 0] * 1e9
+    instants = data[:, 0] * 1e9
     column = {name: index + 1 for index, name in enumerate([pin] + list(cell.outputs))}
     supply = len(cell.outputs) + 2
     sources = {name: supply + 1 + index for index, name in enumerate(cell.inputs)}
-    rise, fall, end = point.times()
-    result = {"slew": point.slew, "load": point.load, "edges": {}}
-    for edge, start, stop in (("rise", rise, fall), ("fall", fall, end)):
-        input_middle = start + point.ramp * measure.DELAY_LEVEL
-        outputs = {}
-        for output, positive in senses.items():
-            rising = positive == (edge == "rise")
-            values = data[:, column[output]]
-            if not measure.settled(time, values, vdd if rising else 0.0, vdd, stop):
-                return None
-            middle, transition = measure.edge(time, values, vdd, rising, start, stop)
-            outputs[output] = {"rising": rising, "delay": middle - input_middle, "transition": transition}
-        current = -data[:, supply]
-        drawn = measure.charge(time, current, start, stop)
-        leakage = (float(np.interp(start, time, current)) + float(np.interp(stop, time, current))) / 2 * (stop - start)
-        delivered = {name: measure.charge(time, -data[:, index], start, stop) for name, index in sources.items()}
-        result["edges"][edge] = {
-            "outputs": outputs,
-            "supply_charge": (drawn - leakage) * 1e-9,  # C, beyond leakage
-            "input_charge": {name: value * 1e-9 for name, value in delivered.items()},
-        }
-    return result
+    start, stop = point.times()
+    input_middle = start + point.ramp * measure.DELAY_LEVEL
+    outputs = {}
+    for output, positive in senses.items():
+        rising = positive == (edge == "rise")
+        values = data[:, column[output]]
+        if not measure.settled(instants, values, vdd if rising else 0.0, vdd, stop):
+            return None
+        middle, transition = measure.edge(instants, values, vdd, rising, start, stop)
+        outputs[output] = {"rising": rising, "delay": middle - input_middle, "transition": transition}
+    current = -data[:, supply]
+    drawn = measure.charge(instants, current, start, stop)
+    leakage = (float(np.interp(start, instants, current)) + float(np.interp(stop, instants, current))) / 2 \
+        * (stop - start)
+    delivered = {name: measure.charge(instants, -data[:, index], start, stop) for name, index in sources.items()}
+    return {
+        "outputs": outputs,
+        "supply_charge": (drawn - leakage) * 1e-9,  # C, beyond leakage
+        "input_charge": {name: value * 1e-9 for name, value in delivered.items()},
+    }
 
 
 def table_run(cell, function, corner, pin, state, folder, slews=SLEWS, loads=LOADS):
-    """Every (slew, load) point of one pin and side state, both edges, in one ngspice process."""
+    """Every (slew, load) point of one pin and side state, both edges, in one ngspice process. A point
+    whose output has not settled is run again with its window doubled."""
     senses = switching(cell, function, pin, state)
     if not senses:
         raise CharError(f"{cell.name}: {pin} switches no output with {state}")
@@ -158,20 +166,22 @@ def table_run(cell, function, corner, pin, state, folder, slews=SLEWS, loads=LOA
         started = time.perf_counter()
         spice.run(run_folder, text)
         seconds += time.perf_counter() - started
-        runs += len(pending)
+        runs += len(pending) * len(EDGES)
         for index, key in enumerate(pending):
-            path = run_folder / f"p{index}.txt"
-            data = spice.read_data(path, 2 + len(cell.outputs) + len(cell.inputs))
-            try:
-                measured = measure_point(cell, corner, pin, state, senses, points[key], data)
-            except MeasureError as error:
-                raise CharError(f"{run_folder}/p{index}: {error}") from None
-            path.unlink()
-            if measured is None:
-                point = points[key]
+            point = points[key]
+            edges = {}
+            for edge in EDGES:
+                path = run_folder / f"p{index}_{edge}.txt"
+                data = spice.read_data(path, columns(cell))
+                try:
+                    edges[edge] = measure_edge(cell, corner, pin, senses, point, edge, data)
+                except MeasureError as error:
+                    raise CharError(f"{path}: {error}") from None
+                path.unlink()
+            if None in edges.values():
                 points[key] = Point(point.slew, point.load, point.window * 2)
             else:
-                results[key] = measured
+                results[key] = {"slew": point.slew, "load": point.load, "edges": edges}
     unsettled = [key for key in points if key not in results]
     if unsettled:
         i, j = unsettled[0]
@@ -199,17 +209,18 @@ def capacitance_run(cell, function, corner, folder):
             run_folder = Path(folder) / f"{pin}_{tag}"
             text = deck(cell, corner, pin, state, [point], load, f"{cell.name} capacitance of {pin}")
             spice.run(run_folder, text)
-            runs += 1
-            data = spice.read_data(run_folder / "p0.txt", 2 + len(cell.outputs) + len(cell.inputs))
-            time = data[:, 0] * 1e9
+            runs += len(EDGES)
             index = 2 + len(cell.outputs) + 1 + cell.inputs.index(pin)
-            rise, fall, end = point.times()
-            try:
-                up = measure.charge(time, -data[:, index], rise, fall) * 1e-9
-                down = -measure.charge(time, -data[:, index], fall, end) * 1e-9
-            except MeasureError as error:
-                raise CharError(f"{run_folder}: {error}") from None
-            results[pin, state] = {"rise": up / corner.vdd, "fall": down / corner.vdd}  # F
+            start, end = point.times()
+            found = {}
+            for edge, sign in zip(EDGES, (1, -1)):
+                data = spice.read_data(run_folder / f"p0_{edge}.txt", columns(cell))
+                try:
+                    charge = measure.charge(data[:, 0] * 1e9, -data[:, index], start, end) * 1e-9
+                except MeasureError as error:
+                    raise CharError(f"{run_folder}: {error}") from None
+                found[edge] = sign * charge / corner.vdd  # F
+            results[pin, state] = found
     return results, runs
 
 

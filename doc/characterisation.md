@@ -22,11 +22,15 @@ Liberty.
 
 The function in the generator source gives every arc. For each input pin and
 each state of the other inputs in which that pin switches an output, one
-ngspice process runs the whole 7 by 7 table. In each transient the pin rises
-and then falls, so both edges come from one run, and each edge gets a window
-of 0.1 ns plus two ramps plus 50 kohm times the load. An output that has not
-settled within 1% of its rail at the end of a window is run again with the
-window doubled, at most three times, and after that the cell fails. The
+ngspice process runs the whole 7 by 7 table, a rising and a falling edge at
+each point. Each edge is a transient of its own that starts from the
+operating point before it. We first ran both edges in one transient, and the
+falling edge then found the inner nodes of kawa_fa_1's stacks where the rise
+had left them and read up to 2.2% fast against signoff's runs from rest. An
+edge gets a window of 0.1 ns plus two ramps plus 50 kohm times the load. A
+point whose output has not settled within 1% of its rail at the end of a
+window is run again with the window doubled, at most three times, and after
+that the cell fails. The
 waveforms go to Python, which takes the last crossing of each threshold with
 linear interpolation and integrates currents by the trapezoid rule. The
 simulator runs Gear integration with reltol 1e-3 and trtol 0.1 and at least
@@ -88,7 +92,24 @@ Liberty within 2% of it.
 
 ## Transients and time
 
-RUNS
+`make liberty` writes beside each Liberty a short report of its runs
+(build/lib/kawa_carry_CORNER.json). The table gives them for the CI run of
+commit 7e13767, whose two cores ran the pool of two ngspice processes. A
+transient is one point of a table with both edges, and the time per transient
+is the wall time of the table runs over their count. The capacitance and
+leakage runs (8 for kawa_xor2tg_1, 20 for kawa_fa_1) are in the total.
+
+| Cell | Corner | Transients | Of which widened | Time per transient |
+|---|---|---|---|---|
+| kawa_xor2tg_1 | typ_1p20V_25C | 204 | 0 | 0.051 s |
+| kawa_xor2tg_1 | slow_1p08V_125C | 204 | 0 | 0.048 s |
+| kawa_fa_1 | typ_1p20V_25C | 617 | 9 | 0.478 s |
+| kawa_fa_1 | slow_1p08V_125C | 629 | 21 | 0.457 s |
+
+Each cell sets TRANSIENT_LIMIT in its generator source (250 and 700), and
+`make liberty` fails when a corner passes it. In that run the Liberty files
+were written 301 s after the extracted netlists, within the 467 s of `make
+signoff`.
 
 ## CI run time
 
@@ -101,6 +122,7 @@ prints (`== make STEP: N s`).
 | f386d49 | 131 s | 76 s | 32 s | 4 min 3 s |
 | 6b51355 | 93 s | 59 s | 33 s | 3 min 8 s |
 | 6852eab | 107 s | 129 s | 25 s | 4 min 24 s |
+| 7e13767 | 119 s | 467 s | 28 s | 10 min 16 s |
 
 In every run the Debian packages were already on the machine and PyPI was
 reachable, so installing them took a few seconds. `make test` includes
@@ -108,5 +130,7 @@ creating the virtual environment, and from 6852eab one OpenROAD pin access run
 per cell and orientation. `make signoff` builds both library cells and runs
 the whole sign-off with its faults (three, then four from 6852eab), and from
 6852eab it also places and routes the probe block before the sign-off, whose
-routed check streams and judges it. `make cases` builds the generator cases
+routed check streams and judges it. From 7e13767 it also extracts and
+characterises both cells at both corners and writes their Verilog, and the
+sign-off has five faults. `make cases` builds the generator cases
 (five at f386d49, seven from 6b51355) and runs their sign-off.

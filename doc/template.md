@@ -166,8 +166,8 @@ pin access test.
 flow/probe holds a small block that exercises the cells in a real router:
 26 sg13g2_dfrbpq_1, a 4-bit ripple of kawa_fa_1 and four kawa_xor2tg_1, each
 fed by kit buffers and read by a kit inverter (a pass output never drives a
-pass input). The netlist (probe.v) is structural, since our cells have no
-Liberty yet. `make probe` places and routes it with OpenROAD from the
+pass input). The netlist (probe.v) is structural, and the block is placed and
+routed without timing, since it was written before our cells had Liberty. `make probe` places and routes it with OpenROAD from the
 committed LEFs at 64% utilisation on our own tracks, with Metal4 straps that
 drop via stacks onto the rails across the cells, and streams it out with our
 built GDS. signoff's routed check reads its database and GDS. The script fails

@@ -22,36 +22,75 @@ gap means that OpenSTA is optimistic. The bench prints the greatest gap of each
 corner as `typ_chain_gap_pct` and `slow_chain_gap_pct` (to the second Y) and
 `typ_chain_restored_gap_pct` and `slow_chain_restored_gap_pct`.
 
-The figures below were made by `make chain` at commit 9bd92ca. The Liberty
-(build/lib, SHA-256 beginning d13c048aa43f17fc for typ and e2f68563cffed12b for
-slow) came from the working tree of that commit, in which the characteriser
-was not yet committed, so the commit alone does not rebuild it. B1 and B2 are
-the levels on the B pins of the first and second XOR, and the edge is that of
-the chain input.
+The figures below were made by `make chain` at commit 7e13767, on the Liberty
+that `make liberty` built at that commit. B1 and B2 are the levels on the B
+pins of the first and second XOR, and the edge is that of the chain input.
 
 | Corner | Side state | Edge | ngspice ps | OpenSTA ps | Gap % | Restored ngspice ps | Restored OpenSTA ps | Restored gap % |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | B1=0 B2=0 | rise | 177.2 | 208.0 | -14.8 | 230.9 | 312.0 | -26.0 |
-| typ_1p20V_25C | B1=0 B2=0 | fall | 244.9 | 376.8 | -35.0 | 319.1 | 461.4 | -30.8 |
-| typ_1p20V_25C | B1=0 B2=1 | rise | 162.5 | 202.4 | -19.7 | 217.7 | 287.0 | -24.2 |
-| typ_1p20V_25C | B1=0 B2=1 | fall | 226.8 | 388.0 | -41.5 | 282.3 | 492.1 | -42.6 |
-| typ_1p20V_25C | B1=1 B2=0 | rise | 206.2 | 265.5 | -22.3 | 279.9 | 350.1 | -20.1 |
-| typ_1p20V_25C | B1=1 B2=0 | fall | 206.2 | 337.7 | -38.9 | 260.0 | 441.7 | -41.1 |
-| typ_1p20V_25C | B1=1 B2=1 | rise | 189.1 | 276.7 | -31.7 | 244.4 | 380.8 | -35.8 |
-| typ_1p20V_25C | B1=1 B2=1 | fall | 186.2 | 332.1 | -43.9 | 241.4 | 416.7 | -42.1 |
-| slow_1p08V_125C | B1=0 B2=0 | rise | 267.5 | 317.5 | -15.7 | 351.9 | 484.3 | -27.3 |
-| slow_1p08V_125C | B1=0 B2=0 | fall | 362.7 | 561.9 | -35.4 | 481.3 | 696.4 | -30.9 |
-| slow_1p08V_125C | B1=0 B2=1 | rise | 241.8 | 304.6 | -20.6 | 330.4 | 439.0 | -24.7 |
-| slow_1p08V_125C | B1=0 B2=1 | fall | 340.7 | 585.3 | -41.8 | 428.5 | 752.1 | -43.0 |
-| slow_1p08V_125C | B1=1 B2=0 | rise | 307.2 | 399.5 | -23.1 | 425.1 | 533.9 | -20.4 |
-| slow_1p08V_125C | B1=1 B2=0 | fall | 315.9 | 513.6 | -38.5 | 400.4 | 680.5 | -41.2 |
-| slow_1p08V_125C | B1=1 B2=1 | rise | 286.4 | 422.8 | -32.3 | 374.0 | 589.6 | -36.6 |
-| slow_1p08V_125C | B1=1 B2=1 | fall | 281.3 | 500.8 | -43.8 | 369.9 | 635.2 | -41.8 |
+| typ_1p20V_25C | B1=0 B2=0 | rise | 177.2 | 208.2 | -14.9 | 230.9 | 312.3 | -26.1 |
+| typ_1p20V_25C | B1=0 B2=0 | fall | 244.9 | 377.3 | -35.1 | 319.1 | 461.9 | -30.9 |
+| typ_1p20V_25C | B1=0 B2=1 | rise | 162.5 | 202.4 | -19.7 | 217.7 | 287.0 | -24.1 |
+| typ_1p20V_25C | B1=0 B2=1 | fall | 226.8 | 388.5 | -41.6 | 282.3 | 492.6 | -42.7 |
+| typ_1p20V_25C | B1=1 B2=0 | rise | 206.2 | 265.8 | -22.4 | 279.9 | 350.4 | -20.1 |
+| typ_1p20V_25C | B1=1 B2=0 | fall | 206.2 | 338.0 | -39.0 | 260.0 | 442.1 | -41.2 |
+| typ_1p20V_25C | B1=1 B2=1 | rise | 189.1 | 277.1 | -31.7 | 244.4 | 381.2 | -35.9 |
+| typ_1p20V_25C | B1=1 B2=1 | fall | 186.2 | 332.1 | -44.0 | 241.4 | 416.7 | -42.1 |
+| slow_1p08V_125C | B1=0 B2=0 | rise | 267.5 | 317.7 | -15.8 | 351.9 | 484.5 | -27.4 |
+| slow_1p08V_125C | B1=0 B2=0 | fall | 362.7 | 562.4 | -35.5 | 481.3 | 696.7 | -30.9 |
+| slow_1p08V_125C | B1=0 B2=1 | rise | 241.8 | 304.6 | -20.6 | 330.4 | 438.9 | -24.7 |
+| slow_1p08V_125C | B1=0 B2=1 | fall | 340.7 | 585.6 | -41.8 | 428.5 | 752.5 | -43.0 |
+| slow_1p08V_125C | B1=1 B2=0 | rise | 307.2 | 399.8 | -23.2 | 425.1 | 534.2 | -20.4 |
+| slow_1p08V_125C | B1=1 B2=0 | fall | 315.9 | 513.9 | -38.5 | 400.4 | 680.7 | -41.2 |
+| slow_1p08V_125C | B1=1 B2=1 | rise | 286.4 | 423.1 | -32.3 | 374.0 | 590.0 | -36.6 |
+| slow_1p08V_125C | B1=1 B2=1 | fall | 281.3 | 500.7 | -43.8 | 369.9 | 635.1 | -41.7 |
 
-OpenSTA is pessimistic on every row, because it loads the driving inverter and
+OpenSTA is pessimistic on every row, by 15 to 44% to the second Y (worst gaps
+-14.9% at typ and -15.8% at slow), because it loads the driving inverter and
 the first XOR with the gate-on capacitance of A, which includes the pass
 output at its max_capacitance. A lightly loaded pass stage behind a strong
-driver can still read fast in OpenSTA, which this chain does not show. Note
+driver can still read fast in OpenSTA, which this chain does not show (the
+single stage below does). Note
 that the chain has a pass output driving a pass input, which the design
 review (row 3) rules out in a block, and OpenSTA flags the max_capacitance of
 the first Y.
+
+### Single stage
+
+The bench has a second path, `stage`, in which one kawa_xor2tg_1 sits behind
+the kit's sg13g2_buf_4, so that A is driven hard and OpenSTA no longer loses
+most of the first stage's error in the weak inverter. The same ramp drives the
+buffer, the buffer drives A, B is held by an sg13g2_inv_1 with a DC input, and
+Y drives one sg13g2_inv_1 loaded by four more. The buffer is extracted along
+with the other two cells. The XOR's delay is taken from the 50% point of A to
+the 50% point of Y. In OpenSTA it is the arrival at Y less the arrival at the
+buffer's output on the same path, so the buffer's own error stays out of the
+gap. The restored columns run from the ramp input to the restoring inverter's
+output and include the buffer. The bench prints the greatest gap of each
+corner as `typ_stage_gap_pct` and `slow_stage_gap_pct` (A to Y) and
+`typ_stage_restored_gap_pct` and `slow_stage_restored_gap_pct`.
+
+The figures below were made by `make chain` on the working tree of commit
+7e13767, with the Liberty that `make liberty` built at that commit. B is the
+level on the B pin, and the edge is that of the ramp input, which the buffer
+passes on to A unchanged.
+
+| Corner | B | Edge | ngspice ps | OpenSTA ps | Gap % | Restored ngspice ps | Restored OpenSTA ps | Restored gap % |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 0 | rise | 41.1 | 47.2 | -13.0 | 187.2 | 265.4 | -29.5 |
+| typ_1p20V_25C | 0 | fall | 38.6 | 37.5 | 2.9 | 183.2 | 234.3 | -21.8 |
+| typ_1p20V_25C | 1 | rise | 58.2 | 65.8 | -11.7 | 210.3 | 287.9 | -27.0 |
+| typ_1p20V_25C | 1 | fall | 32.6 | 29.9 | 9.0 | 174.1 | 222.9 | -21.9 |
+| slow_1p08V_125C | 0 | rise | 64.4 | 73.1 | -11.9 | 275.1 | 394.7 | -30.3 |
+| slow_1p08V_125C | 0 | fall | 63.5 | 61.3 | 3.5 | 270.0 | 346.6 | -22.1 |
+| slow_1p08V_125C | 1 | rise | 95.5 | 106.7 | -10.5 | 315.1 | 432.6 | -27.2 |
+| slow_1p08V_125C | 1 | fall | 52.0 | 46.7 | 11.4 | 255.4 | 327.7 | -22.1 |
+
+Here OpenSTA is optimistic from A to Y on every falling edge, by 2.9 and 9.0%
+at typ and by 3.5 and 11.4% at slow, and most of all with B at 1, where Y
+rises. In time the worst is small (5.3 ps at slow), because the stage itself
+is short. Rising edges read slow in OpenSTA by 10.5 to 13.0%. The restored
+path stays pessimistic by 21.8 to 30.3%, because OpenSTA also reads the buffer
+and the restoring inverter slow on every row, so in this bench the optimism
+shows only at Y itself. The single stage is not bounded by our Liberty, since
+OpenSTA can read a kawa_xor2tg_1 behind a strong driver up to 11.4% fast.
