@@ -26,12 +26,12 @@ ngspice process runs the whole 7 by 7 table, a rising and a falling edge at
 each point. Each edge is a transient of its own that starts from the
 operating point before it. We first ran both edges in one transient, and the
 falling edge then found the inner nodes of kawa_fa_1's stacks where the rise
-had left them and read up to 2.2% fast against signoff's runs from rest. An
+had left them, and in the CI run of 7e13767 it read up to 2.2% fast against
+signoff's runs from rest. An
 edge gets a window of 0.1 ns plus two ramps plus 50 kohm times the load. A
 point whose output has not settled within 1% of its rail at the end of a
 window is run again with the window doubled, at most three times, and after
-that the cell fails. The
-waveforms go to Python, which takes the last crossing of each threshold with
+that the cell fails. The waveforms go to Python, which takes the last crossing of each threshold with
 linear interpolation and integrates currents by the trapezoid rule. The
 simulator runs Gear integration with reltol 1e-3 and trtol 0.1 and at least
 100 time points an edge. Each ngspice process runs one thread, and a pool runs
@@ -73,7 +73,10 @@ wire), and a restoring output takes 0.3 pF, the end of the grid.
 **Static inputs** are ideal sources, which is what a Liberty arc means and
 how signoff's arcs check simulates it. The chain bench of kawa_xor2tg_1
 (cells/kawa_xor2tg_1/notes.md) times two cascaded XORs with every input held
-or driven by sg13g2_inv_1 against OpenSTA on our Liberty.
+or driven by sg13g2_inv_1 against OpenSTA on our Liberty, and one XOR behind
+sg13g2_buf_4 with B held by sg13g2_inv_1. The second path reads up to 11.4%
+fast in OpenSTA, which is why signoff/pending keeps review:pass_input_driver
+open.
 
 **Verilog.** Each model takes its function from the generator source and one
 specify line per Liberty timing group: `if` for a `when` group, `ifnone` for
@@ -94,22 +97,24 @@ Liberty within 2% of it.
 
 `make liberty` writes beside each Liberty a short report of its runs
 (build/lib/kawa_carry_CORNER.json). The table gives them for the CI run of
-commit 7e13767, whose two cores ran the pool of two ngspice processes. A
-transient is one point of a table with both edges, and the time per transient
-is the wall time of the table runs over their count. The capacitance and
-leakage runs (8 for kawa_xor2tg_1, 20 for kawa_fa_1) are in the total.
+commit 21d95f4, whose two cores ran the pool as two ngspice processes. A
+transient is one edge at one point of a table, and the time per transient is
+the wall time of the table runs over their count. The totals also count the
+capacitance transients and the leakage operating points (12 for
+kawa_xor2tg_1, 32 for kawa_fa_1).
 
 | Cell | Corner | Transients | Of which widened | Time per transient |
 |---|---|---|---|---|
-| kawa_xor2tg_1 | typ_1p20V_25C | 204 | 0 | 0.051 s |
-| kawa_xor2tg_1 | slow_1p08V_125C | 204 | 0 | 0.048 s |
-| kawa_fa_1 | typ_1p20V_25C | 617 | 9 | 0.478 s |
-| kawa_fa_1 | slow_1p08V_125C | 629 | 21 | 0.457 s |
+| kawa_xor2tg_1 | typ_1p20V_25C | 404 | 0 | 0.028 s |
+| kawa_xor2tg_1 | slow_1p08V_125C | 404 | 0 | 0.033 s |
+| kawa_fa_1 | typ_1p20V_25C | 1226 | 18 | 0.252 s |
+| kawa_fa_1 | slow_1p08V_125C | 1252 | 44 | 0.225 s |
 
-Each cell sets TRANSIENT_LIMIT in its generator source (250 and 700), and
+Each cell sets TRANSIENT_LIMIT in its generator source (500 and 1400), and
 `make liberty` fails when a corner passes it. In that run the Liberty files
-were written 301 s after the extracted netlists, within the 467 s of `make
-signoff`.
+were written 313 s after the extracted netlists, within the 491 s of `make
+signoff`. signoff's arcs check found the tables within 0.5% of its own runs
+wherever it compared a single state.
 
 ## CI run time
 
@@ -123,6 +128,7 @@ prints (`== make STEP: N s`).
 | 6b51355 | 93 s | 59 s | 33 s | 3 min 8 s |
 | 6852eab | 107 s | 129 s | 25 s | 4 min 24 s |
 | 7e13767 | 119 s | 467 s | 28 s | 10 min 16 s |
+| 21d95f4 | 129 s | 491 s | 33 s | 10 min 56 s |
 
 In every run the Debian packages were already on the machine and PyPI was
 reachable, so installing them took a few seconds. `make test` includes

@@ -22,7 +22,7 @@ gap means that OpenSTA is optimistic. The bench prints the greatest gap of each
 corner as `typ_chain_gap_pct` and `slow_chain_gap_pct` (to the second Y) and
 `typ_chain_restored_gap_pct` and `slow_chain_restored_gap_pct`.
 
-The figures below were made by `make chain` at commit 7e13767, on the Liberty
+The figures below were made by `make chain` at commit 21d95f4, on the Liberty
 that `make liberty` built at that commit. B1 and B2 are the levels on the B
 pins of the first and second XOR, and the edge is that of the chain input.
 
@@ -30,10 +30,10 @@ pins of the first and second XOR, and the edge is that of the chain input.
 |---|---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | B1=0 B2=0 | rise | 177.2 | 208.2 | -14.9 | 230.9 | 312.3 | -26.1 |
 | typ_1p20V_25C | B1=0 B2=0 | fall | 244.9 | 377.3 | -35.1 | 319.1 | 461.9 | -30.9 |
-| typ_1p20V_25C | B1=0 B2=1 | rise | 162.5 | 202.4 | -19.7 | 217.7 | 287.0 | -24.1 |
+| typ_1p20V_25C | B1=0 B2=1 | rise | 162.5 | 202.4 | -19.7 | 217.7 | 287.0 | -24.2 |
 | typ_1p20V_25C | B1=0 B2=1 | fall | 226.8 | 388.5 | -41.6 | 282.3 | 492.6 | -42.7 |
 | typ_1p20V_25C | B1=1 B2=0 | rise | 206.2 | 265.8 | -22.4 | 279.9 | 350.4 | -20.1 |
-| typ_1p20V_25C | B1=1 B2=0 | fall | 206.2 | 338.0 | -39.0 | 260.0 | 442.1 | -41.2 |
+| typ_1p20V_25C | B1=1 B2=0 | fall | 206.2 | 337.9 | -39.0 | 260.0 | 442.1 | -41.2 |
 | typ_1p20V_25C | B1=1 B2=1 | rise | 189.1 | 277.1 | -31.7 | 244.4 | 381.2 | -35.9 |
 | typ_1p20V_25C | B1=1 B2=1 | fall | 186.2 | 332.1 | -44.0 | 241.4 | 416.7 | -42.1 |
 | slow_1p08V_125C | B1=0 B2=0 | rise | 267.5 | 317.7 | -15.8 | 351.9 | 484.5 | -27.4 |
@@ -42,7 +42,7 @@ pins of the first and second XOR, and the edge is that of the chain input.
 | slow_1p08V_125C | B1=0 B2=1 | fall | 340.7 | 585.6 | -41.8 | 428.5 | 752.5 | -43.0 |
 | slow_1p08V_125C | B1=1 B2=0 | rise | 307.2 | 399.8 | -23.2 | 425.1 | 534.2 | -20.4 |
 | slow_1p08V_125C | B1=1 B2=0 | fall | 315.9 | 513.9 | -38.5 | 400.4 | 680.7 | -41.2 |
-| slow_1p08V_125C | B1=1 B2=1 | rise | 286.4 | 423.1 | -32.3 | 374.0 | 590.0 | -36.6 |
+| slow_1p08V_125C | B1=1 B2=1 | rise | 286.4 | 423.1 | -32.3 | 374.0 | 589.9 | -36.6 |
 | slow_1p08V_125C | B1=1 B2=1 | fall | 281.3 | 500.7 | -43.8 | 369.9 | 635.1 | -41.7 |
 
 OpenSTA is pessimistic on every row, by 15 to 44% to the second Y (worst gaps
@@ -70,15 +70,14 @@ output and include the buffer. The bench prints the greatest gap of each
 corner as `typ_stage_gap_pct` and `slow_stage_gap_pct` (A to Y) and
 `typ_stage_restored_gap_pct` and `slow_stage_restored_gap_pct`.
 
-The figures below were made by `make chain` on the working tree of commit
-7e13767, with the Liberty that `make liberty` built at that commit. B is the
-level on the B pin, and the edge is that of the ramp input, which the buffer
-passes on to A unchanged.
+The figures below were made by the same run of `make chain` at commit
+21d95f4. B is the level on the B pin, and the edge is that of the ramp input,
+which the buffer passes on to A unchanged.
 
 | Corner | B | Edge | ngspice ps | OpenSTA ps | Gap % | Restored ngspice ps | Restored OpenSTA ps | Restored gap % |
 |---|---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | 0 | rise | 41.1 | 47.2 | -13.0 | 187.2 | 265.4 | -29.5 |
-| typ_1p20V_25C | 0 | fall | 38.6 | 37.5 | 2.9 | 183.2 | 234.3 | -21.8 |
+| typ_1p20V_25C | 0 | fall | 38.6 | 37.5 | 3.0 | 183.2 | 234.3 | -21.8 |
 | typ_1p20V_25C | 1 | rise | 58.2 | 65.8 | -11.7 | 210.3 | 287.9 | -27.0 |
 | typ_1p20V_25C | 1 | fall | 32.6 | 29.9 | 9.0 | 174.1 | 222.9 | -21.9 |
 | slow_1p08V_125C | 0 | rise | 64.4 | 73.1 | -11.9 | 275.1 | 394.7 | -30.3 |
@@ -86,7 +85,7 @@ passes on to A unchanged.
 | slow_1p08V_125C | 1 | rise | 95.5 | 106.7 | -10.5 | 315.1 | 432.6 | -27.2 |
 | slow_1p08V_125C | 1 | fall | 52.0 | 46.7 | 11.4 | 255.4 | 327.7 | -22.1 |
 
-Here OpenSTA is optimistic from A to Y on every falling edge, by 2.9 and 9.0%
+Here OpenSTA is optimistic from A to Y on every falling edge, by 3.0 and 9.0%
 at typ and by 3.5 and 11.4% at slow, and most of all with B at 1, where Y
 rises. In time the worst is small (5.3 ps at slow), because the stage itself
 is short. Rising edges read slow in OpenSTA by 10.5 to 13.0%. The restored
