@@ -71,10 +71,11 @@ def views(root, out):
 
 def liberty(root, out, jobs):
     from .char import driver, spice
+    from .char.library import LibraryError
     from .char.runs import CharError
     try:
         written = driver.characterise(root, cell_names(root), list(spice.CORNERS), out, jobs)
-    except (CharError, spice.SpiceError) as error:
+    except (CharError, LibraryError, spice.SpiceError) as error:
         print(f"liberty: FAILED: {error}", file=sys.stderr)
         return 1
     for path in written:

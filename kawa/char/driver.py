@@ -66,7 +66,7 @@ def within_budget(name, corner, count, limit):
         raise CharError(f"{name} at {corner}: {count} transients, over its TRANSIENT_LIMIT of {limit}")
 
 
-def area(root, name, lef_folder):
+def area(name, lef_folder):
     path = Path(lef_folder) / f"{name}.lef"
     if not path.is_file():
         raise CharError(f"{name}: no LEF {path}; run make cells first")
@@ -107,7 +107,7 @@ def characterise(root, names, corners, out, jobs):
     """Run every job in a pool of single-thread ngspice processes and write one Liberty a corner."""
     root, out = Path(root), Path(out)
     described = {name: description(root, name, out / "extracted") for name in names}
-    areas = {name: area(root, name, out / "lef") for name in names}
+    areas = {name: area(name, out / "lef") for name in names}
     folder = out / "char"
     if folder.exists():
         shutil.rmtree(folder)

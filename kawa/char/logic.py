@@ -118,10 +118,6 @@ def condition(state):
     return "&".join(name if value else f"!{name}" for name, value in state)
 
 
-def verilog_condition(state):
-    return " & ".join(name if value else f"!{name}" for name, value in state)
-
-
 class Function:
     def __init__(self, functions, inputs):
         self.inputs = list(inputs)

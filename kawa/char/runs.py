@@ -9,13 +9,12 @@ import numpy as np
 
 from . import measure, spice
 from .measure import MeasureError
-from .spice import SpiceError
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)  # ns, input_net_transition
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)  # pF, total_output_net_capacitance
 RAMP = 1 / (measure.SLEW_HIGH - measure.SLEW_LOW)  # a straight ramp's full length over its 20 to 80% time
 CAPACITANCE_SLEW = 2  # index of the input slew at which pin capacitance is taken
-LEAD = 0.05  # ns before the first edge
+LEAD = 0.05  # ns before the edge
 RESISTANCE = 50.0  # kohm, the slowest output that the first window allows for
 WIDENINGS = 3  # times a window is doubled for an output that has not settled
 EDGES = ("rise", "fall")
