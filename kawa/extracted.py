@@ -17,6 +17,16 @@ def cell_name(path):
     raise NetlistError(f"{path}: no .subckt line")
 
 
+def ports(path, cell):
+    """Port order of subcircuit cell in the netlist."""
+    path = Path(path)
+    for line in read_text(path).splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return tuple(words[2:])
+    raise NetlistError(f"{path}: no subcircuit {cell}")
+
+
 def devices(path, cell=None):
     """Counter of (model, w nm, l nm) in one subcircuit, each finger and multiplier counted once.
 

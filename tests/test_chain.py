@@ -225,5 +225,5 @@ def test_netlist_without_subcircuit_fails(tmp_path):
     folder = tmp_path / "build" / "extracted"
     folder.mkdir(parents=True)
     (folder / "kawa_xor2tg_1.spice").write_text(".subckt other Y A B VDD VSS\n.ends\n")
-    with pytest.raises(ChainError, match="holds no subcircuit kawa_xor2tg_1"):
+    with pytest.raises(ChainError, match="no subcircuit kawa_xor2tg_1"):
         chain.netlists(tmp_path)

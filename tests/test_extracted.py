@@ -130,3 +130,11 @@ def test_cell_name_without_subckt_fails(tmp_path):
         extracted.cell_name(path)
     with pytest.raises(netlist.NetlistError, match="can't read"):
         extracted.cell_name(tmp_path / "missing.spice")
+
+
+def test_ports_of_a_named_subcircuit(tmp_path):
+    path = tmp_path / "two.spice"
+    path.write_text(".subckt first A Y VDD VSS\n.ends\n.subckt second Y A B VDD VSS\n.ends\n")
+    assert extracted.ports(path, "second") == ("Y", "A", "B", "VDD", "VSS")
+    with pytest.raises(netlist.NetlistError, match="no subcircuit third"):
+        extracted.ports(path, "third")

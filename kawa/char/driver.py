@@ -2,7 +2,6 @@
 
 import concurrent.futures
 import json
-import os
 import re
 import shutil
 import time
@@ -11,6 +10,7 @@ from pathlib import Path
 import jinja2
 
 from .. import cell as cells
+from .. import extracted
 from ..netlist import NetlistError
 from . import library, logic, runs, spice
 from .runs import CharError
@@ -21,20 +21,14 @@ MAX_TRANSITION = runs.SLEWS[-1]
 DRIVEN_MAX_CAPACITANCE = runs.LOADS[-1]
 
 
-def description(root, name, extracted):
-    """What the runs need to know of a cell: ports, directions, function and pass pins."""
-    netlist = Path(extracted) / f"{name}.spice"
+def description(root, name, folder):
+    """What the runs need to know of a cell: ports, directions, function and pass pins, with the
+    netlist that signoff extract wrote into folder."""
+    netlist = Path(folder) / f"{name}.spice"
     if not netlist.is_file():
         raise CharError(f"{name}: no extracted netlist {netlist}; run signoff extract first")
-    ports = None
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = tuple(words[2:])
-            break
-    if ports is None:
-        raise CharError(f"{netlist}: no subcircuit {name}")
     try:
+        ports = extracted.ports(netlist, name)
         subckt = cells.schematic(root, name)
     except NetlistError as error:
         raise CharError(str(error)) from None
@@ -188,7 +182,3 @@ def render(corner, cell_views):
         temperature=corner.temperature, max_transition=MAX_TRANSITION,
         slews=", ".join(f"{value:g}" for value in runs.SLEWS),
         loads=", ".join(f"{value:g}" for value in runs.LOADS), cells=cell_views)
-
-
-def default_jobs():
-    return os.cpu_count() or 1

@@ -1,6 +1,9 @@
 """Liberty groups from the measured runs: timing and power by arc and side state, pins and leakage."""
 
 import dataclasses
+from pathlib import Path
+
+from liberty.parser import parse_liberty
 
 from .logic import condition
 
@@ -31,6 +34,21 @@ class PowerGroup:
 
 class LibraryError(Exception):
     pass
+
+
+def read(path):
+    """A Liberty file as liberty-parser's groups; a missing or unreadable file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryError(f"no Liberty {path}")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:  # the parser raises its own several kinds
+        raise LibraryError(f"{path}: can't read ({error})") from None
+
+
+def text_value(value):
+    return str(value).strip().strip('"')
 
 
 def worst(tables):

@@ -73,7 +73,8 @@ def run(folder, deck, name="run"):
     (folder / ".spiceinit").write_text(spiceinit())
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    # ngspice takes SPICE_USERINIT_DIR before the run folder, and signoff sets it for its own runs
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder), SPICE_USERINIT_DIR=str(folder))
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                                 capture_output=True, text=True)
