@@ -1,12 +1,16 @@
+import importlib.util
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from kawa import cell, netlist, place, route, rules as kit_rules
+from kawa import abstract, cell, draw, netlist, place, route, rules as kit_rules
 from kawa.template import Template
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
+FAULTS = Path(__file__).resolve().parent / "faults"
 
 # Limits for the small test cells of tests/cases
 PLACE_LIMIT = 20_000_000
@@ -35,6 +39,25 @@ def routed(template):
             placement = place.place(subckt, template, PLACE_LIMIT)
             routing = route.route(placement, subckt, template, ROUTE_LIMIT, ROUTE_ROUNDS)
             done[name] = subckt, placement, routing
+        return done[name]
+
+    return run
+
+
+@pytest.fixture(scope="session")
+def library_cell(template, tmp_path_factory):
+    """A library cell placed, routed, drawn and abstracted as make cells does it, once per session:
+    (subckt, routing, gds, lef)."""
+    done = {}
+
+    def run(name):
+        if name not in done:
+            _, subckt, _, placement, routing = cell.layout(ROOT, name, template)
+            folder = tmp_path_factory.mktemp(name)
+            gds, lef = folder / f"{name}.gds", folder / f"{name}.lef"
+            draw.draw(placement, routing, template, subckt, gds)
+            abstract.write(gds, name, subckt, lef, cell.GENERATOR)
+            done[name] = subckt, routing, gds, lef
         return done[name]
 
     return run

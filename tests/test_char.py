@@ -11,7 +11,7 @@ from kawa.char.measure import MeasureError
 from kawa.char.runs import CharError
 from kawa.char.spice import SpiceError
 
-from conftest import CASES, ROOT
+from conftest import CASES, FAULTS, ROOT, patched_module
 
 TYPICAL = spice.CORNERS["typ_1p20V_25C"]
 KIT_LIBERTY = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -230,15 +230,22 @@ def test_worst_takes_each_point_from_either_state():
         library.worst([])
 
 
-def synthetic_run(pin, state, positive, delays):
-    """A table run of one point whose rise and fall delays are given."""
+def synthetic_point(positive, delays, step=0.0):
     edges = {}
     for edge, delay in zip(("rise", "fall"), delays):
         rising = positive == (edge == "rise")
-        edges[edge] = {"outputs": {"Y": {"rising": rising, "delay": delay, "transition": delay / 2}},
+        edges[edge] = {"outputs": {"Y": {"rising": rising, "delay": delay + step, "transition": (delay + step) / 2}},
                        "supply_charge": 1e-15, "input_charge": {"A": 0.0, "B": 0.0}}
-    return {"pin": pin, "state": state, "senses": {"Y": positive},
-            "points": {(0, 0): {"slew": 0.1, "load": 0.01, "edges": edges}}}
+    return {"slew": 0.1, "load": 0.01, "edges": edges}
+
+
+def synthetic_run(pin, state, positive, delays, shape=(1, 1)):
+    """A table run whose rise and fall delays are given at the first point and grow by 10 ps a slew
+    step and 1 ps a load step, so that every point of a 7 by 7 table has its own value."""
+    rows, columns = shape
+    points = {(i, j): synthetic_point(positive, delays, 0.01 * i + 0.001 * j)
+              for i in range(rows) for j in range(columns)}
+    return {"pin": pin, "state": state, "senses": {"Y": positive}, "points": points}
 
 
 def test_non_unate_groups_and_default():
@@ -295,10 +302,11 @@ def synthetic_view():
     function = logic.Function({"Y": "A ^ B"}, ["A", "B"])
     cell = runs.Cell("kawa_case_xor", Path("none"), ("Y", "A", "B", "VDD", "VSS"), ("A", "B"), ("Y",),
                      ("Y",), ("A", "B"), (("Y", 0.017),))
-    made = [synthetic_run("A", (("B", 0),), True, (0.10, 0.30)), synthetic_run("A", (("B", 1),), False, (0.20, 0.25)),
-            synthetic_run("B", (("A", 0),), True, (0.11, 0.12)), synthetic_run("B", (("A", 1),), False, (0.13, 0.14))]
-    for run in made:
-        run["points"] = {(i, j): run["points"][0, 0] for i in range(7) for j in range(7)}
+    shape = (len(runs.SLEWS), len(runs.LOADS))
+    made = [synthetic_run("A", (("B", 0),), True, (0.10, 0.30), shape),
+            synthetic_run("A", (("B", 1),), False, (0.20, 0.25), shape),
+            synthetic_run("B", (("A", 0),), True, (0.11, 0.12), shape),
+            synthetic_run("B", (("A", 1),), False, (0.13, 0.14), shape)]
     entry = {"table": made,
              "capacitance": {(pin, state): {"rise": 6e-15, "fall": 5e-15} for pin, state in
                              [("A", (("B", 0),)), ("A", (("B", 1),)), ("B", (("A", 0),)), ("B", (("A", 1),))]},
@@ -317,9 +325,52 @@ def test_rendered_liberty_reads_back():
     assert len(pins["Y"].get_groups("timing")) == 6
     assert len(cell.get_groups("leakage_power")) == 4
     lines = verilog.specify_lines(cell, "kawa_case_xor")
-    assert "    if (!B) (A +=> Y) = (0.1000, 0.3000);" in lines
-    assert "    if (B) (A -=> Y) = (0.2500, 0.2000);" in lines
-    assert "    ifnone (A => Y) = (0.2500, 0.3000);" in lines
+    assert "    if (!B) (A +=> Y) = (0.1110, 0.3110);" in lines
+    assert "    if (B) (A -=> Y) = (0.2610, 0.2110);" in lines
+    assert "    ifnone (A => Y) = (0.2610, 0.3110);" in lines
+
+
+# the table entry of each specify delay
+DOCUMENTED = (runs.SLEWS.index(0.0966), runs.LOADS.index(0.0234))
+
+
+@pytest.fixture(scope="module")
+def rendered_cell():
+    return parse_liberty(driver.render(TYPICAL, [synthetic_view()])).get_groups("cell")[0]
+
+
+def missed_entries(module, cell, pairs, monkeypatch):
+    """The (slew, load) index pairs at which the module's specify line of A with B low is not the
+    synthetic table's entry; None takes the module's own indices, which must name the documented point."""
+    missed = []
+    for pair in pairs:
+        if pair is not None:
+            monkeypatch.setattr(module, "SLEW_INDEX", pair[0])
+            monkeypatch.setattr(module, "LOAD_INDEX", pair[1])
+        slew_index, load_index = pair or DOCUMENTED
+        step = 0.01 * slew_index + 0.001 * load_index
+        wanted = f"    if (!B) (A +=> Y) = ({0.10 + step:.4f}, {0.30 + step:.4f});"
+        if wanted not in module.specify_lines(cell, "kawa_case_xor"):
+            missed.append(pair)
+        monkeypatch.undo()
+    return missed
+
+
+INDEX_PAIRS = [None, (1, 2), (2, 1), (0, 6), (6, 0)]
+
+
+def test_specify_delay_is_the_named_entry(rendered_cell, monkeypatch):
+    assert missed_entries(verilog, rendered_cell, INDEX_PAIRS, monkeypatch) == []
+    assert (runs.SLEWS[verilog.SLEW_INDEX], runs.LOADS[verilog.LOAD_INDEX]) == (0.0966, 0.0234)
+
+
+@pytest.mark.parametrize("patch, missed", [
+    ("verilog_index_swapped.patch", [(1, 2), (2, 1), (0, 6), (6, 0)]),
+    ("verilog_index_off.patch", [None]),
+])
+def test_wrong_entry_is_caught(rendered_cell, monkeypatch, tmp_path, patch, missed):
+    broken = patched_module(FAULTS / patch, "kawa.char.verilog", tmp_path)
+    assert missed_entries(broken, rendered_cell, INDEX_PAIRS, monkeypatch) == missed
 
 
 def test_verilog_without_liberty_fails(tmp_path):
