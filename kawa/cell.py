@@ -31,17 +31,22 @@ def schematic(root, name, folder=None):
     return netlist.read(Path(folder or Path(root) / "cells" / name) / f"{name}.cdl", name)
 
 
-def build(root, name, out, rules, folder=None):
-    """Place, route, draw and abstract one cell under out; returns its build report. Cells come from
-    cells/CELL/, and a folder such as tests/cases may be named instead."""
-    template = Template(rules)
+def layout(root, name, template, folder=None):
+    """Place and route one cell: (source values, subckt, compact placement, spread placement, routing).
+    Cells come from cells/CELL/, and a folder such as tests/cases may be named instead."""
     values = source(root, name, folder)
     subckt = schematic(root, name, folder)
-    placement = place.place(subckt, template, values["PLACE_LIMIT"], values.get("GROUPS"))
-    compact = placement
-    placement = place.spread(placement, values["SPARE_SITES"])
+    compact = place.place(subckt, template, values["PLACE_LIMIT"], values.get("GROUPS"))
+    placement = place.spread(compact, values["SPARE_SITES"])
     routing = route.route(placement, subckt, template, values["ROUTE_LIMIT"], values["ROUTE_ROUNDS"],
                           metal2=values.get("METAL2", True))
+    return values, subckt, compact, placement, routing
+
+
+def build(root, name, out, rules, folder=None):
+    """Place, route, draw and abstract one cell under out; returns its build report."""
+    template = Template(rules)
+    values, subckt, compact, placement, routing = layout(root, name, template, folder)
     vertical, horizontal = route.covered_tracks(routing.shapes, placement.width, rules.nm("Mn_a"), rules.nm("Mn_b"))
     out = Path(out)
     gds = out / "gds" / f"{name}.gds"

@@ -71,3 +71,18 @@ def placed_cell(name, template, folder=None, spare_sites=None):
     placement = place.place(subckt, template, values["PLACE_LIMIT"], values.get("GROUPS"))
     spare = values["SPARE_SITES"] if spare_sites is None else spare_sites
     return values, subckt, placement, place.spread(placement, spare)
+
+
+def patched_module(patch, module, folder):
+    """A copy of one product module with a deliberate test bug applied, loaded beside the original. The
+    copy keeps its package, so its relative imports reach the product's other modules."""
+    relative = Path(*module.split(".")).with_suffix(".py")
+    copy = Path(folder) / relative
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(ROOT / relative, copy)
+    subprocess.run(["patch", "--quiet", "-p1", "-d", str(folder), "-i", str(patch)], check=True)
+    package, _, leaf = module.rpartition(".")
+    spec = importlib.util.spec_from_file_location(f"{package}.patched_{leaf}", copy)
+    loaded = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loaded)
+    return loaded

@@ -2,10 +2,13 @@ import klayout.db as db
 import pytest
 
 from kawa import abstract, draw
+from kawa.__main__ import cell_names
 from kawa.abstract import AbstractError
 from kawa.cell import GENERATOR
 from kawa.draw import LAYERS
 from kawa.template import RAIL_HALF, ROW_HEIGHT
+
+from conftest import FAULTS, ROOT, patched_module
 
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
@@ -137,3 +140,41 @@ def test_gds_without_boundary(inverter, tmp_path):
     layout.write(str(gds))
     with pytest.raises(AbstractError, match="prBoundary"):
         abstract.write(gds, "inv", subckt, tmp_path / "inv.lef", GENERATOR)
+
+
+# every piece of a pin's metal in the drawn GDS is among the pin's PORT shapes
+def pin_metal_errors(gds, name, lef_text):
+    """(pin, layer, box) of pin metal that no PORT shape covers, and of PORT shapes on no metal of the pin."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert layout.dbu == pytest.approx(0.001)
+    nets = abstract.extract(layout, layout.cell(name))
+    pins = read_lef(lef_text)["pins"]
+    errors = []
+    for pin, shapes in pins.items():
+        for layer in abstract.METALS:
+            ports = db.Region([db.Box(*rect) for on, rect in shapes["rects"] if on == layer])
+            metal = nets[pin][layer]
+            errors += [(pin, layer, "uncovered", polygon.bbox()) for polygon in (metal - ports).each()]
+            errors += [(pin, layer, "not pin metal", polygon.bbox()) for polygon in (ports - metal).each()]
+    return errors
+
+
+@pytest.mark.parametrize("name", cell_names(ROOT))
+def test_library_pin_metal_in_committed_ports(name, library_cell):
+    subckt, _, gds, _ = library_cell(name)
+    lef = (ROOT / "cells" / name / f"{name}.lef").read_text()
+    assert set(read_lef(lef)["pins"]) == set(subckt.ports)
+    assert pin_metal_errors(gds, name, lef) == []
+
+
+@pytest.mark.parametrize("name", cell_names(ROOT))
+def test_writer_that_drops_a_port_rectangle_is_caught(name, library_cell, tmp_path):
+    subckt, _, gds, _ = library_cell(name)
+    broken = patched_module(FAULTS / "abstract_drops_port_rectangle.patch", "kawa.abstract", tmp_path / "copy")
+    lef = tmp_path / f"{name}.lef"
+    broken.write(gds, name, subckt, lef, GENERATOR)
+    errors = pin_metal_errors(gds, name, lef.read_text())
+    outputs = sorted(pin for pin in subckt.ports if subckt.directions[pin] == "output")
+    assert sorted(pin for pin, *_ in errors) == outputs
+    assert {(layer, kind) for _, layer, kind, _ in errors} == {("Metal1", "uncovered")}

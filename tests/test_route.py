@@ -56,27 +56,16 @@ def test_nets_do_not_touch(case):
     assert_apart(case[2])
 
 
-LIBRARY_ROUTING = {}
-
-
-def library_routing(name, template):
-    """A library cell routed as make cells routes it, with the contacts filled in after routing."""
-    if name not in LIBRARY_ROUTING:
-        values, subckt, _, placement = placed_cell(name, template)
-        LIBRARY_ROUTING[name] = route.route(placement, subckt, template, values["ROUTE_LIMIT"], values["ROUTE_ROUNDS"])
-    return LIBRARY_ROUTING[name]
+@pytest.mark.parametrize("name", cell_names(ROOT))
+def test_library_nets_do_not_touch(name, library_cell):
+    assert_apart(library_cell(name)[1])
 
 
 @pytest.mark.parametrize("name", cell_names(ROOT))
-def test_library_nets_do_not_touch(name, template):
-    assert_apart(library_routing(name, template))
-
-
-@pytest.mark.parametrize("name", cell_names(ROOT))
-def test_library_metal2_on_tracks(name, template, rules):
+def test_library_metal2_on_tracks(name, library_cell, rules):
     """Every piece of Metal2 lies inside the wire of one block track, vertical or horizontal."""
     half = rules.nm("Mn_a") // 2
-    routing = library_routing(name, template)
+    routing = library_cell(name)[1]
     pieces = [box for layer, box, _ in routing.shapes if layer == "Metal2"]
     assert pieces
     for box in pieces:
@@ -88,9 +77,9 @@ def test_library_metal2_on_tracks(name, template, rules):
 # The reported Metal2 length against the drawn Metal2: every merged piece is a wire as wide as Mn.a,
 # whose two ends reach half a width past their nodes, and a via's pad adds at most its two end caps.
 @pytest.mark.parametrize("name", cell_names(ROOT))
-def test_library_metal2_length(name, template, rules):
+def test_library_metal2_length(name, library_cell, rules):
     width, caps = rules.nm("Mn_a"), 2 * rules.nm("Vn_c1")
-    routing = library_routing(name, template)
+    routing = library_cell(name)[1]
     drawn = db.Region()
     for layer, box, _ in routing.shapes:
         if layer == "Metal2":
