@@ -20,7 +20,7 @@ def cell_name(path):
 def ports(path, cell):
     """Port order of subcircuit cell in the netlist."""
     path = Path(path)
-    for line in read_text(path).splitlines():
+    for _, line in logical_lines(read_text(path), path):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return tuple(words[2:])

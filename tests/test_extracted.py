@@ -138,3 +138,9 @@ def test_ports_of_a_named_subcircuit(tmp_path):
     assert extracted.ports(path, "second") == ("Y", "A", "B", "VDD", "VSS")
     with pytest.raises(netlist.NetlistError, match="no subcircuit third"):
         extracted.ports(path, "third")
+
+
+def test_ports_continued_on_plus_lines(tmp_path):
+    path = tmp_path / "continued.spice"
+    path.write_text("* extracted\n.subckt kawa_case_fa CO S\n+ A B\n+ CI VDD VSS\nM0 CO A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    assert extracted.ports(path, "kawa_case_fa") == ("CO", "S", "A", "B", "CI", "VDD", "VSS")
