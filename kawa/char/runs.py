@@ -63,7 +63,8 @@ def first_window(slew, load):
 def deck(cell, corner, pin, state, points, loads_on, title):
     """One deck that runs every point, each edge of pin from the operating point before it; the other
     inputs hold state. A falling edge that followed a rising one would start with the inner nodes of a
-    stack where the rise left them, which made kawa_fa_1 read 2% fast against runs from rest."""
+    stack where the rise left them. In the CI run of 7e13767 that made kawa_fa_1's falling edges read up
+    to 2.2% fast against signoff."""
     vdd = corner.vdd
     lines = [spice.header(corner, title), f".include {cell.netlist.resolve()}",
              f"xcell {' '.join(cell.ports)} {cell.name}",
