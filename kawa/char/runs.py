@@ -9,6 +9,7 @@ import numpy as np
 
 from . import measure, spice
 from .measure import MeasureError
+from .spice import SpiceError
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)  # ns, input_net_transition
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)  # pF, total_output_net_capacitance
@@ -17,6 +18,8 @@ CAPACITANCE_SLEW = 2  # index of the input slew at which pin capacitance is take
 LEAD = 0.05  # ns before the edge
 RESISTANCE = 50.0  # kohm, the slowest output that the first window allows for
 WIDENINGS = 3  # times a window is doubled for an output that has not settled
+TAIL = 0.25  # of a capacitance window, at its end
+SETTLED = 1e-3  # of an edge's input charge, the most that the tail of its window may carry
 EDGES = ("rise", "fall")
 STEPS = 100  # least time points an edge's window gets
 
@@ -190,9 +193,26 @@ def table_run(cell, function, corner, pin, state, folder, slews=SLEWS, loads=LOA
     return {"pin": pin, "state": state, "senses": senses, "points": results, "transients": runs, "seconds": seconds}
 
 
+def sides(state):
+    return " ".join(f"{name}={value}" for name, value in state) or "no side input"
+
+
+def input_charge(path, cell, pin, edge, point):
+    """Charge that the source of pin delivers on one edge, and the part of it in the window's tail, in C."""
+    data = spice.read_data(path, columns(cell))
+    sign = 1 if edge == "rise" else -1
+    column = 2 + len(cell.outputs) + 1 + cell.inputs.index(pin)
+    instants, current = data[:, 0] * 1e9, -sign * data[:, column]
+    start, end = point.times()
+    charge = measure.charge(instants, current, start, end)
+    tail = measure.charge(instants, current, end - TAIL * point.window, end)
+    return charge * 1e-9, tail * 1e-9
+
+
 def capacitance_run(cell, function, corner, folder):
     """Charge over swing of every input in every side state, at one slew. A pass input is measured with
-    every pass output at its max_capacitance, so that the state with the gate on carries the load."""
+    every pass output at its max_capacitance, so that the state with the gate on carries the load. A pin
+    whose tail carries more than SETTLED of an edge's charge is run again with its window doubled."""
     slew = SLEWS[CAPACITANCE_SLEW]
     results, runs = {}, 0
     for pin in cell.inputs:
@@ -204,22 +224,38 @@ def capacitance_run(cell, function, corner, folder):
                     return limit
                 return LOADS[0]
             largest = max(load(output, None) for output in cell.outputs)
-            point = Point(slew, largest, first_window(slew, largest))
             tag = "_".join(f"{n}{v}" for n, v in state) or "alone"
-            run_folder = Path(folder) / f"{pin}_{tag}"
-            text = deck(cell, corner, pin, state, [point], load, f"{cell.name} capacitance of {pin}")
-            spice.run(run_folder, text)
-            runs += len(EDGES)
-            index = 2 + len(cell.outputs) + 1 + cell.inputs.index(pin)
-            start, end = point.times()
-            found = {}
-            for edge, sign in zip(EDGES, (1, -1)):
-                data = spice.read_data(run_folder / f"p0_{edge}.txt", columns(cell))
-                try:
-                    charge = measure.charge(data[:, 0] * 1e9, -data[:, index], start, end) * 1e-9
-                except MeasureError as error:
-                    raise CharError(f"{run_folder}: {error}") from None
-                found[edge] = sign * charge / corner.vdd  # F
+            point = Point(slew, largest, first_window(slew, largest))
+
+            for widening in range(WIDENINGS + 1):
+                if widening:
+                    point = Point(slew, largest, point.window * 2)
+                run_folder = Path(folder) / f"{pin}_{tag}" / f"pass{widening}"
+                if run_folder.exists():
+                    shutil.rmtree(run_folder)
+                text = deck(cell, corner, pin, state, [point], load, f"{cell.name} capacitance of {pin}")
+                spice.run(run_folder, text)
+                runs += len(EDGES)
+
+                found, late = {}, {}
+                for edge in EDGES:
+                    path = run_folder / f"p0_{edge}.txt"
+                    try:
+                        charge, tail = input_charge(path, cell, pin, edge, point)
+                    except (SpiceError, MeasureError) as error:
+                        raise CharError(f"{run_folder}: {error}") from None
+                    if not charge > 0:
+                        raise CharError(f"{path}: the source of {pin} delivered {charge:.4g} C on the {edge}")
+                    if abs(tail) > SETTLED * charge:
+                        late[edge] = abs(tail) / charge
+                    found[edge] = charge / corner.vdd  # F
+                if not late:
+                    break
+            else:
+                edge, share = next(iter(late.items()))
+                raise CharError(f"{cell.name} {pin} with {sides(state)}: the tail of the {edge} still carries "
+                                f"{share:.3g} of its charge in a window of {point.window:g} ns after {WIDENINGS} "
+                                f"widenings")
             results[pin, state] = found
     return results, runs
 

@@ -70,6 +70,16 @@ generator source sets max_capacitance for every pass output. Y of
 kawa_xor2tg_1 takes 17 fF (four sg13g2_inv_1 inputs at 2.87 fF and 5 fF of
 wire), and a restoring output takes 0.3 pF, the end of the grid.
 
+Each edge of a capacitance run starts with the window that a table point at
+that transition would get with the largest load that the run places. Once the cell has settled
+only leakage flows, so the last quarter of the window may carry at most 1e-3
+of the edge's charge. A pin that carries more is run again with the window
+doubled, at most three times, and after that the cell fails, because a pin
+that has not settled would read low. This is the tail check of the bench
+pass_capacitance. tests/test_char_runs.py holds a 10 fF capacitor to 2% on
+both edges and an RC just inside and just past the limit in the longest
+window.
+
 **Static inputs** are ideal sources, which is what a Liberty arc means and
 how signoff's arcs check simulates it. The chain bench of kawa_xor2tg_1
 (cells/kawa_xor2tg_1/notes.md) times two cascaded XORs with every input held
