@@ -394,7 +394,8 @@ def test_committed_liberty_holds_the_pass_output_limit():
             for pin in cell.get_groups("pin"):
                 if library.text_value(pin["direction"]) == "output":
                     limits[name, library.text_value(pin.args[0])] = float(pin["max_capacitance"])
-        assert limits == {("kawa_xor2tg_1", "Y"): 0.017, ("kawa_fa_1", "CO"): 0.3, ("kawa_fa_1", "S"): 0.3}
+        xor = driver.cells.source(ROOT, "kawa_xor2tg_1")["MAX_CAPACITANCE"]["Y"]
+        assert limits == {("kawa_xor2tg_1", "Y"): xor, ("kawa_fa_1", "CO"): 0.3, ("kawa_fa_1", "S"): 0.3}
 
 
 def test_transient_budget_on_both_sides():

@@ -1,18 +1,23 @@
 """Generator source of kawa_xor2tg_1, the six-transistor transmission-gate XOR of type A."""
 
+from kawa import kit
+
 # Logic, written once here for the Verilog and Liberty views
 FUNCTION = {"Y": "A ^ B"}
 
 # Y is driven through the transmission gate from B and through the pair from A and AN, so the
 # resistance of whatever drives a static pass input is in series with the gate. The Liberty holds
-# static inputs with ideal sources, as signoff's arcs re-simulates them; the chain bench (notes.md)
-# times the cell with every input held by sg13g2_inv_1 instead.
+# static inputs with ideal sources, as signoff's arcs re-simulates them. The chain bench (notes.md)
+# times two cells in series with every input held or driven by sg13g2_inv_1, and one cell whose A
+# is driven by sg13g2_buf_4 with B held by sg13g2_inv_1.
 PASS_OUTPUTS = ("Y",)
 PASS_INPUTS = ("A", "B")
 
-# Four sg13g2_inv_1 inputs (2.87 fF each at typ) and 5 fF of wire, in pF. The pass inputs' capacitance
-# is taken with the gate on and Y at this load, which their driver charges through the gate.
-MAX_CAPACITANCE = {"Y": 0.017}
+# Four sg13g2_inv_1 inputs and the wire of the kit's default wire load at a fanout of four, both from
+# the kit's typical Liberty, in pF. The pass inputs' capacitance is taken with the gate on and Y at
+# this load, which their driver charges through the gate.
+FANOUT = 4
+MAX_CAPACITANCE = {"Y": round(FANOUT * kit.pin_capacitance("sg13g2_inv_1", "A") + kit.wire_capacitance(FANOUT), 4)}
 
 # Characterisation budget: transients at each corner, widened windows included
 TRANSIENT_LIMIT = 500

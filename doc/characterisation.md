@@ -65,14 +65,18 @@ operating point of each input state, and the cell's figure is their mean.
 states for rise and for fall, with the range beside, and their mean as
 `capacitance`. A pass input is measured with each pass output at its
 max_capacitance, so that in the state with the gate on it carries the load
-that its driver charges through the gate (design review row 3). The
-generator source sets max_capacitance for every pass output. Y of
-kawa_xor2tg_1 takes 17 fF (four sg13g2_inv_1 inputs at 2.87 fF and 5 fF of
-wire), and a restoring output takes 0.3 pF, the end of the grid.
+that its driver charges through the gate. The generator source sets
+max_capacitance for every pass output from the kit's typical Liberty, as the
+load that a pass output may drive in a block: four sg13g2_inv_1 inputs
+(2.867 fF each) and the wire of the Liberty's default wire load model, 1k, at
+a fanout of four. That model gives 9.93 um of wire at a fanout of one and
+59.59 um at five, so four takes 47.18 um, which at 0.2 fF per um is 9.44 fF.
+Y of kawa_xor2tg_1 therefore takes 20.9 fF. A restoring output takes 0.3 pF,
+the end of the grid.
 
 Each edge of a capacitance run starts with the window that a table point at
-that transition would get with the largest load that the run places. Once the cell has settled
-only leakage flows, so the last quarter of the window may carry at most 1e-3
+that transition would get with the largest load that the run places. Once
+the cell has settled only leakage flows, so the last quarter of the window may carry at most 1e-3
 of the edge's charge. A pin that carries more is run again with the window
 doubled, at most three times, and after that the cell fails, because a pin
 that has not settled would read low. This is the tail check of the bench
