@@ -17,7 +17,7 @@ def build(name, template, spare_sites=None):
 def test_cases_listed():
     names = cell_names(ROOT, CASES, FOLDER)
     assert {"kawa_case_and2_step", "kawa_case_or4_step", "kawa_case_stack_taper", "kawa_case_gap_block", "kawa_case_gap_pass",
-            "kawa_case_inv_wide"} <= set(names)
+            "kawa_case_inv_wide", "kawa_case_aoi21", "kawa_case_oai21"} <= set(names)
 
 
 # the placer keeps row neighbours apart across a block with no device in their row

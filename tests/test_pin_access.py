@@ -1,10 +1,24 @@
+import concurrent.futures
+
 import pytest
 
-from kawa import access
-from kawa.__main__ import cell_names
+from kawa import access, netlist
+from kawa.__main__ import CASES as CASE_LIST, cell_names, cells
 from kawa.access import AccessError
 
 from conftest import CASES, ROOT
+
+# OpenROAD runs and case builds at a time
+WORKERS = 2
+
+# Case pins below access.LEAST, listed in signoff/pending as generator:case_pin_access
+CASE_MISSES = {
+    ("kawa_case_and2_step", "R0", "B"), ("kawa_case_and2_step", "MX", "B"),
+    ("kawa_case_stack_taper", "R0", "A"), ("kawa_case_stack_taper", "MX", "A"),
+    ("kawa_case_inv_wide", "R0", "A"), ("kawa_case_inv_wide", "MX", "A"),
+    ("kawa_case_oai21", "R0", "A2"), ("kawa_case_oai21", "MX", "A2"),
+    ("kawa_case_oai21", "R0", "B1"), ("kawa_case_oai21", "MX", "B1"),
+}
 
 
 def case(name, orientation="R0"):
@@ -19,6 +33,68 @@ def test_library_pins_reachable(name, orientation):
     short = access.short_pins(counts)
     assert not short, f"{name} {orientation}: " + ", ".join(
         f"pin {pin} has {count} access points" for pin, count in short) + f", fewer than {access.LEAST}"
+
+
+# generator cases, built as make cases builds them
+def case_names():
+    return cell_names(ROOT, CASE_LIST, CASES)
+
+
+def signal_ports(name):
+    return [port for port in netlist.read(CASES / f"{name}.cdl", name).ports if port not in netlist.SUPPLIES]
+
+
+def case_pins():
+    params = []
+    for name in case_names():
+        for orientation in access.ORIENTATIONS:
+            for pin in signal_ports(name):
+                marks = ()
+                if (name, orientation, pin) in CASE_MISSES:
+                    marks = pytest.mark.xfail(raises=AssertionError, strict=True,
+                                              reason=f"{name} {orientation} pin {pin}: listed in signoff/pending "
+                                                     "as generator:case_pin_access")
+                params.append(pytest.param(name, orientation, pin, marks=marks, id=f"{name}-{orientation}-{pin}"))
+    return params
+
+
+def measure_or_error(lef, name, orientation):
+    try:
+        return access.measure(lef, name, orientation)
+    except AccessError as error:
+        return error
+
+
+@pytest.fixture(scope="session")
+def case_counts(tmp_path_factory):
+    """Every listed case built into a temporary folder and measured in both orientations:
+    {(case, orientation): counts, or the AccessError of its run}."""
+    out = tmp_path_factory.mktemp("cases")
+    names = case_names()
+    failed = cells(ROOT, names, out, WORKERS, CASES)
+    if failed:
+        pytest.fail(f"cases that did not build: {', '.join(failed)}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {(name, orientation): pool.submit(measure_or_error, out / "lef" / f"{name}.lef", name, orientation)
+                for name in names for orientation in access.ORIENTATIONS}
+    return {key: run.result() for key, run in runs.items()}
+
+
+@pytest.mark.parametrize("name, orientation, pin", case_pins())
+def test_case_pins_reachable(case_counts, name, orientation, pin):
+    counts = case_counts[name, orientation]
+    if isinstance(counts, AccessError):
+        raise counts
+    if pin not in counts:
+        pytest.fail(f"{name} {orientation}: pin {pin} of the schematic has no count; the LEF has {list(counts)}")
+    short = dict(access.short_pins(counts))
+    assert pin not in short, f"{name} {orientation}: pin {pin} has {short.get(pin)} access points, fewer than {access.LEAST}"
+
+
+def test_case_misses_are_case_pins():
+    pins = {(name, orientation, pin) for name in case_names() for orientation in access.ORIENTATIONS
+            for pin in signal_ports(name)}
+    assert CASE_MISSES <= pins, sorted(CASE_MISSES - pins)
 
 
 # pins of our own LEF cases
