@@ -161,6 +161,33 @@ every Via1 landing on the pads, so OpenROAD found no access point on CO. The
 fault `pin_metal_obstruction` plants that abstract again and must fail the
 pin access test.
 
+The pin access test also builds every case of signoff/kawa_cases.toml into a
+temporary folder, as `python -m kawa cases` does with two workers, and runs
+pin access on each case in R0 and MX with the same limit of two places. It
+does not read build/cases, so `make test` passes before `make cases` has run. The table
+gives the counts from `kawa.access.measure` on the LEFs that `make cases
+JOBS=2` built at commit 7c5fba1. R0 and MX gave the same counts.
+
+| Case | Access places per pin |
+|---|---|
+| kawa_case_and2_step | Z 4, A 4, B 0 |
+| kawa_case_or4_step | Z 3, A 6, B 6, C 12, D 4 |
+| kawa_case_stack_taper | Y 4, A 0, B 3, CLK 5 |
+| kawa_case_domino_taper | Z 3, A 4, B 6, C 8, CLK 11 |
+| kawa_case_gap_block | Y 17, Z 7, A 4, B 5, C 7 |
+| kawa_case_gap_pass | Y 13, Z 14, A 10, B 7, C 4 |
+| kawa_case_inv_wide | Y 5, A 1 |
+| kawa_case_aoi21 | Y 4, A1 4, A2 4, B1 5 |
+| kawa_case_oai21 | Y 4, A1 5, A2 0, B1 0 |
+
+Every short pin is a bare Metal1 gate pad at y = 1.55 to 1.81 um. Apart from
+A2 of kawa_case_oai21, each has another net's Metal1 185 nm above and below
+it. Each short pin in each orientation is a strict expected failure of the
+test, and signoff/pending lists them as generator:case_pin_access until the
+router's pin work closes them. The fault was first seen on kit-style netlists
+of an AOI21 and an OAI21. Our AOI21 is not short on any pin, so of our two
+only the OAI21 shows it.
+
 ## Probe block
 
 flow/probe holds a small block that exercises the cells in a real router:
@@ -196,6 +223,13 @@ of commit 6852eab, in which all of them passed drc, lvs, lef and abutment.
 | kawa_case_gap_block | a PMOS-only block placed between two blocks with NMOS | 2 | 12 sites |
 | kawa_case_gap_pass | the same arrangement with other nets | 4 | 15 sites |
 | kawa_case_inv_wide | an inverter at the template's widest devices, NMOS 930 and PMOS 1240 | 0 | 3 sites |
+| kawa_case_aoi21 | a two-input AOI (AOI21) at the widths of the kit's drive-1 cells, NMOS 740 and PMOS 1120 | 0 | 5 sites |
+| kawa_case_oai21 | a two-input OAI (OAI21) at the same widths | 0 | 5 sites |
+
+The AOI21 and OAI21 cases came in at commit 7c5fba1, and their widths come
+from `make cases JOBS=2` at that commit, in which all nine cases passed drc,
+lvs, lef and abutment. Their gates are 130 nm like those of the other cases,
+although the kit's drive-1 OAI draws 150 nm.
 
 Four cases need spare sites because the router does not close them at the
 width that the placer proves, since Metal2 keeps to the block's tracks. Each
