@@ -64,7 +64,7 @@ cases: $(VENV)/done
 	$(PY) -m kawa cases --jobs $(JOBS)
 	signoff run signoff/kawa_cases.toml --only drc,lvs,lef,abutment
 
-# kawa_xor2tg_1 in two paths with kit drivers, timed by ngspice and by OpenSTA from the built Liberty
+# kawa_xor2tg_1 in two paths with kit drivers, and the kit drivers alone, timed by ngspice and by OpenSTA on the Liberty
 chain:
 	$(PY) benches/chain.py
 

@@ -8,13 +8,15 @@ from conftest import CASES, ROOT
 sys.path.insert(0, str(ROOT / "benches"))
 
 import chain  # noqa: E402
-from chain import CHAIN, STAGE, ChainError, Row  # noqa: E402
+from chain import CHAIN, KIT, STAGE, ChainError, Row  # noqa: E402
 
 GOOD = CASES / "chain_sta_good.txt"
 KEYS = [("b01", "rise", "y2"), ("b01", "fall", "restored")]
 STAGE_REPORT = CASES / "chain_sta_stage.txt"
 STAGE_KEYS = [("b1", "fall", "y"), ("b0", "rise", "restored")]
 BUFFER_ROW = "   0.10840    0.10840 v strong/X (sg13g2_buf_4)\n"
+KIT_REPORT = CASES / "chain_sta_kit.txt"
+KIT_INPUT_ROW = "   0.00000    0.00000 ^ kit_in (in)\n"
 
 
 def expected(keys=KEYS, bench=CHAIN):
@@ -67,12 +69,42 @@ def test_edited_stage_report_fails(edit, message):
         chain.read_reports(STAGE, edit(STAGE_REPORT.read_text()), expected(STAGE_KEYS, STAGE))
 
 
+def test_kit_report():
+    found = chain.read_reports(KIT, KIT_REPORT.read_text(), chain.expected_reports(KIT))
+    assert found == {("b", "rise", "a"): 0.11444, ("b", "rise", "restored"): 0.16493,
+                     ("b", "fall", "a"): 0.10143, ("b", "fall", "restored"): 0.15756}
+
+
+def drop_report(text, marker):
+    """text without the report under marker."""
+    start = text.index(marker)
+    end = text.index("kit report", start + len(marker))
+    return text[:start] + text[end:]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: drop_report(text, "kit report b fall a\n"), "missing: b fall a; unexpected: none"),
+    (lambda text: text.replace("0.16493 v restore/Y (sg13g2_inv_1)", "0.16493 v"), "can't read '0.05048    0.16493 v'"),
+    (lambda text: text.replace(KIT_INPUT_ROW, ""), "b rise a: the path does not start with the input rise"),
+    (lambda text: text.replace("^ restored (out)", "v restored (out)"),
+     "falling at 0.15756, expected restored rising"),
+    (lambda text: text.replace("kit report b rise a", "kit report b0 rise a"),
+     "missing: b rise a; unexpected: b0 rise a"),
+    (lambda text: text.replace("of the kit path,", "of the kawa_xor2tg_1 stage,"), "does not begin with"),
+    (lambda text: text.replace("kit report b fall restored\n", "kit report b fall restored\nNo paths found.\n"),
+     "no path for b fall restored"),
+], ids=["missing", "garbled", "no_input", "edge", "side_state", "stage_header", "no_path"])
+def test_edited_kit_report_fails(edit, message):
+    with pytest.raises(ChainError, match=message):
+        chain.read_reports(KIT, edit(KIT_REPORT.read_text()), chain.expected_reports(KIT))
+
+
 def test_report_left_out_fails():
     with pytest.raises(ChainError, match="missing: b11 rise y2"):
         chain.read_reports(CHAIN, GOOD.read_text(), expected(KEYS + [("b11", "rise", "y2")]))
 
 
-@pytest.mark.parametrize("bench, count", [(CHAIN, 16), (STAGE, 8)])
+@pytest.mark.parametrize("bench, count", [(CHAIN, 16), (STAGE, 8), (KIT, 4)])
 def test_script_asks_for_every_report(bench, count):
     text = chain.script(bench, ["kit.lib", "ours.lib"], f"{bench.name}.v")
     marker = f'puts "{bench.name} report '
@@ -86,6 +118,13 @@ def test_stage_reference_is_the_buffer_output():
     assert every["b0", "rise", "y"] == ("strong/X (sg13g2_buf_4)", True, True)
     assert every["b1", "rise", "y"] == ("strong/X (sg13g2_buf_4)", True, False)
     assert every["b1", "fall", "restored"] == ("stage_in (in)", False, False)
+
+
+def test_kit_references_are_the_input():
+    assert chain.expected_reports(KIT) == {("b", "rise", "a"): ("kit_in (in)", True, True),
+                                           ("b", "rise", "restored"): ("kit_in (in)", True, False),
+                                           ("b", "fall", "a"): ("kit_in (in)", False, False),
+                                           ("b", "fall", "restored"): ("kit_in (in)", False, True)}
 
 
 def test_undriven_net_fails():
@@ -108,13 +147,20 @@ def test_stage_levels(state, edge, y):
     assert (levels["a"], levels["b1"], levels["y"], levels["restored"]) == (edge == "rise", state[0], y, 1 - y)
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_kit_levels(edge):
+    levels = chain.levels(KIT, (), edge)
+    assert (levels["a"], levels["restored"], levels["spare4"]) == (edge == "rise", edge == "fall", edge == "rise")
+
+
 # measurement
-def waves(vdd, shift, bench=CHAIN, state=(0, 0), step=0.01, late="restored"):
-    """Straight ramps: the input at 0.2 ns, each later net step after the one before, late shifted further."""
+def waves(vdd, shift, bench=CHAIN, state=(0, 0), step=0.01, fall_step=0.02, late="restored"):
+    """Straight ramps: the input at 0.2 and 4.2 ns, each later net step (rising input) or fall_step (falling input)
+    after the one before, late shifted further."""
     time = np.arange(0, 8.2001, 0.005)
     columns = []
     for index, net in enumerate(bench.waves):
-        rise_start, fall_start = 0.2 + step * index, 4.2 + step * index
+        rise_start, fall_start = 0.2 + step * index, 4.2 + fall_step * index
         if net == late:
             rise_start, fall_start = rise_start + shift, fall_start + shift
         up = np.clip((time - rise_start) / 0.1, 0, 1) - np.clip((time - fall_start) / 0.1, 0, 1)
@@ -123,17 +169,24 @@ def waves(vdd, shift, bench=CHAIN, state=(0, 0), step=0.01, late="restored"):
     return np.column_stack([time * 1e-9] + columns)
 
 
+# Rise and fall delays differ, so an exchanged edge fails.
 def test_delays_interpolate():
     found = chain.delays(CHAIN, waves(1.2, 0.0), 1.2, (0, 0))
     assert found == pytest.approx({("rise", "y2"): 0.03, ("rise", "restored"): 0.04,
-                                   ("fall", "y2"): 0.03, ("fall", "restored"): 0.04})
+                                   ("fall", "y2"): 0.06, ("fall", "restored"): 0.08})
 
 
 @pytest.mark.parametrize("state", [(0,), (1,)])
 def test_stage_delays_take_y_from_a(state):
     found = chain.delays(STAGE, waves(1.08, 0.05, STAGE, state, late="a"), 1.08, state)
     assert found == pytest.approx({("rise", "y"): 0.01 - 0.05, ("rise", "restored"): 0.03,
-                                   ("fall", "y"): 0.01 - 0.05, ("fall", "restored"): 0.03})
+                                   ("fall", "y"): 0.02 - 0.05, ("fall", "restored"): 0.06})
+
+
+def test_kit_delays():
+    found = chain.delays(KIT, waves(1.2, 0.05, KIT, ()), 1.2, ())
+    assert found == pytest.approx({("rise", "a"): 0.01, ("rise", "restored"): 0.02 + 0.05,
+                                   ("fall", "a"): 0.02, ("fall", "restored"): 0.04 + 0.05})
 
 
 def test_unsettled_output_fails():
@@ -144,6 +197,11 @@ def test_unsettled_output_fails():
 def test_unsettled_stage_output_fails():
     with pytest.raises(ChainError, match="y has not settled"):
         chain.delays(STAGE, waves(1.2, 3.95, STAGE, (0,), late="y"), 1.2, (0,))
+
+
+def test_unsettled_kit_output_fails():
+    with pytest.raises(ChainError, match="restored has not settled at 0 by 4.2 ns after the input rises"):
+        chain.delays(KIT, waves(1.2, 3.95, KIT, ()), 1.2, ())
 
 
 # gaps
@@ -188,10 +246,57 @@ def test_stage_table():
     assert line.split() == ["typ_1p20V_25C", "1", "fall", "32.6", "29.9", "9.0", "174.1", "222.9", "-21.9"]
 
 
+def test_kit_table():
+    rows = [Row("slow_1p08V_125C", (), "rise", "a", 0.1100, 0.1000),
+            Row("slow_1p08V_125C", (), "rise", "restored", 0.1500, 0.2000)]
+    header, line = chain.table(KIT, rows).splitlines()
+    assert header.split()[:3] == ["corner", "edge", "ngspice"]
+    assert line.split() == ["slow_1p08V_125C", "rise", "110.0", "100.0", "10.0", "150.0", "200.0", "-25.0"]
+
+
 # inputs
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(SystemExit, match="kawa_carry_typ_1p20V_25C.lib is missing; characterise the library first"):
         chain.main(tmp_path)
+
+
+TYP = chain.spice.CORNERS["typ_1p20V_25C"]
+
+
+def test_kit_path_reads_the_kit_liberty_alone(tmp_path):
+    assert [path.name for path in chain.libraries(KIT, tmp_path, TYP)] == ["sg13g2_stdcell_typ_1p20V_25C.lib"]
+
+
+def test_stage_reads_both_libraries(tmp_path):
+    ours = tmp_path / "build" / "lib" / "kawa_carry_typ_1p20V_25C.lib"
+    ours.parent.mkdir(parents=True)
+    ours.write_text("library (kawa_carry_typ_1p20V_25C) {}\n")
+    found = chain.libraries(STAGE, tmp_path, TYP)
+    assert [path.name for path in found] == ["sg13g2_stdcell_typ_1p20V_25C.lib", ours.name]
+
+
+def test_stage_without_our_liberty_fails(tmp_path):
+    with pytest.raises(ChainError, match="kawa_carry_typ_1p20V_25C.lib is missing; characterise the library first"):
+        chain.libraries(STAGE, tmp_path, TYP)
+
+
+def test_kit_path_without_the_kit_liberty_fails(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ChainError, match="sg13g2_stdcell_typ_1p20V_25C.lib is missing; PDK_ROOT must hold"):
+        chain.libraries(KIT, tmp_path, TYP)
+
+
+def test_kit_deck_holds_the_kit_cells_alone():
+    cells = {chain.CELL: ("xor.spice", ["Y", "A", "B", "VDD", "VSS"]),
+             chain.INVERTER: ("inv.spice", ["Y", "A", "VDD", "VSS"]),
+             chain.BUFFER: ("buf.spice", ["A", "X", "VDD", "VSS"])}
+    lines = chain.deck(KIT, TYP, (), cells).splitlines()
+    assert lines[0] == "* Generated by benches/chain.py, kit path at typ_1p20V_25C"
+    assert [line for line in lines if line.startswith(".include")] == [".include inv.spice", ".include buf.spice"]
+    assert "xstrong kit_in a VDD VSS sg13g2_buf_4" in lines
+    assert "xrestore restored a VDD VSS sg13g2_inv_1" in lines
+    assert not any(chain.CELL in line for line in lines)
 
 
 def test_missing_netlist_fails(tmp_path):
