@@ -89,7 +89,41 @@ Here OpenSTA is optimistic from A to Y on every falling edge, by 3.0 and 9.0%
 at typ and by 3.5 and 11.4% at slow, and most of all with B at 1, where Y
 rises. In time the worst is small (5.3 ps at slow), because the stage itself
 is short. Rising edges read slow in OpenSTA by 10.5 to 13.0%. The restored
-path stays pessimistic by 21.8 to 30.3%, because OpenSTA also reads the buffer
-and the restoring inverter slow on every row, so in this bench the optimism
-shows only at Y itself. The single stage is not bounded by our Liberty, since
+path stays pessimistic by 21.8 to 30.3%, so in this bench the optimism shows
+only at Y itself. The single stage is not bounded by our Liberty, since
 OpenSTA can read a kawa_xor2tg_1 behind a strong driver up to 11.4% fast.
+The kit path below shows that OpenSTA also reads the buffer and the restoring
+inverter slow on their own, on every row.
+
+### Kit path
+
+The third path, `kit`, times the stage's kit cells without the XOR, to see how
+far OpenSTA on the kit's own Liberty is from ngspice on the extracted kit
+cells. The same ramp drives sg13g2_buf_4, the buffer drives one sg13g2_inv_1,
+and that inverter is loaded by four more, as in the stage. Note that the
+buffer's load is one inverter input here rather than A of the XOR. OpenSTA
+reads only the kit's Liberty of the corner. Delays run from the 50% point of
+the ramp input to the 50% point of the buffer's output and of the inverter's
+output. The bench prints the greatest gap of each corner as `typ_kit_gap_pct`
+and `slow_kit_gap_pct` (to the buffer's output) and `typ_kit_restored_gap_pct`
+and `slow_kit_restored_gap_pct` (to the inverter's output).
+
+The figures below were made by `make chain` at commit e1f08ae, on the Liberty
+that `make liberty` built from the same sources, which matches the committed
+Liberty. That run printed the chain and stage tables above unchanged.
+
+| Corner | Edge | Buffer ngspice ps | Buffer OpenSTA ps | Buffer gap % | Restored ngspice ps | Restored OpenSTA ps | Restored gap % |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | rise | 96.0 | 114.4 | -16.1 | 133.9 | 164.9 | -18.8 |
+| typ_1p20V_25C | fall | 86.8 | 101.4 | -14.4 | 128.5 | 157.6 | -18.4 |
+| slow_1p08V_125C | rise | 130.6 | 157.5 | -17.1 | 191.7 | 234.6 | -18.3 |
+| slow_1p08V_125C | fall | 115.7 | 136.1 | -15.0 | 180.1 | 218.8 | -17.7 |
+
+OpenSTA reads the kit cells slow on every row, the buffer by 14.4 to 17.1%
+and the buffer with the inverter by 17.7 to 18.8% (worst gaps -14.4% and
+-18.4% at typ, -15.0% and -17.7% at slow). The inverter's own delay, which is
+the difference of the two columns, reads 21 to 26% slow (37.9 ps in ngspice
+against 50.5 ps in OpenSTA on the typical rising edge). The kit path does not
+split the stage's restored gap, because the buffer there drives A of the XOR,
+and this run does not tell why the kit's Liberty reads slow against the
+extracted kit cells.
