@@ -52,8 +52,15 @@ def test_tail_just_inside_settles_in_the_last_window(tmp_path):
 
 def test_tail_just_past_fails(tmp_path):
     with pytest.raises(CharError, match=r"kawa_case_rc_past A with no side input: the tail of the rise still "
-                                        r"carries 0\.00\d+ of its charge in a window of 5\.84 ns after 3 widenings"):
+                                        r"moves by 0\.00\d+ of its charge in a window of 5\.84 ns after 3 widenings"):
         runs.capacitance_run(rc("past"), BUFFER, TYPICAL, tmp_path)
+
+
+def test_steady_current_is_no_moving_tail(tmp_path):
+    found, transients = runs.capacitance_run(rc("leaky"), BUFFER, TYPICAL, tmp_path)
+    assert transients == len(runs.EDGES)
+    assert found["A", ()]["rise"] == pytest.approx(10e-15, rel=0.02)
+    assert found["A", ()]["fall"] == pytest.approx(10e-15, rel=0.02)
 
 
 def test_one_widening_fewer_fails_the_inside_case(tmp_path, monkeypatch):
@@ -64,7 +71,7 @@ def test_one_widening_fewer_fails_the_inside_case(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("name, edge", [("slow_fall", "fall"), ("slow_rise", "rise")])
 def test_either_edge_alone_fails(tmp_path, name, edge):
-    with pytest.raises(CharError, match=f"the tail of the {edge} still carries"):
+    with pytest.raises(CharError, match=f"the tail of the {edge} still moves by"):
         runs.capacitance_run(rc(name), BUFFER, TYPICAL, tmp_path)
 
 

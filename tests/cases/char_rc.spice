@@ -1,14 +1,14 @@
 * Inputs that charge 10 fF through a resistor, for the tail of a capacitance window
-* The longest window at 0.174 ns is 5.84 ns. The two resistors put the charge in its last quarter just
-* inside and just past 1e-3 of the edge's charge.
+* The longest window at 0.174 ns is 5.84 ns. The two resistors leave the charge in its last quarter,
+* above the current at its end, just inside and just past 1e-3 of the edge's charge.
 .subckt kawa_case_rc_inside Y A VDD VSS
-R0 A N 61.9k
+R0 A N 65.0k
 C0 N VSS 10f
 R1 Y VSS 10k
 .ends
 
 .subckt kawa_case_rc_past Y A VDD VSS
-R0 A N 62.7k
+R0 A N 65.8k
 C0 N VSS 10f
 R1 Y VSS 10k
 .ends
@@ -28,5 +28,12 @@ R1 Y VSS 10k
 R0 A N 100k
 S0 A N VDD A bypass
 C0 N VSS 10f
+R1 Y VSS 10k
+.ends
+
+* A steady 120 nA through the pin, which would fill any window's tail but moves nothing
+.subckt kawa_case_rc_leaky Y A VDD VSS
+C0 A VSS 10f
+R0 A VSS 10meg
 R1 Y VSS 10k
 .ends

@@ -75,13 +75,21 @@ Y of kawa_xor2tg_1 therefore takes 20.9 fF. A restoring output takes 0.3 pF,
 the end of the grid.
 
 Each edge of a capacitance run starts with the window that a table point at
-that transition would get with the largest load that the run places. Once
-the cell has settled only leakage flows, so the last quarter of the window may carry at most 1e-3
-of the edge's charge. A pin that carries more is run again with the window
-doubled, at most three times, and after that the cell fails, because a pin
-that has not settled would read low. This is the tail check of the bench
-pass_capacitance. tests/test_char_runs.py holds a 10 fF capacitor to 2% on
-both edges and an RC just inside and just past the limit in the longest
+that transition would get with the largest load that the run places. The
+last quarter of the window may still carry at most 1e-3 of the edge's charge
+above the current at the window's end. A pin that carries more is run again
+with the window doubled, at most three times, and after that the cell fails,
+because a pin that has not settled would read low. The bench
+pass_capacitance checks the whole tail instead. We take only the part above
+the end current because a floating node of kawa_fa_1's carry stack draws a
+current that falls as 1/t. We ran that state (slow corner, B falling with A
+and CI low) as one 60 ns transient on kawa_fa_1 as extracted at commit
+91b27a4. The whole tail stayed at 1.0e-3 of the charge in every window from
+1.5 to 23 ns, so no widening could settle it, while the part above the end
+current was 1.7e-4 at 1.5 ns and at most 1.2e-4 after that. The charge grew
+by about 0.25% for each doubling of the window. tests/test_char_runs.py holds a 10 fF capacitor to
+2% on both edges, an RC just inside and just past the limit in the longest
+window, and a steady 120 nA through a pin, which settles in the first
 window.
 
 **Static inputs** are ideal sources, which is what a Liberty arc means and
