@@ -94,11 +94,12 @@ window.
 
 **Static inputs** are ideal sources, which is what a Liberty arc means and
 how signoff's arcs check simulates it. The chain bench of kawa_xor2tg_1
-(cells/kawa_xor2tg_1/notes.md) times two cascaded XORs with every input held
-or driven by sg13g2_inv_1 against OpenSTA on our Liberty, and one XOR behind
-sg13g2_buf_4 with B held by sg13g2_inv_1. The second path reads up to 11.4%
-fast in OpenSTA, which is why signoff/pending keeps review:pass_input_driver
-open.
+(kawa_xor2tg_1 notes, Chain bench) times two cascaded XORs with every input
+held or driven by sg13g2_inv_1 against OpenSTA on our Liberty, one XOR behind
+sg13g2_buf_4 with B held by sg13g2_inv_1, and the same kit cells without the
+XOR. In `make chain` at b2ff743 the second path read up to 10.3% fast in
+OpenSTA, which is why signoff/pending keeps review:pass_input_driver open,
+and the kit cells alone read 14 to 19% slow on the kit's own Liberty.
 
 **Verilog.** Each model takes its function from the generator source and one
 specify line per Liberty timing group: `if` for a `when` group, `ifnone` for

@@ -22,37 +22,38 @@ gap means that OpenSTA is optimistic. The bench prints the greatest gap of each
 corner as `typ_chain_gap_pct` and `slow_chain_gap_pct` (to the second Y) and
 `typ_chain_restored_gap_pct` and `slow_chain_restored_gap_pct`.
 
-The figures below were made by `make chain` at commit 21d95f4, on the Liberty
-that `make liberty` built at that commit. B1 and B2 are the levels on the B
+The figures below were made by `make chain` at commit b2ff743, on the Liberty
+that `make liberty` built at that commit, with Y at its max_capacitance of
+20.9 fF. B1 and B2 are the levels on the B
 pins of the first and second XOR, and the edge is that of the chain input.
 
 | Corner | Side state | Edge | ngspice ps | OpenSTA ps | Gap % | Restored ngspice ps | Restored OpenSTA ps | Restored gap % |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | B1=0 B2=0 | rise | 177.2 | 208.2 | -14.9 | 230.9 | 312.3 | -26.1 |
-| typ_1p20V_25C | B1=0 B2=0 | fall | 244.9 | 377.3 | -35.1 | 319.1 | 461.9 | -30.9 |
-| typ_1p20V_25C | B1=0 B2=1 | rise | 162.5 | 202.4 | -19.7 | 217.7 | 287.0 | -24.2 |
-| typ_1p20V_25C | B1=0 B2=1 | fall | 226.8 | 388.5 | -41.6 | 282.3 | 492.6 | -42.7 |
-| typ_1p20V_25C | B1=1 B2=0 | rise | 206.2 | 265.8 | -22.4 | 279.9 | 350.4 | -20.1 |
-| typ_1p20V_25C | B1=1 B2=0 | fall | 206.2 | 337.9 | -39.0 | 260.0 | 442.1 | -41.2 |
-| typ_1p20V_25C | B1=1 B2=1 | rise | 189.1 | 277.1 | -31.7 | 244.4 | 381.2 | -35.9 |
-| typ_1p20V_25C | B1=1 B2=1 | fall | 186.2 | 332.1 | -44.0 | 241.4 | 416.7 | -42.1 |
-| slow_1p08V_125C | B1=0 B2=0 | rise | 267.5 | 317.7 | -15.8 | 351.9 | 484.5 | -27.4 |
-| slow_1p08V_125C | B1=0 B2=0 | fall | 362.7 | 562.4 | -35.5 | 481.3 | 696.7 | -30.9 |
-| slow_1p08V_125C | B1=0 B2=1 | rise | 241.8 | 304.6 | -20.6 | 330.4 | 438.9 | -24.7 |
-| slow_1p08V_125C | B1=0 B2=1 | fall | 340.7 | 585.6 | -41.8 | 428.5 | 752.5 | -43.0 |
-| slow_1p08V_125C | B1=1 B2=0 | rise | 307.2 | 399.8 | -23.2 | 425.1 | 534.2 | -20.4 |
-| slow_1p08V_125C | B1=1 B2=0 | fall | 315.9 | 513.9 | -38.5 | 400.4 | 680.7 | -41.2 |
-| slow_1p08V_125C | B1=1 B2=1 | rise | 286.4 | 423.1 | -32.3 | 374.0 | 589.9 | -36.6 |
-| slow_1p08V_125C | B1=1 B2=1 | fall | 281.3 | 500.7 | -43.8 | 369.9 | 635.1 | -41.7 |
+| typ_1p20V_25C | B1=0 B2=0 | rise | 177.2 | 216.1 | -18.0 | 230.9 | 325.0 | -28.9 |
+| typ_1p20V_25C | B1=0 B2=0 | fall | 244.9 | 414.8 | -40.9 | 319.1 | 504.0 | -36.7 |
+| typ_1p20V_25C | B1=0 B2=1 | rise | 162.5 | 210.5 | -22.8 | 217.7 | 299.8 | -27.4 |
+| typ_1p20V_25C | B1=0 B2=1 | fall | 226.8 | 424.4 | -46.6 | 282.3 | 533.3 | -47.1 |
+| typ_1p20V_25C | B1=1 B2=0 | rise | 206.2 | 287.2 | -28.2 | 279.9 | 376.4 | -25.6 |
+| typ_1p20V_25C | B1=1 B2=0 | fall | 206.2 | 360.3 | -42.8 | 260.0 | 469.2 | -44.6 |
+| typ_1p20V_25C | B1=1 B2=1 | rise | 189.1 | 296.8 | -36.3 | 244.4 | 405.7 | -39.7 |
+| typ_1p20V_25C | B1=1 B2=1 | fall | 186.2 | 354.7 | -47.5 | 241.4 | 443.9 | -45.6 |
+| slow_1p08V_125C | B1=0 B2=0 | rise | 267.5 | 328.8 | -18.6 | 351.9 | 502.9 | -30.0 |
+| slow_1p08V_125C | B1=0 B2=0 | fall | 362.7 | 620.4 | -41.5 | 481.3 | 762.2 | -36.8 |
+| slow_1p08V_125C | B1=0 B2=1 | rise | 241.8 | 315.9 | -23.5 | 330.4 | 457.7 | -27.8 |
+| slow_1p08V_125C | B1=0 B2=1 | fall | 340.7 | 641.8 | -46.9 | 428.5 | 815.8 | -47.5 |
+| slow_1p08V_125C | B1=1 B2=0 | rise | 307.2 | 431.0 | -28.7 | 425.1 | 572.8 | -25.8 |
+| slow_1p08V_125C | B1=1 B2=0 | fall | 315.9 | 548.5 | -42.4 | 400.4 | 722.6 | -44.6 |
+| slow_1p08V_125C | B1=1 B2=1 | rise | 286.4 | 452.4 | -36.7 | 374.0 | 626.5 | -40.3 |
+| slow_1p08V_125C | B1=1 B2=1 | fall | 281.3 | 535.6 | -47.5 | 369.9 | 677.4 | -45.4 |
 
-OpenSTA is pessimistic on every row, by 15 to 44% to the second Y (worst gaps
--14.9% at typ and -15.8% at slow), because it loads the driving inverter and
+OpenSTA is pessimistic on every row, by 18 to 48% to the second Y (worst gaps
+-18.0% at typ and -18.6% at slow), because it loads the driving inverter and
 the first XOR with the gate-on capacitance of A, which includes the pass
 output at its max_capacitance. A lightly loaded pass stage behind a strong
 driver can still read fast in OpenSTA, which this chain does not show (the
 single stage below does). Note
-that the chain has a pass output driving a pass input, which the design
-review (row 3) rules out in a block, and OpenSTA flags the max_capacitance of
+that the chain has a pass output driving a pass input, which the
+architecture (Cells, Pass outputs) rules out in a block, and OpenSTA flags the max_capacitance of
 the first Y.
 
 ### Single stage
@@ -71,27 +72,27 @@ corner as `typ_stage_gap_pct` and `slow_stage_gap_pct` (A to Y) and
 `typ_stage_restored_gap_pct` and `slow_stage_restored_gap_pct`.
 
 The figures below were made by the same run of `make chain` at commit
-21d95f4. B is the level on the B pin, and the edge is that of the ramp input,
+b2ff743. B is the level on the B pin, and the edge is that of the ramp input,
 which the buffer passes on to A unchanged.
 
 | Corner | B | Edge | ngspice ps | OpenSTA ps | Gap % | Restored ngspice ps | Restored OpenSTA ps | Restored gap % |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0 | rise | 41.1 | 47.2 | -13.0 | 187.2 | 265.4 | -29.5 |
-| typ_1p20V_25C | 0 | fall | 38.6 | 37.5 | 3.0 | 183.2 | 234.3 | -21.8 |
-| typ_1p20V_25C | 1 | rise | 58.2 | 65.8 | -11.7 | 210.3 | 287.9 | -27.0 |
-| typ_1p20V_25C | 1 | fall | 32.6 | 29.9 | 9.0 | 174.1 | 222.9 | -21.9 |
-| slow_1p08V_125C | 0 | rise | 64.4 | 73.1 | -11.9 | 275.1 | 394.7 | -30.3 |
-| slow_1p08V_125C | 0 | fall | 63.5 | 61.3 | 3.5 | 270.0 | 346.6 | -22.1 |
-| slow_1p08V_125C | 1 | rise | 95.5 | 106.7 | -10.5 | 315.1 | 432.6 | -27.2 |
-| slow_1p08V_125C | 1 | fall | 52.0 | 46.7 | 11.4 | 255.4 | 327.7 | -22.1 |
+| typ_1p20V_25C | 0 | rise | 41.1 | 48.9 | -16.0 | 187.2 | 274.9 | -31.9 |
+| typ_1p20V_25C | 0 | fall | 38.6 | 37.7 | 2.3 | 183.2 | 239.6 | -23.6 |
+| typ_1p20V_25C | 1 | rise | 58.2 | 67.3 | -13.5 | 210.3 | 296.8 | -29.2 |
+| typ_1p20V_25C | 1 | fall | 32.6 | 30.2 | 8.1 | 174.1 | 228.6 | -23.8 |
+| slow_1p08V_125C | 0 | rise | 64.4 | 75.9 | -15.2 | 275.1 | 409.8 | -32.9 |
+| slow_1p08V_125C | 0 | fall | 63.5 | 61.7 | 2.8 | 270.0 | 355.4 | -24.0 |
+| slow_1p08V_125C | 1 | rise | 95.5 | 109.1 | -12.4 | 315.1 | 447.1 | -29.5 |
+| slow_1p08V_125C | 1 | fall | 52.0 | 47.2 | 10.3 | 255.4 | 336.7 | -24.1 |
 
-Here OpenSTA is optimistic from A to Y on every falling edge, by 3.0 and 9.0%
-at typ and by 3.5 and 11.4% at slow, and most of all with B at 1, where Y
-rises. In time the worst is small (5.3 ps at slow), because the stage itself
-is short. Rising edges read slow in OpenSTA by 10.5 to 13.0%. The restored
-path stays pessimistic by 21.8 to 30.3%, so in this bench the optimism shows
+Here OpenSTA is optimistic from A to Y on every falling edge, by 2.3 and 8.1%
+at typ and by 2.8 and 10.3% at slow, and most of all with B at 1, where Y
+rises. In time the worst is small (4.8 ps at slow), because the stage itself
+is short. Rising edges read slow in OpenSTA by 12.4 to 16.0%. The restored
+path stays pessimistic by 23.6 to 32.9%, so in this bench the optimism shows
 only at Y itself. The single stage is not bounded by our Liberty, since
-OpenSTA can read a kawa_xor2tg_1 behind a strong driver up to 11.4% fast.
+OpenSTA can read a kawa_xor2tg_1 behind a strong driver up to 10.3% fast.
 The kit path below shows that OpenSTA also reads the buffer and the restoring
 inverter slow on their own, on every row.
 
@@ -108,9 +109,8 @@ output. The bench prints the greatest gap of each corner as `typ_kit_gap_pct`
 and `slow_kit_gap_pct` (to the buffer's output) and `typ_kit_restored_gap_pct`
 and `slow_kit_restored_gap_pct` (to the inverter's output).
 
-The figures below were made by `make chain` at commit e1f08ae, on the Liberty
-that `make liberty` built from the same sources, which matches the committed
-Liberty. That run printed the chain and stage tables above unchanged.
+The figures below were made by the same run of `make chain` at commit
+b2ff743.
 
 | Corner | Edge | Buffer ngspice ps | Buffer OpenSTA ps | Buffer gap % | Restored ngspice ps | Restored OpenSTA ps | Restored gap % |
 |---|---|---|---|---|---|---|---|
