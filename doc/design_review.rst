@@ -1,8 +1,8 @@
 Design review of the plan
 =========================
 
-The plan was reviewed once before any design work, and a second time from the
-cases of a later reading. Each row below gives the failing case that the review
+The plan was reviewed once before any design work, a second time from the
+cases of a later reading, and a third time on the landed work. Each row below gives the failing case that the review
 showed, how the design answers it, and the test or run that covers the answer.
 Where that part of the library is not built yet, the row names the part that
 will cover it, and the open item stands in ``signoff/pending``.
@@ -49,9 +49,9 @@ First review
        max_capacitance, no pass output drives a pass input, and double-height
        cells buffer every port.
      - The chain bench of kawa_xor2tg_1 (``make chain``, figures in the
-       cell's notes), the bench ``pass_capacitance`` with its goal in every
-       ``signoff run``, and later the study's path check. The block rule
-       comes with the routed block.
+       cell's notes), the bench ``pass_capacitance`` with its specification
+       row ``pass_capacitance_error`` in every ``signoff run``, and later the
+       study's path check. The block rule comes with the routed block.
    * - 4
      - The energy of a pass cell went negative when the load was charged
        through an input.
@@ -137,7 +137,7 @@ Second review
        series with sg13g2_inv_1 on every input, and OpenSTA on our Liberty
        was pessimistic on every row, because the gate-on input capacitance
        loads each driver. One kawa_xor2tg_1 behind sg13g2_buf_4, with B held
-       by sg13g2_inv_1, reads up to 11.4% fast from A to Y at the slow
+       by sg13g2_inv_1, reads up to 10.3% fast from A to Y at the slow
        corner.
      - Open as ``review:pass_input_driver``: a single pass stage behind a
        strong driver is not bounded.
@@ -184,3 +184,75 @@ the generator repairs, and the rest come with the issues that they concern.
        rebuilds only the cell that it needs.
      - The step times that ``.ci/run`` prints, recorded for each issue's CI
        run under ``taskset -c 0,1`` in ``doc/characterisation.md``.
+
+Third review
+------------
+
+The third review read and ran the landed pins, generator repairs and
+characteriser against work that the project did not write. Row 17 changed
+the plan, and rows 18 to 21 went to the review repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - In-cell Metal2 was planned on the block's horizontal tracks, but the
+       technology LEF makes Metal2 vertical, and with horizontal Metal2
+       alone neither library cell closed at any width tried.
+     - high
+     - In-cell Metal2 runs on the vertical Metal2 tracks, with short jogs
+       priced higher and kept off the rails.
+     - ``tests/test_route.py`` (every piece of Metal2 inside one track's
+       wire), OpenROAD's pin access on every committed LEF in R0 and MX
+       (``tests/test_pin_access.py``), and the probe block under signoff
+       ``routed`` in every ``make signoff``.
+   * - 18
+     - The kit's shipped Liberty reads a four-bit ripple of the kit
+       composition 18% slow against ngspice on the extracted kit cells, so a
+       comparison with it shows kawa_fa_1 ahead on the carry where the
+       transistors put it behind.
+     - high
+     - As row 10: every win is counted on one characterisation of both
+       sides, with the shipped Liberty printed beside.
+     - The rival bench and the study's table, neither built yet
+       (``rivals:tables`` and the ``study:`` rows in ``signoff/pending``).
+   * - 19
+     - The max_capacitance of a pass output was set by hand (17 fF on Y of
+       kawa_xor2tg_1), so a factor of 2 in it passed every test and run.
+     - medium
+     - The generator source derives it from the kit's typical Liberty: four
+       sg13g2_inv_1 inputs and the wire of the default wire load model at a
+       fanout of four (20.9 fF).
+     - ``tests/test_kit.py``, which works the figure out again from the
+       kit's Liberty text and by hand, so a factor of 2 fails, and
+       ``tests/test_char.py``, which holds the committed Liberty to the
+       generator source at both corners.
+   * - 20
+     - The test of the Verilog delay gave every table point the same value,
+       so a model that took the wrong table entry passed.
+     - medium
+     - Every synthetic point has its own value, and the entry named by its
+       indices is asserted.
+     - ``tests/test_char.py``, which applies the index order swapped and
+       one index off to copies of the Verilog writer and must catch both,
+       and ``tests/test_views.py``, which holds every committed Verilog
+       delay to the committed typical Liberty and catches a delay halved
+       inside its table's range.
+   * - 21
+     - The pass-input capacitance row blamed a difference of definition,
+       but signoff offers ``[models] differs``. That key is library-wide, so
+       it would also drop the comparison on kawa_fa_1, and a cell bench
+       would replace the XOR's logic and arcs.
+     - low
+     - The 'tool:' row names the scope, quotes the rise and fall
+       capacitances beside signoff's own figures, and the bench
+       ``pass_capacitance`` stands in.
+     - The row ``kawa_carry:arcs:kawa_xor2tg_1/*/capacitance/*`` in
+       ``signoff/pending``, and the specification row
+       ``pass_capacitance_error`` in every ``signoff run``.

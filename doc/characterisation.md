@@ -108,13 +108,22 @@ typical corner at 0.0966 ns and 0.0234 pF.
 
 ## Where signoff and the specification differ
 
-signoff's arcs check takes pin capacitance with 1 fF on the output, so for
-the pass inputs A and B of kawa_xor2tg_1 it finds 5.6 to 10.9 fF where our
-Liberty gives 19.3 to 22.9 fF. Those four items stand in signoff/pending with
-a 'tool:' reason. In their place the bench pass_capacitance re-simulates the
-gate-on figure at both corners with ngspice's own integration, and our own
-specification row pass_capacitance_error in signoff/kawa_carry.toml holds the
-Liberty within 2% of it.
+The plan (kawa-carry architecture, Cells, Pass outputs) gives a pass input
+its capacitance with the gate on and the pass output at its max_capacitance,
+because that is the load that the input's driver charges through the gate.
+signoff's arcs check takes charge over swing with 1 fF on the output. In
+`make signoff` at 09b5fa8 our Liberty gave A and B of kawa_xor2tg_1 rise and
+fall capacitances of 13.3 to 30.3 fF over both corners (means of 21.75 to
+26.74 fF), while signoff found 5.55 to 10.89 fF. signoff offers
+`[models] differs = {capacitance = ...}` to lift the comparison, but that key
+is library-wide, so it would also drop the comparison on the restoring inputs
+of kawa_fa_1. A `[[cell]]` bench for kawa_xor2tg_1 would stand in for all of
+its logic and arcs as well. The four items therefore stand in signoff/pending
+with a 'tool:' reason. In their place the bench pass_capacitance
+re-simulates the gate-on figures at both corners with ngspice's own
+integration, and our own specification row pass_capacitance_error in
+signoff/kawa_carry.toml holds the Liberty within 2% of them (0.145% and
+0.159% in that run).
 
 ## Transients and time
 
