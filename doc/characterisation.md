@@ -173,8 +173,6 @@ characterises both cells at both corners and writes their Verilog, and the
 sign-off has five faults. `make cases` builds the generator cases
 (five at f386d49, seven from 6b51355) and runs their sign-off.
 
-From 7c5fba1 `make test` also builds the nine generator cases and runs pin
-access on each in both orientations, with two workers. In our runs of
-`pytest -q tests/test_pin_access.py` the file took 38 s, against 18 s at
-cc8bdb7, and 22 s of that went to the case build and its 18 OpenROAD runs.
-No CI run has been timed at 7c5fba1 yet.
+From 6c42263 `make test` also builds the nine generator cases and runs pin
+access on each in both orientations, with two workers, and from d5fa735 it
+builds both library cells once a session for the route and abstract tests.

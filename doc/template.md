@@ -166,7 +166,7 @@ temporary folder, as `python -m kawa cases` does with two workers, and runs
 pin access on each case in R0 and MX with the same limit of two places. It
 does not read build/cases, so `make test` passes before `make cases` has run. The table
 gives the counts from `kawa.access.measure` on the LEFs that `make cases
-JOBS=2` built at commit 7c5fba1. R0 and MX gave the same counts.
+JOBS=4` built at commit 1dcde3f. R0 and MX gave the same counts.
 
 | Case | Access places per pin |
 |---|---|
@@ -226,9 +226,9 @@ of commit 6852eab, in which all of them passed drc, lvs, lef and abutment.
 | kawa_case_aoi21 | a two-input AOI (AOI21) at the widths of the kit's drive-1 cells, NMOS 740 and PMOS 1120 | 0 | 5 sites |
 | kawa_case_oai21 | a two-input OAI (OAI21) at the same widths | 0 | 5 sites |
 
-The AOI21 and OAI21 cases came in at commit 7c5fba1, and their widths come
-from `make cases JOBS=2` at that commit, in which all nine cases passed drc,
-lvs, lef and abutment. Their gates are 130 nm like those of the other cases,
+The AOI21 and OAI21 cases came in at commit 6c42263, and their widths come
+from `make cases JOBS=4` at 1dcde3f, in which all nine cases passed drc, lvs,
+lef and abutment. Their gates are 130 nm like those of the other cases,
 although the kit's drive-1 OAI draws 150 nm.
 
 Four cases need spare sites because the router does not close them at the
