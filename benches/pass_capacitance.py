@@ -118,17 +118,17 @@ def describe(root, netlist):
 
 
 def pin_group(liberty_cell, pin, where):
-    found = [group for group in liberty_cell.get_groups("pin") if str(group.args[0]).strip('"') == pin]
-    if len(found) != 1:
-        raise PassCapacitanceError(f"{where}: {len(found)} pin groups {pin}")
-    return found[0]
+    try:
+        return library.named(liberty_cell, "pin", pin, where)
+    except library.LibraryError as error:
+        raise PassCapacitanceError(str(error)) from None
 
 
 def number(group, key, where):
-    value = group.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise PassCapacitanceError(f"{where}: no number {key}")
-    return float(value)
+    try:
+        return library.number(group, key, where)
+    except library.LibraryError as error:
+        raise PassCapacitanceError(str(error)) from None
 
 
 def liberty_values(path, cell, vdd):

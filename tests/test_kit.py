@@ -74,9 +74,16 @@ def test_missing_default_wire_load_fails(case_liberty):
         kit.wire_capacitance(4)
 
 
+def test_garbled_fanout_length_fails(case_liberty):
+    text = WIRE.format(default='default_wire_load : "small";', capacitance="capacitance : 0.003;")
+    case_liberty(text.replace("fanout_length (5, 50);", "fanout_length (5);"))
+    with pytest.raises(KitError, match="not a fanout and a length"):
+        kit.wire_capacitance(4)
+
+
 def test_pin_without_capacitance_fails(case_liberty):
     case_liberty(WIRE.format(default='default_wire_load : "small";', capacitance=""))
-    with pytest.raises(KitError, match="kawa_case_inv/A has no number capacitance"):
+    with pytest.raises(KitError, match="kawa_case_inv/A: no number capacitance"):
         kit.pin_capacitance("kawa_case_inv", "A")
     with pytest.raises(KitError, match="0 cell groups sg13g2_inv_1"):
         kit.pin_capacitance("sg13g2_inv_1", "A")

@@ -51,6 +51,21 @@ def text_value(value):
     return str(value).strip().strip('"')
 
 
+def named(parent, kind, name, where):
+    """The one group of a kind with the given name."""
+    found = [group for group in parent.get_groups(kind) if text_value(group.args[0]) == name]
+    if len(found) != 1:
+        raise LibraryError(f"{where}: {len(found)} {kind} groups {name}")
+    return found[0]
+
+
+def number(group, key, where):
+    value = group.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LibraryError(f"{where}: no number {key}")
+    return float(value)
+
+
 def worst(tables):
     """The greatest value at each point over the tables; the slowest state sets each point."""
     if not tables:
