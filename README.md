@@ -62,7 +62,7 @@ reason, and CI prints that list.
 |---|---|
 | klayout, z3-solver, ortools, networkx, numpy, liberty-parser, jinja2, pytest | PyPI, pinned in requirements.txt |
 | make, patch, git, python3-venv | Debian packages, installed by .ci/run |
-| IHP SG13G2 kit (rule tables, cells, models), which states no release number of its own | the machine's `PDK_ROOT` |
+| IHP SG13G2 kit (rule tables, cells, models, the typical Liberty of its cells), which states no release number of its own | the machine's `PDK_ROOT` |
 | signoff, with the KLayout, Magic, Netgen, ngspice, OpenSTA and Yosys that it runs | installed on the machine |
 | ngspice 45 for the characteriser, OpenSTA (`sta`) for the chain bench | the same installation, on `PATH` |
 | OpenROAD, and the ihp-sg13g2 platform and stream-out scripts of OpenROAD-flow-scripts | installed on the machine (`FLOW_HOME`) |

@@ -129,24 +129,28 @@ signoff/kawa_carry.toml holds the Liberty within 2% of them (0.145% and
 
 `make liberty` writes beside each Liberty a short report of its runs
 (build/lib/kawa_carry_CORNER.json). The table gives them for the CI run of
-commit 21d95f4, whose two cores ran the pool as two ngspice processes. A
+commit 1ba1be3, whose two cores ran the pool as two ngspice processes. A
 transient is one edge at one point of a table, and the time per transient is
 the wall time of the table runs over their count. The totals also count the
-capacitance transients and the leakage operating points (12 for
-kawa_xor2tg_1, 32 for kawa_fa_1).
+capacitance transients and the leakage operating points. kawa_xor2tg_1 takes
+8 capacitance transients and 4 operating points at each corner. kawa_fa_1
+takes 8 operating points, and 30 capacitance transients at typ and 48 at
+slow, of which 6 and 24 come from windows widened by the tail check.
 
-| Cell | Corner | Transients | Of which widened | Time per transient |
+| Cell | Corner | Transients | Table transients widened | Time per transient |
 |---|---|---|---|---|
-| kawa_xor2tg_1 | typ_1p20V_25C | 404 | 0 | 0.028 s |
-| kawa_xor2tg_1 | slow_1p08V_125C | 404 | 0 | 0.033 s |
-| kawa_fa_1 | typ_1p20V_25C | 1226 | 18 | 0.252 s |
-| kawa_fa_1 | slow_1p08V_125C | 1252 | 44 | 0.225 s |
+| kawa_xor2tg_1 | typ_1p20V_25C | 404 | 0 | 0.043 s |
+| kawa_xor2tg_1 | slow_1p08V_125C | 404 | 0 | 0.053 s |
+| kawa_fa_1 | typ_1p20V_25C | 1232 | 18 | 0.372 s |
+| kawa_fa_1 | slow_1p08V_125C | 1276 | 44 | 0.305 s |
 
 Each cell sets TRANSIENT_LIMIT in its generator source (500 and 1400), and
-`make liberty` fails when a corner passes it. In that run the Liberty files
-were written 313 s after the extracted netlists, within the 491 s of `make
-signoff`. signoff's arcs check found the tables within 0.5% of its own runs
-wherever it compared a single state.
+`make liberty` fails when a corner passes it. In that run signoff's arcs
+check found the delay and slew tables within 0.5% of its own runs wherever it
+compared a single state (the largest, -0.47%, on a slow A to S slew of
+kawa_fa_1 at 300 fF). In the CI run of 21d95f4 the time per transient was
+0.028 to 0.033 s on kawa_xor2tg_1 and 0.225 to 0.252 s on kawa_fa_1, with the
+same table transients.
 
 ## CI run time
 
@@ -161,6 +165,7 @@ prints (`== make STEP: N s`).
 | 6852eab | 107 s | 129 s | 25 s | 4 min 24 s |
 | 7e13767 | 119 s | 467 s | 28 s | 10 min 16 s |
 | 21d95f4 | 129 s | 491 s | 33 s | 10 min 56 s |
+| 1ba1be3 | 212 s | 694 s | 40 s | 15 min 51 s |
 
 In every run the Debian packages were already on the machine and PyPI was
 reachable, so installing them took a few seconds. `make test` includes
@@ -176,3 +181,6 @@ sign-off has five faults. `make cases` builds the generator cases
 From 6c42263 `make test` also builds the nine generator cases and runs pin
 access on each in both orientations, with two workers, and from d5fa735 it
 builds both library cells once a session for the route and abstract tests.
+At 1ba1be3 the sign-off has six faults, among them placer_break_overlap,
+which rebuilds kawa_fa_1 (126 s for all six in that run), and `make cases`
+builds nine cases.
