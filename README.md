@@ -44,7 +44,7 @@ the flow folder of OpenROAD-flow-scripts) and runs the sign-off, which is what
 CI (`.ci/run`) does after the tests. `make cases` then builds the generator's own layout
 cases from `tests/cases` and has the kit's deck judge them (drc, lvs, lef and
 abutment) under `signoff/kawa_cases.toml`. doc/template.md lists the cases.
-`make chain` runs the chain bench of kawa_xor2tg_1 (cells/kawa_xor2tg_1/notes.md)
+`make chain` runs the chain bench of kawa_xor2tg_1 (kawa_xor2tg_1 notes, Chain bench)
 on the built cells.
 
 ## Sign-off
