@@ -144,7 +144,8 @@ def test_gds_without_boundary(inverter, tmp_path):
 
 # every piece of a pin's metal in the drawn GDS is among the pin's PORT shapes
 def pin_metal_errors(gds, name, lef_text):
-    """(pin, layer, box) of pin metal that no PORT shape covers, and of PORT shapes on no metal of the pin."""
+    """(pin, layer, kind, box) of pin metal that no PORT shape covers ("uncovered") and of PORT shapes on
+    no metal of the pin ("not pin metal")."""
     layout = db.Layout()
     layout.read(str(gds))
     assert layout.dbu == pytest.approx(0.001)

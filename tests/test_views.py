@@ -21,9 +21,7 @@ def committed_liberty(corner):
 
 
 def liberty_cell(parsed, name):
-    found = [group for group in parsed.get_groups("cell") if library.text_value(group.args[0]) == name]
-    assert len(found) == 1, name
-    return found[0]
+    return library.named(parsed, "cell", name, "the committed Liberty")
 
 
 def timing_groups(cell):
@@ -179,17 +177,17 @@ STATE_CELL = """library (kawa_case) {{
 """
 GROUP = """      timing () {{
         related_pin : "A";{when}
-        cell_rise (delay_2x2) {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("{rise}"); }}
-        cell_fall (delay_2x2) {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("{rise}"); }}
-        rise_transition (delay_2x2) {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("{rise}"); }}
-        fall_transition (delay_2x2) {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("{rise}"); }}
+        cell_rise (delay_2x2) {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("{table}"); }}
+        cell_fall (delay_2x2) {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("{table}"); }}
+        rise_transition (delay_2x2) {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("{table}"); }}
+        fall_transition (delay_2x2) {{ index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("{table}"); }}
       }}"""
 
 
 def case_cell(*tables):
     """A cell whose A to Y arc has a when group for B low and one for B high and then the default."""
     whens = ('\n        when : "!B";', '\n        when : "B";', "")
-    groups = [GROUP.format(when=when, rise=table.replace(";", '", "')) for when, table in zip(whens, tables)]
+    groups = [GROUP.format(when=when, table=table.replace(";", '", "')) for when, table in zip(whens, tables)]
     return parse_liberty(STATE_CELL.format(groups="\n".join(groups))).get_groups("cell")[0]
 
 
