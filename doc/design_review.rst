@@ -138,7 +138,7 @@ Second review
        was pessimistic on every row, because the gate-on input capacitance
        loads each driver. One kawa_xor2tg_1 behind sg13g2_buf_4, with B held
        by sg13g2_inv_1, reads up to 10.3% fast from A to Y at the slow
-       corner.
+       corner (``make chain`` at b2ff743).
      - Open as ``review:pass_input_driver``: a single pass stage behind a
        strong driver is not bounded.
    * - 2
