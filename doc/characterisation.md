@@ -166,6 +166,7 @@ prints (`== make STEP: N s`).
 | 7e13767 | 119 s | 467 s | 28 s | 10 min 16 s |
 | 21d95f4 | 129 s | 491 s | 33 s | 10 min 56 s |
 | 1ba1be3 | 212 s | 694 s | 40 s | 15 min 51 s |
+| 62931ec | 218 s | 647 s | 41 s | 15 min 9 s |
 
 In every run the Debian packages were already on the machine and PyPI was
 reachable, so installing them took a few seconds. `make test` includes
