@@ -3,6 +3,8 @@
 import dataclasses
 import math
 
+GRID = 5  # nm, the kit's manufacturing grid: every coordinate that we draw is a multiple of it
+
 
 @dataclasses.dataclass(frozen=True)
 class Box:

@@ -268,7 +268,8 @@ against 1020 for a break.
   access).
 - The plan keeps a cell's Metal2 on the block's horizontal tracks. Those meet
   a Metal1 row, where a via can sit, only at y = 1260, 1680 and 2100. With the
-  vertical Metal2 wires and their vias taken out of kawa/route.py in a scratch
+  vertical Metal2 wires and their vias taken out of kawa/route.py (since split
+  into the kawa/route package, whose grid module now builds them) in a scratch
   copy of commit 6852eab, kawa_xor2tg_1 failed at 0 and 2 spare sites and
   kawa_fa_1 at 6 and 8. Metal2 therefore also runs on the vertical tracks,
   which is the technology LEF's direction for Metal2. Horizontal Metal2 costs
