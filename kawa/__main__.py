@@ -28,15 +28,16 @@ def cell_names(root, configuration=LIBRARY, folder=None):
     return names
 
 
-def one(args):
-    root, name, out, folder = args
+def build_cell(task):
+    """One cell in a worker of the pool: task is (root, name, out, folder)."""
+    root, name, out, folder = task
     return cell.build(root, name, out, rules.load(), folder)
 
 
 def cells(root, names, out, jobs, folder=None):
     failed = []
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(one, (root, name, out, folder)): name for name in names}
+        futures = {pool.submit(build_cell, (root, name, out, folder)): name for name in names}
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
             try:

@@ -25,38 +25,39 @@ def rectangles(region):
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
-def extract(layout, cell):
-    """Nets of the drawn cell, named by their Metal1 labels."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+def drawn_nets(layout, cell):
+    """Nets of the drawn cell, named by their Metal1 labels, as KLayout's LayoutToNetlist traces them:
+    {net: {name: region}} for the net's Metal1, Metal2, gate and diffusion."""
+    layout_to_netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     def layer(name):
-        return l2n.make_layer(layout.layer(*LAYERS[name]), name)
+        return layout_to_netlist.make_layer(layout.layer(*LAYERS[name]), name)
 
-    activ, poly, cont = layer("Activ"), layer("GatPoly"), layer("Cont")
+    activ, poly, contact = layer("Activ"), layer("GatPoly"), layer("Cont")
     metal1, via1, metal2 = layer("Metal1"), layer("Via1"), layer("Metal2")
-    labels = l2n.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "labels")
+    labels = layout_to_netlist.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "labels")
     gate = activ & poly
     diffusion = activ - poly
-    l2n.register(gate, "gate")
-    l2n.register(diffusion, "diffusion")
-    for region in (gate, poly, diffusion, cont, metal1, via1, metal2):
-        l2n.connect(region)
-    l2n.connect(gate, poly)
-    l2n.connect(poly, cont)
-    l2n.connect(diffusion, cont)
-    l2n.connect(cont, metal1)
-    l2n.connect(metal1, via1)
-    l2n.connect(via1, metal2)
-    l2n.connect(metal1, labels)
-    l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name(cell.name)
+    layout_to_netlist.register(gate, "gate")
+    layout_to_netlist.register(diffusion, "diffusion")
+    for region in (gate, poly, diffusion, contact, metal1, via1, metal2):
+        layout_to_netlist.connect(region)
+    layout_to_netlist.connect(gate, poly)
+    layout_to_netlist.connect(poly, contact)
+    layout_to_netlist.connect(diffusion, contact)
+    layout_to_netlist.connect(contact, metal1)
+    layout_to_netlist.connect(metal1, via1)
+    layout_to_netlist.connect(via1, metal2)
+    layout_to_netlist.connect(metal1, labels)
+    layout_to_netlist.extract_netlist()
+    circuit = layout_to_netlist.netlist().circuit_by_name(cell.name)
     if circuit is None:
         raise AbstractError(f"{cell.name}: no circuit extracted")
     nets = {}
     for net in circuit.each_net():
         if net.name:
             nets[net.name] = {
-                name: l2n.shapes_of_net(net, region, True)
+                name: layout_to_netlist.shapes_of_net(net, region, True)
                 for name, region in (("Metal1", metal1), ("Metal2", metal2), ("gate", gate), ("diffusion", diffusion))
             }
     return nets
@@ -73,7 +74,7 @@ def write(gds, cell_name, subckt, path, generator):
     if boundary.is_empty():
         raise AbstractError(f"{cell_name}: no prBoundary")
     size = boundary.bbox()
-    nets = extract(layout, cell)
+    nets = drawn_nets(layout, cell)
     missing = [port for port in subckt.ports if port not in nets]
     if missing:
         raise AbstractError(f"{cell_name}: no labelled Metal1 for {', '.join(missing)}")

@@ -2,8 +2,9 @@
 
 import klayout.db as db
 
-from . import template as tpl
 from .geometry import Box
+from .template import (NWELL_BOTTOM, NWELL_OVERHANG, NWELL_TOP, PSD_BOTTOM, PSD_OVERHANG, PSD_TOP, ROW_HEIGHT,
+                       TAP_ACTIV_HALF, TAP_OFFSET, TAP_PITCH, TAP_PSD_HALF)
 
 LAYERS = {
     "Activ": (1, 0),
@@ -30,24 +31,24 @@ def layer(layout, name):
     return layout.layer(number, datatype)
 
 
-def rect(box):
+def klayout_box(box):
     return db.Box(box.x0, box.y0, box.x1, box.y1)
 
 
 def template_shapes(width, rules):
     """Boundary, wells, implant, taps and rails of a single-height cell."""
-    cont = rules.nm("Cnt_a")
+    contact = rules.nm("Cnt_a")
     shapes = [
-        ("prBoundary", Box(0, 0, width, tpl.ROW_HEIGHT)),
-        ("NWell", Box(-tpl.NWELL_OVERHANG, tpl.NWELL_BOTTOM, width + tpl.NWELL_OVERHANG, tpl.NWELL_TOP)),
-        ("pSD", Box(-tpl.PSD_OVERHANG, tpl.PSD_BOTTOM, width + tpl.PSD_OVERHANG, tpl.PSD_TOP)),
-        ("pSD", Box(-tpl.PSD_OVERHANG, -tpl.TAP_PSD_HALF, width + tpl.PSD_OVERHANG, tpl.TAP_PSD_HALF)),
-        ("Activ", Box(0, -tpl.TAP_ACTIV_HALF, width, tpl.TAP_ACTIV_HALF)),
-        ("Activ", Box(0, tpl.ROW_HEIGHT - tpl.TAP_ACTIV_HALF, width, tpl.ROW_HEIGHT + tpl.TAP_ACTIV_HALF)),
+        ("prBoundary", Box(0, 0, width, ROW_HEIGHT)),
+        ("NWell", Box(-NWELL_OVERHANG, NWELL_BOTTOM, width + NWELL_OVERHANG, NWELL_TOP)),
+        ("pSD", Box(-PSD_OVERHANG, PSD_BOTTOM, width + PSD_OVERHANG, PSD_TOP)),
+        ("pSD", Box(-PSD_OVERHANG, -TAP_PSD_HALF, width + PSD_OVERHANG, TAP_PSD_HALF)),
+        ("Activ", Box(0, -TAP_ACTIV_HALF, width, TAP_ACTIV_HALF)),
+        ("Activ", Box(0, ROW_HEIGHT - TAP_ACTIV_HALF, width, ROW_HEIGHT + TAP_ACTIV_HALF)),
     ]
-    for x in range(tpl.TAP_OFFSET, width, tpl.TAP_PITCH):
-        for y in (0, tpl.ROW_HEIGHT):
-            shapes.append(("Cont", Box.around(x, y, cont, cont)))
+    for x in range(TAP_OFFSET, width, TAP_PITCH):
+        for y in (0, ROW_HEIGHT):
+            shapes.append(("Cont", Box.around(x, y, contact, contact)))
     return shapes
 
 
@@ -98,7 +99,7 @@ def draw(placement, routing, template, subckt, path):
     regions = {}
 
     def put(name, box):
-        regions.setdefault(name, db.Region()).insert(rect(box))
+        regions.setdefault(name, db.Region()).insert(klayout_box(box))
 
     for name, box in template_shapes(width, template.rules) + device_shapes(placement, template):
         put(name, box)
@@ -106,7 +107,7 @@ def draw(placement, routing, template, subckt, path):
     for name, box, net in routing.shapes:
         put(name, box)
         if name == "Metal1":
-            nets.setdefault(net, db.Region()).insert(rect(box))
+            nets.setdefault(net, db.Region()).insert(klayout_box(box))
 
     for name, region in regions.items():
         cell.shapes(layer(layout, name)).insert(region.merged())
@@ -119,7 +120,7 @@ def draw(placement, routing, template, subckt, path):
         metal = nets[port].merged()
         cell.shapes(pin_layer).insert(metal)
         if port in ("VDD", "VSS"):
-            y = tpl.ROW_HEIGHT if port == "VDD" else 0
+            y = ROW_HEIGHT if port == "VDD" else 0
             point = (width // 2, y)
         else:
             point = routing.pins[port][0]

@@ -92,21 +92,21 @@ def transistor(words, where):
     models = [word for word in words if word in MOS_MODELS]
     if len(models) != 1:
         raise NetlistError(f"{where}: {words[0]} is not one of our transistors")
-    params = {}
+    parameters = {}
     for word in words[words.index(models[0]) + 1:]:
         key, equals, text = word.partition("=")
         if not equals:
             raise NetlistError(f"{where}: parameter {word!r} has no value")
-        params[key.lower()] = text
-    if "w" not in params or "l" not in params:
+        parameters[key.lower()] = text
+    if "w" not in parameters or "l" not in parameters:
         raise NetlistError(f"{where}: {words[0]} has no w or l")
     count = 1
-    for key in ("m", "ng" if "ng" in params else "nf"):
-        number = value(params.get(key, "1"), where)
+    for key in ("m", "ng" if "ng" in parameters else "nf"):
+        number = value(parameters.get(key, "1"), where)
         if number != int(number) or number < 1:
             raise NetlistError(f"{where}: {key} of {words[0]} must be a positive whole number")
         count *= int(number)
-    return (models[0], round(value(params["w"], where) * 1e9), round(value(params["l"], where) * 1e9)), count
+    return (models[0], round(value(parameters["w"], where) * 1e9), round(value(parameters["l"], where) * 1e9)), count
 
 
 def schematic_devices(subckt):

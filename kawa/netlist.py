@@ -157,25 +157,25 @@ def mos(words, where):
     name, drain, gate, source, bulk, model = words[:6]
     if model not in MOS_MODELS:
         raise NetlistError(f"{where}: unknown model {model}")
-    params = {}
+    parameters = {}
     for word in words[6:]:
         key, equals, text = word.partition("=")
         if not equals:
             raise NetlistError(f"{where}: parameter {word!r} has no value")
-        params[key.lower()] = value(text, where)
+        parameters[key.lower()] = value(text, where)
     for key in ("w", "l"):
-        if key not in params:
+        if key not in parameters:
             raise NetlistError(f"{where}: {name} has no {key}")
-    sizes = {key: round(params[key] * 1e9) for key in ("w", "l")}
+    sizes = {key: round(parameters[key] * 1e9) for key in ("w", "l")}
     for key, nm in sizes.items():
         if nm < 1:
             raise NetlistError(f"{where}: {key} of {name} must be at least 1 nm")
     for key in ("ng", "m"):
-        number = params.get(key, 1)
+        number = parameters.get(key, 1)
         if number != int(number) or number < 1:
             raise NetlistError(f"{where}: {key} of {name} must be a positive whole number")
     return Mos(name, drain, gate, source, bulk, model, sizes["w"], sizes["l"],
-               int(params.get("ng", 1)), int(params.get("m", 1)))
+               int(parameters.get("ng", 1)), int(parameters.get("m", 1)))
 
 
 def check(subckt, path):

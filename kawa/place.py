@@ -5,9 +5,8 @@ import itertools
 
 import z3
 
-from . import template as tpl
-
-GRID = 5  # nm, the kit's manufacturing grid
+from .geometry import GRID
+from .template import PSD_OVERHANG, SITE_WIDTH
 
 
 class PlaceError(Exception):
@@ -44,7 +43,7 @@ class Spacing:
             uncontacted=length + gat_b,
             broken=2 * end + act_b,
             stepped=length + act_c + gat_d,
-            margin=max(-(-act_b // (2 * GRID)) * GRID, rules.nm("pSD_c") - tpl.PSD_OVERHANG),
+            margin=max(-(-act_b // (2 * GRID)) * GRID, rules.nm("pSD_c") - PSD_OVERHANG),
             pad=pad,
             pad_to_pad=2 * pad + gat_b,
             pad_to_line=pad + gat_b + length // 2,
@@ -162,70 +161,72 @@ class Model:
         self.eligible = eligible
         self.rows = {kind: [device for device in devices if device.kind == kind] for kind in ("n", "p")}
         # A context of its own, so that the rlimit count is this model's alone.
-        self.ctx = z3.Context()
-        self.opt = z3.Optimize(ctx=self.ctx)
-        self.opt.set("random_seed", seed)
+        self.context = z3.Context()
+        self.optimizer = z3.Optimize(ctx=self.context)
+        self.optimizer.set("random_seed", seed)
         self.build()
 
     def unit(self, nm):
         return nm // GRID
 
     def build(self):
-        s, opt = self.spacing, self.opt
-        self.pos, self.flip, self.x, self.pad = {}, {}, {}, {}
+        spacing, optimizer = self.spacing, self.optimizer
+        self.position, self.flip, self.x, self.pad = {}, {}, {}, {}
         devices = self.devices
         for device in devices:
             name = device.name
-            self.pos[name] = z3.Int(f"pos_{name}", self.ctx)
-            self.flip[name] = z3.Bool(f"flip_{name}", self.ctx)
-            self.x[name] = z3.Int(f"x_{name}", self.ctx)
-            self.pad[name] = z3.Int(f"pad_{name}", self.ctx)
-            opt.add(self.x[name] >= self.unit(s.end + s.margin))
-            opt.add(self.pad[name] - self.x[name] <= self.unit(s.reach), self.x[name] - self.pad[name] <= self.unit(s.reach))
+            self.position[name] = z3.Int(f"pos_{name}", self.context)
+            self.flip[name] = z3.Bool(f"flip_{name}", self.context)
+            self.x[name] = z3.Int(f"x_{name}", self.context)
+            self.pad[name] = z3.Int(f"pad_{name}", self.context)
+            optimizer.add(self.x[name] >= self.unit(spacing.end + spacing.margin))
+            optimizer.add(self.pad[name] - self.x[name] <= self.unit(spacing.reach),
+                          self.x[name] - self.pad[name] <= self.unit(spacing.reach))
 
-        self.extent = z3.Int("extent", self.ctx)
+        self.extent = z3.Int("extent", self.context)
         self.breaks_terms = []
         for kind, row in self.rows.items():
             if row:
                 self.row(row)
         # A mirrored placement costs the same: keep the first NMOS in the left half.
         first = self.rows["n"][0] if self.rows["n"] else self.rows["p"][0]
-        opt.add(2 * self.pos[first.name] <= len(self.rows[first.kind]) - 1)
+        optimizer.add(2 * self.position[first.name] <= len(self.rows[first.kind]) - 1)
 
         self.aligned = {}
         for a, b in itertools.combinations(devices, 2):
             self.separate(a, b)
 
-        self.breaks = z3.Int("breaks", self.ctx)
-        opt.add(self.breaks == z3.Sum(self.breaks_terms) if self.breaks_terms else self.breaks == 0)
-        self.columns = z3.Int("columns", self.ctx)
+        self.breaks = z3.Int("breaks", self.context)
+        optimizer.add(self.breaks == z3.Sum(self.breaks_terms) if self.breaks_terms else self.breaks == 0)
+        self.columns = z3.Int("columns", self.context)
         aligned = [z3.If(flag, 1, 0) for flag in self.aligned.values()]
-        opt.add(self.columns == len(devices) - (z3.Sum(aligned) if aligned else 0))
-        self.objectives = [opt.minimize(self.breaks), opt.minimize(self.extent), opt.minimize(self.columns)]
+        optimizer.add(self.columns == len(devices) - (z3.Sum(aligned) if aligned else 0))
+        self.objectives = [optimizer.minimize(self.breaks), optimizer.minimize(self.extent),
+                           optimizer.minimize(self.columns)]
 
     def row(self, row):
         """Successor variables chain the row; the bounds below only tell the solver what the chain implies."""
-        s, opt = self.spacing, self.opt
+        spacing, optimizer = self.spacing, self.optimizer
         count = len(row)
-        self.succ = getattr(self, "succ", {})
-        first = {device.name: z3.Bool(f"first_{device.name}", self.ctx) for device in row}
-        last = {device.name: z3.Bool(f"last_{device.name}", self.ctx) for device in row}
+        self.successor = getattr(self, "successor", {})
+        first = {device.name: z3.Bool(f"first_{device.name}", self.context) for device in row}
+        last = {device.name: z3.Bool(f"last_{device.name}", self.context) for device in row}
         for a, b in itertools.permutations(row, 2):
-            self.succ[a.name, b.name] = z3.Bool(f"succ_{a.name}_{b.name}", self.ctx)
+            self.successor[a.name, b.name] = z3.Bool(f"succ_{a.name}_{b.name}", self.context)
         for device in row:
             name = device.name
-            outgoing = [(self.succ[name, other.name], 1) for other in row if other is not device]
-            incoming = [(self.succ[other.name, name], 1) for other in row if other is not device]
-            opt.add(z3.PbEq(outgoing + [(last[name], 1)], 1))
-            opt.add(z3.PbEq(incoming + [(first[name], 1)], 1))
-            opt.add(self.pos[name] >= 0, self.pos[name] < count)
-            opt.add(z3.Implies(first[name], self.pos[name] == 0))
-            opt.add(z3.Implies(last[name], self.pos[name] == count - 1))
-            opt.add(self.extent >= self.x[name] + self.unit(s.end + s.margin))
-        opt.add(z3.PbEq([(flag, 1) for flag in first.values()], 1))
-        opt.add(z3.PbEq([(flag, 1) for flag in last.values()], 1))
+            outgoing = [(self.successor[name, other.name], 1) for other in row if other is not device]
+            incoming = [(self.successor[other.name, name], 1) for other in row if other is not device]
+            optimizer.add(z3.PbEq(outgoing + [(last[name], 1)], 1))
+            optimizer.add(z3.PbEq(incoming + [(first[name], 1)], 1))
+            optimizer.add(self.position[name] >= 0, self.position[name] < count)
+            optimizer.add(z3.Implies(first[name], self.position[name] == 0))
+            optimizer.add(z3.Implies(last[name], self.position[name] == count - 1))
+            optimizer.add(self.extent >= self.x[name] + self.unit(spacing.end + spacing.margin))
+        optimizer.add(z3.PbEq([(flag, 1) for flag in first.values()], 1))
+        optimizer.add(z3.PbEq([(flag, 1) for flag in last.values()], 1))
         if count > 1:
-            opt.add(z3.Distinct([self.pos[device.name] for device in row]))
+            optimizer.add(z3.Distinct([self.position[device.name] for device in row]))
 
         gaps, breaks = [], []
         for left, right in itertools.permutations(row, 2):
@@ -233,51 +234,53 @@ class Model:
             gaps.append(gap)
             breaks.append(broken)
         self.breaks_terms += breaks
-        opt.add(z3.Sum(breaks) >= euler_breaks(row))
-        opt.add(self.extent >= self.unit(2 * (s.end + s.margin)) + z3.Sum(gaps))
+        optimizer.add(z3.Sum(breaks) >= euler_breaks(row))
+        optimizer.add(self.extent >= self.unit(2 * (spacing.end + spacing.margin)) + z3.Sum(gaps))
 
     def junction(self, left, right):
-        s, opt = self.spacing, self.opt
-        adjacent = self.succ[left.name, right.name]
+        spacing, optimizer = self.spacing, self.optimizer
+        adjacent = self.successor[left.name, right.name]
         shared, bare = [], []
         for left_flip, right_flip in itertools.product((False, True), repeat=2):
             net = sides(left, left_flip)[1]
             if net == sides(right, right_flip)[0]:
-                combo = z3.And(self.flip[left.name] == left_flip, self.flip[right.name] == right_flip)
-                shared.append(combo)
+                flips = z3.And(self.flip[left.name] == left_flip, self.flip[right.name] == right_flip)
+                shared.append(flips)
                 if net in self.eligible:
-                    bare.append(combo)
-        is_shared = z3.Or(shared) if shared else z3.BoolVal(False, self.ctx)
-        uncontacted = z3.Or(bare) if bare else z3.BoolVal(False, self.ctx)
-        bare_pitch = s.shared(False, left.w, right.w)
-        contacted_pitch = s.shared(True, left.w, right.w)
-        gap = z3.If(z3.Not(is_shared), self.unit(s.broken), z3.If(uncontacted, self.unit(bare_pitch), self.unit(contacted_pitch)))
-        opt.add(z3.Implies(adjacent, z3.And(self.x[right.name] - self.x[left.name] >= gap,
-                                            self.pos[right.name] == self.pos[left.name] + 1)))
-        opt.add(z3.Implies(self.pos[left.name] < self.pos[right.name],
-                           self.x[right.name] - self.x[left.name] >= self.unit(s.uncontacted)))
+                    bare.append(flips)
+        is_shared = z3.Or(shared) if shared else z3.BoolVal(False, self.context)
+        uncontacted = z3.Or(bare) if bare else z3.BoolVal(False, self.context)
+        bare_pitch = spacing.shared(False, left.w, right.w)
+        contacted_pitch = spacing.shared(True, left.w, right.w)
+        gap = z3.If(z3.Not(is_shared), self.unit(spacing.broken),
+                    z3.If(uncontacted, self.unit(bare_pitch), self.unit(contacted_pitch)))
+        optimizer.add(z3.Implies(adjacent, z3.And(self.x[right.name] - self.x[left.name] >= gap,
+                                                  self.position[right.name] == self.position[left.name] + 1)))
+        optimizer.add(z3.Implies(self.position[left.name] < self.position[right.name],
+                                 self.x[right.name] - self.x[left.name] >= self.unit(spacing.uncontacted)))
         return z3.If(adjacent, gap, 0), z3.If(z3.And(adjacent, z3.Not(is_shared)), 1, 0)
 
     def separate(self, a, b):
         """Poly pads and gate lines of two devices keep apart, unless the two share one poly column."""
-        s, opt = self.spacing, self.opt
-        xa, xb, pa, pb = self.x[a.name], self.x[b.name], self.pad[a.name], self.pad[b.name]
+        spacing, optimizer = self.spacing, self.optimizer
+        a_x, b_x, a_pad, b_pad = self.x[a.name], self.x[b.name], self.pad[a.name], self.pad[b.name]
 
         def ordered(first_x, first_pad, second_x, second_pad):
-            return z3.And(second_pad - first_pad >= self.unit(s.pad_to_pad),
-                          second_x - first_pad >= self.unit(s.pad_to_line),
-                          second_pad - first_x >= self.unit(s.pad_to_line))
+            return z3.And(second_pad - first_pad >= self.unit(spacing.pad_to_pad),
+                          second_x - first_pad >= self.unit(spacing.pad_to_line),
+                          second_pad - first_x >= self.unit(spacing.pad_to_line))
 
         if a.kind == b.kind:
-            opt.add(z3.If(self.pos[a.name] < self.pos[b.name], ordered(xa, pa, xb, pb), ordered(xb, pb, xa, pa)))
+            optimizer.add(z3.If(self.position[a.name] < self.position[b.name],
+                                ordered(a_x, a_pad, b_x, b_pad), ordered(b_x, b_pad, a_x, a_pad)))
             return
-        apart = z3.Or(ordered(xa, pa, xb, pb), ordered(xb, pb, xa, pa))
+        apart = z3.Or(ordered(a_x, a_pad, b_x, b_pad), ordered(b_x, b_pad, a_x, a_pad))
         if a.gate == b.gate:
-            flag = z3.Bool(f"aligned_{a.name}_{b.name}", self.ctx)
+            flag = z3.Bool(f"aligned_{a.name}_{b.name}", self.context)
             self.aligned[a.name, b.name] = flag
-            opt.add(z3.If(flag, z3.And(xa == xb, pa == pb), apart))
+            optimizer.add(z3.If(flag, z3.And(a_x == b_x, a_pad == b_pad), apart))
         else:
-            opt.add(apart)
+            optimizer.add(apart)
 
     def positions(self, solution):
         """name: (x, pad, flip, column) in nm with the leftmost gate at 0 for a group, and the extent."""
@@ -296,19 +299,19 @@ class Model:
     def solve(self, limit):
         if limit <= 0:
             raise PlaceError(f"{self.name}: no rlimit counts left")
-        self.opt.set("rlimit", limit)
-        result = self.opt.check()
+        self.optimizer.set("rlimit", limit)
+        result = self.optimizer.check()
         used = self.rlimit_used()
         if result != z3.sat:
-            reason = self.opt.reason_unknown() if result == z3.unknown else "the constraints have no solution"
+            reason = self.optimizer.reason_unknown() if result == z3.unknown else "the constraints have no solution"
             raise PlaceError(f"{self.name}: Z3 placement {result} after {used} of {limit} rlimit counts: {reason}")
-        return self.opt.model(), used
+        return self.optimizer.model(), used
 
     def rlimit_used(self):
-        stats = self.opt.statistics()
-        for key in stats.keys():
+        statistics = self.optimizer.statistics()
+        for key in statistics.keys():
             if key == "rlimit count":
-                return int(stats.get_key_value(key))
+                return int(statistics.get_key_value(key))
         return 0
 
 
@@ -341,7 +344,7 @@ def place(subckt, template, limit, groups=None, seed=1):
         solution, count = model.solve(limit - used)
         used += count
         positions = model.positions(solution)
-    return extract(subckt, positions, eligible, spacing, used, limit)
+    return placement_from_positions(subckt, positions, eligible, spacing, used, limit)
 
 
 @dataclasses.dataclass
@@ -380,25 +383,25 @@ class BlockModel(Model):
         self.blocks = blocks
         self.spacing = spacing
         self.eligible = eligible
-        self.ctx = z3.Context()
-        self.opt = z3.Optimize(ctx=self.ctx)
-        self.opt.set("random_seed", seed)
+        self.context = z3.Context()
+        self.optimizer = z3.Optimize(ctx=self.context)
+        self.optimizer.set("random_seed", seed)
         self.build_blocks()
 
     def build_blocks(self):
-        s, opt = self.spacing, self.opt
+        spacing, optimizer = self.spacing, self.optimizer
         count = len(self.blocks)
-        self.order = {block.name: z3.Int(f"order_{block.name}", self.ctx) for block in self.blocks}
-        self.mirror = {block.name: z3.Bool(f"mirror_{block.name}", self.ctx) for block in self.blocks}
-        self.offset = {block.name: z3.Int(f"offset_{block.name}", self.ctx) for block in self.blocks}
-        self.extent = z3.Int("extent", self.ctx)
+        self.order = {block.name: z3.Int(f"order_{block.name}", self.context) for block in self.blocks}
+        self.mirror = {block.name: z3.Bool(f"mirror_{block.name}", self.context) for block in self.blocks}
+        self.offset = {block.name: z3.Int(f"offset_{block.name}", self.context) for block in self.blocks}
+        self.extent = z3.Int("extent", self.context)
         for block in self.blocks:
-            opt.add(self.order[block.name] >= 0, self.order[block.name] < count)
-            opt.add(self.offset[block.name] >= self.unit(s.end + s.margin))
-            opt.add(self.extent >= self.offset[block.name] + self.unit(block.span + s.end + s.margin))
+            optimizer.add(self.order[block.name] >= 0, self.order[block.name] < count)
+            optimizer.add(self.offset[block.name] >= self.unit(spacing.end + spacing.margin))
+            optimizer.add(self.extent >= self.offset[block.name] + self.unit(block.span + spacing.end + spacing.margin))
         if count > 1:
-            opt.add(z3.Distinct(list(self.order.values())))
-        opt.add(z3.Not(self.mirror[self.blocks[0].name]))
+            optimizer.add(z3.Distinct(list(self.order.values())))
+        optimizer.add(z3.Not(self.mirror[self.blocks[0].name]))
 
         breaks = []
         for left, right in itertools.permutations(self.blocks, 2):
@@ -415,13 +418,13 @@ class BlockModel(Model):
                         continue
                     net, other = left_end[1], right_end[0]
                     if net != other:
-                        gap = s.broken
+                        gap = spacing.broken
                     else:
-                        gap = s.shared(net not in self.eligible, left_end[3].w, right_end[2].w)
+                        gap = spacing.shared(net not in self.eligible, left_end[3].w, right_end[2].w)
                     state = z3.And(neighbours, self.mirror[left.name] == left_mirror, self.mirror[right.name] == right_mirror)
                     last_x = self.device_x(left, left_end[3], left_mirror)
                     first_x = self.device_x(right, right_end[2], right_mirror)
-                    opt.add(z3.Implies(state, first_x - last_x >= self.unit(gap)))
+                    optimizer.add(z3.Implies(state, first_x - last_x >= self.unit(gap)))
                     if net != other:
                         breaks.append(z3.If(state, 1, 0))
             # Blocks don't interleave: every gate of the later block keeps clear of every gate of the earlier.
@@ -429,16 +432,20 @@ class BlockModel(Model):
                 for b in right.devices:
                     for left_mirror, right_mirror in itertools.product((False, True), repeat=2):
                         state = z3.And(before, self.mirror[left.name] == left_mirror, self.mirror[right.name] == right_mirror)
-                        xa, pa = self.device_x(left, a, left_mirror), self.device_pad(left, a, left_mirror)
-                        xb, pb = self.device_x(right, b, right_mirror), self.device_pad(right, b, right_mirror)
-                        opt.add(z3.Implies(state, z3.And(pb - pa >= self.unit(s.pad_to_pad), xb - pa >= self.unit(s.pad_to_line),
-                                                         pb - xa >= self.unit(s.pad_to_line))))
-        self.breaks = z3.Int("breaks", self.ctx)
-        opt.add(self.breaks == (z3.Sum(breaks) if breaks else 0) + sum(self.internal_breaks(block) for block in self.blocks))
-        self.columns = z3.IntVal(len({(block.name, local[3]) for block in self.blocks for local in block.local.values()}), self.ctx)
+                        a_x, a_pad = self.device_x(left, a, left_mirror), self.device_pad(left, a, left_mirror)
+                        b_x, b_pad = self.device_x(right, b, right_mirror), self.device_pad(right, b, right_mirror)
+                        optimizer.add(z3.Implies(state, z3.And(b_pad - a_pad >= self.unit(spacing.pad_to_pad),
+                                                               b_x - a_pad >= self.unit(spacing.pad_to_line),
+                                                               b_pad - a_x >= self.unit(spacing.pad_to_line))))
+        self.breaks = z3.Int("breaks", self.context)
+        optimizer.add(self.breaks == (z3.Sum(breaks) if breaks else 0)
+                      + sum(self.internal_breaks(block) for block in self.blocks))
+        self.columns = z3.IntVal(len({(block.name, local[3]) for block in self.blocks for local in block.local.values()}),
+                                 self.context)
         # After breaks and width, the shortest spans of the nets shared between blocks, so that the
         # router is not left to carry a block's output across the whole cell.
-        self.objectives = [opt.minimize(self.breaks), opt.minimize(self.extent), opt.minimize(self.wiring())]
+        self.objectives = [optimizer.minimize(self.breaks), optimizer.minimize(self.extent),
+                           optimizer.minimize(self.wiring())]
 
     def wiring(self):
         """Sum over the nets that reach into more than one block of their spans, from device centres."""
@@ -451,15 +458,14 @@ class BlockModel(Model):
         for net, members in sorted(touching.items()):
             if len({block.name for block, _ in members}) < 2:
                 continue
-            high, low = z3.Int(f"high_{net}", self.ctx), z3.Int(f"low_{net}", self.ctx)
+            high, low = z3.Int(f"high_{net}", self.context), z3.Int(f"low_{net}", self.context)
             for block, device in members:
                 x = z3.If(self.mirror[block.name], self.device_x(block, device, True), self.device_x(block, device, False))
-                self.opt.add(high >= x, low <= x)
+                self.optimizer.add(high >= x, low <= x)
             total.append(high - low)
-        return z3.Sum(total) if total else z3.IntVal(0, self.ctx)
+        return z3.Sum(total) if total else z3.IntVal(0, self.context)
 
     def internal_breaks(self, block):
-        s = self.spacing
         total = 0
         for kind in ("n", "p"):
             row = sorted((device for device in block.devices if device.kind == kind), key=lambda device: block.local[device.name][0])
@@ -490,11 +496,13 @@ class BlockModel(Model):
         return result, extent
 
 
-def extract(subckt, positions, eligible, spacing, used, limit):
+def placement_from_positions(subckt, positions, eligible, spacing, used, limit):
+    """The Placement of the solved positions: centred in whole sites, its poly columns numbered from
+    the left, and the junctions of each row with their contacts and breaks."""
     positions, extent = positions
     left = min(x for x, _, _, _ in positions.values()) - spacing.end - spacing.margin
     extent -= left
-    width = -(-extent // tpl.SITE_WIDTH) * tpl.SITE_WIDTH
+    width = -(-extent // SITE_WIDTH) * SITE_WIDTH
     shift = (width - extent) // 2 // GRID * GRID - left
 
     numbered = {}
@@ -536,7 +544,7 @@ def spread(placement, spare_sites):
     """
     if isinstance(spare_sites, bool) or not isinstance(spare_sites, int) or spare_sites < 0:
         raise PlaceError(f"{placement.cell}: spare sites must be a whole number, 0 or more, not {spare_sites!r}")
-    width = placement.width + spare_sites * tpl.SITE_WIDTH
+    width = placement.width + spare_sites * SITE_WIDTH
     xs = sorted({device.x for device in placement.devices})
     step = (width - placement.extent) // max(len(xs) - 1, 1) // GRID * GRID
     grown = placement.extent + step * (len(xs) - 1)

@@ -149,7 +149,7 @@ def pin_metal_errors(gds, name, lef_text):
     layout = db.Layout()
     layout.read(str(gds))
     assert layout.dbu == pytest.approx(0.001)
-    nets = abstract.extract(layout, layout.cell(name))
+    nets = abstract.drawn_nets(layout, layout.cell(name))
     pins = read_lef(lef_text)["pins"]
     errors = []
     for pin, shapes in pins.items():

@@ -2,10 +2,9 @@ import klayout.db as db
 import pytest
 
 from kawa import draw
-from kawa import template as tpl
 from kawa.draw import LAYERS
 from kawa.rules import Rules, kit_root
-from kawa.template import Template, TemplateError
+from kawa.template import RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, Template, TemplateError
 
 
 def changed(rules, key, value):
@@ -75,8 +74,8 @@ def boxes(layout, cell, layer):
 def test_template_is_the_kit_cells(kit_cells, rules, name):
     cell = kit_cells.cell(name)
     width = cell.bbox_per_layer(kit_cells.layer(*LAYERS["prBoundary"])).width()
-    assert width % tpl.SITE_WIDTH == 0
-    assert boxes(kit_cells, cell, "prBoundary") == [(0, 0, width, tpl.ROW_HEIGHT)]
+    assert width % SITE_WIDTH == 0
+    assert boxes(kit_cells, cell, "prBoundary") == [(0, 0, width, ROW_HEIGHT)]
 
     ours = {}
     for layer, box in draw.template_shapes(width, rules):
@@ -85,8 +84,8 @@ def test_template_is_the_kit_cells(kit_cells, rules, name):
     assert boxes(kit_cells, cell, "pSD") == sorted(ours["pSD"])
     activ = boxes(kit_cells, cell, "Activ")
     assert set(ours["Activ"]) <= set(activ)
-    taps = [box for box in boxes(kit_cells, cell, "Cont") if box[1] in (-80, tpl.ROW_HEIGHT - 80)]
+    taps = [box for box in boxes(kit_cells, cell, "Cont") if box[1] in (-80, ROW_HEIGHT - 80)]
     assert taps == sorted(ours["Cont"])
 
     metal = db.Region(cell.begin_shapes_rec(kit_cells.layer(*LAYERS["Metal1"]))).bbox()
-    assert (metal.bottom, metal.top) == (-tpl.RAIL_HALF, tpl.ROW_HEIGHT + tpl.RAIL_HALF)
+    assert (metal.bottom, metal.top) == (-RAIL_HALF, ROW_HEIGHT + RAIL_HALF)

@@ -77,7 +77,7 @@ def jobs_of(described, function, corner, folder):
         others = [name for name in described.inputs if name != pin]
         for state in function.states(others):
             if runs.switching(described, function, pin, state):
-                tag = "_".join(f"{n}{v}" for n, v in state) or "alone"
+                tag = "_".join(f"{name}{value}" for name, value in state) or "alone"
                 found.append(("table", described, function, corner, pin, state, folder / f"{pin}_{tag}"))
     found.append(("capacitance", described, function, corner, None, None, folder / "capacitance"))
     found.append(("leakage", described, function, corner, None, None, folder / "leakage"))

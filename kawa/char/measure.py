@@ -23,17 +23,17 @@ def crossing(time, values, level, rising, start=None, end=None):
     index = np.flatnonzero(inside)
     if len(index) < 2:
         raise MeasureError("fewer than two samples in the window")
-    t, v = time[index], values[index]
-    before, after = v[:-1], v[1:]
+    times, samples = time[index], values[index]
+    before, after = samples[:-1], samples[1:]
     if rising:
         passes = np.flatnonzero((before < level) & (after >= level))
     else:
         passes = np.flatnonzero((before > level) & (after <= level))
     if len(passes) == 0:
         direction = "rise" if rising else "fall"
-        raise MeasureError(f"no {direction} through {level:.4g} V between {t[0]:.4g} and {t[-1]:.4g} s")
+        raise MeasureError(f"no {direction} through {level:.4g} V between {times[0]:.4g} and {times[-1]:.4g} s")
     k = passes[-1]
-    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+    return float(times[k] + (level - samples[k]) * (times[k + 1] - times[k]) / (samples[k + 1] - samples[k]))
 
 
 def edge(time, values, vdd, rising, start, end):
@@ -58,6 +58,6 @@ def charge(time, current, start, end):
     if start < time[0] or end > time[-1] or end <= start:
         raise MeasureError(f"the window {start:.4g} to {end:.4g} s lies outside the run")
     inside = (time > start) & (time < end)
-    t = np.concatenate(([start], time[inside], [end]))
-    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(end, time, current)]))
-    return float(np.sum((t[1:] - t[:-1]) * (i[1:] + i[:-1]) / 2))
+    times = np.concatenate(([start], time[inside], [end]))
+    currents = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(end, time, current)]))
+    return float(np.sum((times[1:] - times[:-1]) * (currents[1:] + currents[:-1]) / 2))

@@ -161,7 +161,7 @@ def table_run(cell, function, corner, pin, state, folder, slews=SLEWS, loads=LOA
         pending = [key for key in points if key not in results]
         if not pending:
             break
-        title = f"{cell.name} {pin} with {' '.join(f'{n}={v}' for n, v in state) or 'no side input'}"
+        title = f"{cell.name} {pin} with {' '.join(f'{name}={value}' for name, value in state) or 'no side input'}"
         text = deck(cell, corner, pin, state, [points[key] for key in pending], lambda output, point: point.load, title)
         run_folder = folder / f"pass{widening}"
         if run_folder.exists():
@@ -232,7 +232,7 @@ def capacitance_run(cell, function, corner, folder):
                     return limit
                 return LOADS[0]
             largest = max(load(output, None) for output in cell.outputs)
-            tag = "_".join(f"{n}{v}" for n, v in state) or "alone"
+            tag = "_".join(f"{name}{value}" for name, value in state) or "alone"
             point = Point(slew, largest, first_window(slew, largest))
 
             for widening in range(WIDENINGS + 1):
