@@ -17,7 +17,8 @@ def build(name, template, spare_sites=None):
 def test_cases_listed():
     names = cell_names(ROOT, CASES, FOLDER)
     assert {"kawa_case_and2_step", "kawa_case_or4_step", "kawa_case_stack_taper", "kawa_case_gap_block", "kawa_case_gap_pass",
-            "kawa_case_inv_wide", "kawa_case_aoi21", "kawa_case_oai21"} <= set(names)
+            "kawa_case_inv_wide", "kawa_case_aoi21", "kawa_case_oai21", "kawa_case_xnor_pass",
+            "kawa_case_mux_select", "kawa_case_and4"} <= set(names)
 
 
 # the placer keeps row neighbours apart across a block with no device in their row
@@ -57,4 +58,13 @@ def test_stack_taper_width(rules, template):
                                   "kawa_case_gap_pass"])
 def test_case_routes_without_spare_sites(name, template):
     values, subckt, _, placement = build(name, template, spare_sites=0)
+    route.route(placement, subckt, template, values["ROUTE_LIMIT"], values["ROUTE_ROUNDS"])
+
+
+# Cases that the router does not close with one site more than the placer proves, the target of its
+# density work. Each is listed in signoff/pending like those above.
+@pytest.mark.xfail(raises=RouteError, strict=True, reason="listed in signoff/pending: generator:case_one_spare_site")
+@pytest.mark.parametrize("name", ["kawa_case_xnor_pass", "kawa_case_mux_select"])
+def test_case_routes_with_one_spare_site(name, template):
+    values, subckt, _, placement = build(name, template, spare_sites=1)
     route.route(placement, subckt, template, values["ROUTE_LIMIT"], values["ROUTE_ROUNDS"])
