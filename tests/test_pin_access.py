@@ -18,6 +18,7 @@ CASE_MISSES = {
     ("kawa_case_inv_wide", "R0", "A"), ("kawa_case_inv_wide", "MX", "A"),
     ("kawa_case_oai21", "R0", "A2"), ("kawa_case_oai21", "MX", "A2"),
     ("kawa_case_oai21", "R0", "B1"), ("kawa_case_oai21", "MX", "B1"),
+    ("kawa_case_mux_select", "R0", "A1"), ("kawa_case_mux_select", "MX", "A1"),
 }
 
 

@@ -179,6 +179,9 @@ JOBS=4` built at commit 1dcde3f. R0 and MX gave the same counts.
 | kawa_case_inv_wide | Y 5, A 1 |
 | kawa_case_aoi21 | Y 4, A1 4, A2 4, B1 5 |
 | kawa_case_oai21 | Y 4, A1 5, A2 0, B1 0 |
+| kawa_case_xnor_pass | Y 3, A 10, B 4 |
+| kawa_case_mux_select | Y 4, A0 3, A1 0, S 4 |
+| kawa_case_and4 | Y 4, A 4, B 11, C 4, D 6 |
 
 Every short pin is a bare Metal1 gate pad at y = 1.55 to 1.81 um. Apart from
 A2 of kawa_case_oai21, each has another net's Metal1 185 nm above and below
@@ -187,6 +190,14 @@ test, and signoff/pending lists them as generator:case_pin_access until the
 router's pin work closes them. The fault was first seen on kit-style netlists
 of an AOI21 and an OAI21. Our AOI21 is not short on any pin, so of our two
 only the OAI21 shows it.
+
+The last three rows of the table come from the LEFs that `make cases JOBS=2`
+built at commit 5c26947, again with the same counts in R0 and MX. A1 of
+kawa_case_mux_select is short for another reason. Its pad covers the track
+crossing at (0.96, 1.68) um, and the router ran the Metal2 of SN along both
+tracks through that crossing, so the LEF covers the pin with an obstruction
+and no Via1 can land on it. It is a strict expected failure too and stands in
+the same row of signoff/pending.
 
 ## Probe block
 
@@ -244,6 +255,38 @@ commit 3bd9aa3, whose block model spaced only neighbouring blocks, put the
 NMOS across the middle block 870 nm apart in kawa_case_gap_block and 790 nm
 apart in kawa_case_gap_pass (kawa.place.place with the cases' groups),
 against 1020 for a break.
+
+Three denser cases came in at commit 5c26947 for the router's density work.
+Each holds 10 to 12 devices with inverted nets inside the cell. All devices
+are NMOS 740 and PMOS 1120.
+
+| Case | What it holds |
+|---|---|
+| kawa_case_xnor_pass | an XNOR from two input inverters, two transmission gates onto X and a restoring output inverter |
+| kawa_case_mux_select | a two-input mux from a select inverter, two tristate inverters onto Z and an output inverter |
+| kawa_case_and4 | a NAND4 onto Z and an output inverter |
+
+Their figures come from the build reports of `make cases JOBS=2` at commit
+5c26947, in which all twelve cases passed drc, lvs, lef and abutment. The
+spare sites are the fewest at which the router closes each case, found with
+`SPARE_SITES` lowered in scratch copies of that commit. The build time is the
+wall time of `python -m kawa cases CASE --jobs 1` on one core at that commit,
+in two runs.
+
+| Case | Devices | Placed width | Spare sites | Width | Build time |
+|---|---|---|---|---|---|
+| kawa_case_xnor_pass | 10 | 8 sites (3580 of Activ extent, two breaks) | 3 | 11 sites | 9.0 and 12.3 s |
+| kawa_case_mux_select | 12 | 8 sites (3800 of Activ extent) | 2 | 10 sites | 8.2 and 11.4 s |
+| kawa_case_and4 | 10 | 7 sites (3070 of Activ extent) | 1 | 8 sites | 4.7 and 4.8 s |
+
+The router's target is the placed width plus one spare site. The XNOR and
+the mux miss it. With one spare site, VSS, B, X, BN and Y of the XNOR and
+VSS and Y of the mux still clash after both negotiations and the exact
+repair. tests/test_cases.py expects both failures at one spare site, and
+signoff/pending lists them as generator:case_one_spare_site. With two, the
+XNOR still has A and X clashing. kawa_case_and4 closes at placed width plus
+one, but not at either neighbour. With none, VSS and Y still clash, and with
+two, gate D finds no path around the blocked metal.
 
 ## Where the generator differs from the plan
 
