@@ -68,6 +68,7 @@ def build(root, name, out, rules, folder=None):
         "route_most_deterministic_s": routing.most,
         "route_total_deterministic_s": routing.deterministic_time,
         "route_limit_deterministic_s": routing.limit,
+        "route_joint_deterministic_s": routing.joint,
         "routing": routing.counts,
         "metal2_vertical_tracks": vertical,
         "metal2_horizontal_tracks": horizontal,

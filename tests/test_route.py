@@ -74,6 +74,26 @@ def test_library_metal2_on_tracks(name, library_cell, rules):
         assert vertical or horizontal, box
 
 
+# Every pin point covers a track crossing in a pin row with a Via1 landing; a second point sits at another
+# crossing, and the build report counts the ports that have one.
+@pytest.mark.parametrize("name", cell_names(ROOT))
+def test_library_pin_points_on_crossings(name, library_cell, rules, template):
+    subckt, routing, _, _ = library_cell(name)
+    landing = rules.nm("V1_a") // 2 + rules.nm("V1_c")
+    second = 0
+    for port in (port for port in subckt.ports if port not in ("VDD", "VSS")):
+        crossings = set()
+        for box in routing.pins[port]:
+            found = [(x, y) for x in range(SITE_WIDTH, routing.width, SITE_WIDTH) for y in template.pin_rows
+                     if box.x0 <= x - landing and x + landing <= box.x1 and box.y0 <= y - landing and y + landing <= box.y1]
+            assert found, (port, box)
+            crossings.update(found)
+        assert len(routing.pins[port]) <= 2
+        assert len(crossings) >= len(routing.pins[port]), port
+        second += len(routing.pins[port]) == 2
+    assert routing.counts["pins"] == second
+
+
 # The reported Metal2 length against the drawn Metal2: every merged piece is a wire as wide as Mn.a,
 # whose two ends reach half a width past their nodes, and a via's pad adds at most its two end caps.
 @pytest.mark.parametrize("name", cell_names(ROOT))

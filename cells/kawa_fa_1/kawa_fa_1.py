@@ -17,10 +17,9 @@ GROUPS = {
     "outputs": ["MN12", "MP12", "MN13", "MP13"],
 }
 
-# Six spare sites make 24. With five, make cells fails with A and B still clashing after both
-# negotiations and the exact repair, and with seven the Metal1 of A at one poly contact can't grow to
-# its least area.
-SPARE_SITES = 6
+# Four spare sites make 22. With three, the joint model of every net is UNKNOWN at ROUTE_LIMIT; at 18 and
+# 19 sites the output inverter's input contact has no way in between VSS and S (doc/template.md).
+SPARE_SITES = 4
 
 PLACE_LIMIT = 1_000_000_000
 ROUTE_LIMIT = 60.0

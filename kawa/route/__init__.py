@@ -8,8 +8,9 @@ The modules, in the order that they build on each other:
   the placement and the template.
 - conflicts: Conflicts, which resources no two nets may draw together and which make a notch in one net.
 - net: NetModel, one net's tree, quick for the negotiation and exact in CP-SAT for the result.
+- joint: JointModel, the nets that still clash solved together in one CP-SAT model, around the others.
 - negotiation: Router, which negotiates room between the nets, solves each exactly, repairs clashes,
-  fills in contacts and returns the Routing.
+  fills in contacts and second pin points and returns the Routing.
 - result: Routing, and the block tracks that a cell's Metal2 takes.
 """
 
@@ -17,13 +18,14 @@ from .conflicts import Conflicts, gap_box, notch, related, unbridged
 from .costs import CLASH_COST, HISTORY_WEIGHTS, METAL2_ACROSS, METAL2_EXTRA, NOTCH_COST, PRESSURE_CAP, VIA_COST
 from .errors import Infeasible, RouteError
 from .grid import Grid, Resource, cluster, small_pieces
+from .joint import JointModel
 from .negotiation import Router
 from .net import NetModel
 from .result import Routing, covered_tracks
 
 __all__ = [
     "route", "Routing", "covered_tracks", "RouteError", "Infeasible", "Grid", "Resource", "cluster", "small_pieces",
-    "Conflicts", "notch", "unbridged", "gap_box", "related", "NetModel", "Router",
+    "Conflicts", "notch", "unbridged", "gap_box", "related", "NetModel", "JointModel", "Router",
     "METAL2_EXTRA", "METAL2_ACROSS", "VIA_COST", "CLASH_COST", "PRESSURE_CAP", "HISTORY_WEIGHTS", "NOTCH_COST",
 ]
 

@@ -5,6 +5,8 @@ import collections
 
 from ..geometry import Box, clash
 
+COVER_BIN = 1000  # nm, the buckets of the covering lookup
+
 
 class Conflicts:
     """Which resources can't be drawn together, worked out once from their shapes."""
@@ -12,7 +14,7 @@ class Conflicts:
     def __init__(self, grid):
         self.grid = grid
         self.between = collections.defaultdict(set)  # resource: resources no other net may draw beside it
-        self.same_net = []  # (a, b, bridges or None): one net drawing both needs the bridges
+        self.same_net = []  # (a, b, bridges or None): one net drawing both needs one set of its bridges
         self.banned = collections.defaultdict(set)  # resource: nets that may not draw it
         self.everyone = set()
         by_layer = collections.defaultdict(list)
@@ -26,6 +28,7 @@ class Conflicts:
                     self.banned[resource.index].add("*")
                 elif kind == "join":
                     self.banned[resource.index].update(other for other in resource.nets if other != net)
+        cover = {layer: covering(items) for layer, items in by_layer.items() if layer in ("Metal1", "Metal2")}
         for layer, items in by_layer.items():
             items.sort(key=lambda item: item[0].x0)
             space = grid.space[layer]
@@ -44,7 +47,10 @@ class Conflicts:
                     if cut:
                         self.same_net.append((resource.index, other.index, None))
                     elif kind == "close":
-                        self.same_net.append((resource.index, other.index, grid.bridges(layer, gap_box(box, other_box))))
+                        gap = gap_box(box, other_box)
+                        choices = [frozenset(wires)] if (wires := grid.bridges(layer, gap)) else []
+                        choices += [frozenset([index]) for index in cover[layer](gap) if index not in (resource.index, other.index)]
+                        self.same_net.append((resource.index, other.index, tuple(choices) or None))
 
     def allowed(self, resource, net):
         banned = self.banned.get(resource.index, ())
@@ -53,9 +59,10 @@ class Conflicts:
 
 def unbridged(bridges, drawn):
     """Whether the gap between two close resources of one net stays open when the resources in drawn
-    are drawn: a gap on a cut layer (bridges None) always does, a metal gap until every wire that
-    fills it is drawn."""
-    return bridges is None or not set(bridges) <= drawn
+    are drawn: a gap on a cut layer (bridges None) always does, a metal gap until every resource of
+    one of its bridges is drawn. A bridge is the row of wires along the gap, or one resource whose
+    metal covers the gap alone, such as a gate wire that leaves a shifted poly contact."""
+    return bridges is None or not any(bridge <= drawn for bridge in bridges)
 
 
 def notch(second, bridges, drawn):
@@ -63,6 +70,19 @@ def notch(second, bridges, drawn):
     (one of its Conflicts.same_net pairs, with that pair's bridges): second is drawn too, and the gap
     between them is open."""
     return second in drawn and unbridged(bridges, drawn)
+
+
+def covering(items):
+    """A lookup of the resources whose metal covers a whole gap, from (box, resource) pairs of one layer."""
+    bins = collections.defaultdict(list)
+    for box, resource in items:
+        for column in range(box.x0 // COVER_BIN, box.x1 // COVER_BIN + 1):
+            bins[column].append((box, resource.index))
+
+    def find(gap):
+        return sorted({index for box, index in bins.get(gap.x0 // COVER_BIN, ())
+                       if box.x0 <= gap.x0 and gap.x1 <= box.x1 and box.y0 <= gap.y0 and gap.y1 <= box.y1})
+    return find
 
 
 def gap_box(a, b):

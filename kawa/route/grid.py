@@ -158,15 +158,20 @@ class Grid:
         # Such a wire touches only the contact shifted its way, so it needs that contact (self.needs).
         channel, half, shift = self.template.channel, self.m1_width // 2, self.pad_shift
         shifted = []
-        for left, right in zip(self.columns, self.columns[1:]):
-            if left in gates:
-                box = Box(left + shift - half, channel - half, right + half, channel + half)
-                shifted.append((self.add("m1edge", [("Metal1", left, channel), ("Metal1", right, channel)],
-                                         [("Metal1", box)], right - left, {gates[left]}), left))
-            if right in gates:
-                box = Box(left - half, channel - half, right - shift + half, channel + half)
-                shifted.append((self.add("m1edge", [("Metal1", left, channel), ("Metal1", right, channel)],
-                                         [("Metal1", box)], right - left, {gates[right]}), right))
+        # Each such wire comes in the Metal1 row's width and in the poly contact pad's height. The tall one
+        # fills the corner between the pad and a wire that leaves the gate's neighbour column along y,
+        # which the thin one leaves as a notch.
+        for tall in (half, self.poly_contact_pad[1] // 2):
+            extra = 0 if tall == half else GRID
+            for left, right in zip(self.columns, self.columns[1:]):
+                if left in gates:
+                    box = Box(left + shift - half, channel - tall, right + half, channel + tall)
+                    shifted.append((self.add("m1edge", [("Metal1", left, channel), ("Metal1", right, channel)],
+                                             [("Metal1", box)], right - left + extra, {gates[left]}), left))
+                if right in gates:
+                    box = Box(left - half, channel - tall, right - shift + half, channel + tall)
+                    shifted.append((self.add("m1edge", [("Metal1", left, channel), ("Metal1", right, channel)],
+                                             [("Metal1", box)], right - left + extra, {gates[right]}), right))
 
         self.row_wires, self.column_wires = collections.defaultdict(list), collections.defaultdict(list)
         for (layer, a, b), index in self.edge_index.items():
@@ -264,16 +269,29 @@ class Grid:
             self.gate_groups.append(indices)
 
     def pins(self):
+        """Pin points: a Metal1 pad over a track crossing in a pin row, reaching over from a column, so that
+        the block's router lands a via inside the pin. The router joins each port at the crossing nearest a
+        column; a second point may sit at any crossing less than a site from a column that the net reaches."""
+        crossings = range(SITE_WIDTH, self.width, SITE_WIDTH)
+        self.pin_crossing = {}
+        self.second_pins = {}
         for net in self.ports:
-            options = []
-            for column, x in sorted(self.pin_points.items()):
-                for y in self.template.pin_rows:
-                    for pad in (self.via_m1_pad, self.via_m1_pad[::-1]):
-                        box = Box.around(x, y, *pad)
-                        box = Box(min(box.x0, column - self.m1_width // 2), box.y0,
-                                  max(box.x1, column + self.m1_width // 2), box.y1)
-                        options.append(self.add("pin", [("Metal1", column, y)], [("Metal1", box)], 0, {net}))
+            options, seconds = [], []
+            for near in (True, False):
+                for column in self.columns:
+                    for x in crossings:
+                        if (x != self.pin_points.get(column)) == near or abs(x - column) >= SITE_WIDTH:
+                            continue
+                        for y in self.template.pin_rows:
+                            for pad in (self.via_m1_pad, self.via_m1_pad[::-1]):
+                                box = Box.around(x, y, *pad)
+                                box = Box(min(box.x0, column - self.m1_width // 2), box.y0,
+                                          max(box.x1, column + self.m1_width // 2), box.y1)
+                                index = self.add("pin", [("Metal1", column, y)], [("Metal1", box)], 0, {net})
+                                (options if near else seconds).append(index)
+                                self.pin_crossing[index] = (x, y)
             self.terminals[net].append((f"pin {net}", options))
+            self.second_pins[net] = options + seconds
 
 
 def small_pieces(grid, indices, layer, least):

@@ -8,6 +8,7 @@ from .conflicts import Conflicts, notch
 from .costs import CLASH_COST, HISTORY_WEIGHTS, METAL2_ACROSS, METAL2_EXTRA, PRESSURE_CAP, VIA_COST
 from .errors import Infeasible, RouteError
 from .grid import small_pieces
+from .joint import JointModel
 from .net import NetModel
 from .result import Routing
 
@@ -34,6 +35,8 @@ class Router:
         # that stays contested grows dearer for good. A net that can't move away from a supply, say, then
         # pushes the net that holds its way out.
         self.clash_cost = CLASH_COST
+        self.from_joint = set()
+        self.joint_time = 0.0
 
     def order(self, net):
         """The supplies first, since they can only drop straight to their rails, then the widest nets;
@@ -73,13 +76,21 @@ class Router:
 
         spent, self.most = 0.0, 0.0
         for net in self.nets:
-            chosen[net], time = self.models[net].solve({}, self.weights, self.limit, self.seed, self.blocked(net, chosen))
+            try:
+                chosen[net], time = self.models[net].solve({}, self.weights, self.limit, self.seed, self.blocked(net, chosen))
+            except Infeasible:
+                # A net's connections are solved one after another, and an early one may block a later one;
+                # the joint model's tree is connected and clear of the others, so it stands.
+                if net not in self.from_joint:
+                    raise
+                continue
             spent += time
             self.most = max(self.most, time)
         clashes = self.clashes(self.owners(chosen))
         if clashes:
             raise RouteError(f"{self.grid.subckt.name}: the exact trees clash at {len(clashes)} places")
         self.fill_contacts(chosen)
+        self.fill_pins(chosen)
         self.check_area(chosen)
         return self.result(chosen, self.rounds_used, spent)
 
@@ -133,9 +144,33 @@ class Router:
                 pass
         left = self.clashing(chosen)
         if left:
-            raise RouteError(f"{self.grid.subckt.name}: {', '.join(left)} still clash after {self.rounds_used} rounds "
-                             f"and the exact repair")
+            return self.joint(chosen, left)
         return chosen
+
+    def joint(self, chosen, clashing):
+        """The nets that still clash, solved together around the others' metal: first alone, then with every
+        net that draws inside the window where they clash, then all nets. Only a proof that all nets
+        together can't be drawn fails the cell."""
+        grid = self.grid
+        owner = self.owners(chosen)
+        places = self.clashes(owner) | self.notched(chosen)
+        xs = [x for index in places for _, x, _ in grid.resources[index].nodes]
+        low, high = min(xs) - 3 * SITE_WIDTH // 2, max(xs) + 3 * SITE_WIDTH // 2
+        window = [net for net in self.nets if net in clashing or any(
+            low <= x <= high for index in chosen[net] for _, x, _ in grid.resources[index].nodes)]
+        stages = []
+        for nets in (clashing, window, self.nets):
+            if nets in stages:
+                continue
+            stages.append(nets)
+            fixed = {net: tree for net, tree in chosen.items() if net not in nets}
+            trees, spent = JointModel(self, nets, fixed).solve(self.limit, self.seed, hint=chosen)
+            self.joint_time += spent
+            if trees is not None:
+                self.from_joint = set(nets)
+                return {**chosen, **trees}
+        raise RouteError(f"{grid.subckt.name}: no routing exists on the grid; after {self.rounds_used} rounds and "
+                         f"the exact repair, the joint model of all nets is INFEASIBLE")
 
     def contested(self, net):
         """What the negotiation's history charges the net, so that exact trees keep off fought-over places."""
@@ -215,6 +250,34 @@ class Router:
                         drawn.update((item, net) for item in extra)
                         anchors.append((layer, x, y))
 
+    def fill_pins(self, chosen):
+        """A second pin point on each port wherever one fits beside the finished routing: a pad on a node
+        that the net already draws, at another track crossing, as far from the first as the net reaches."""
+        grid = self.grid
+        drawn = {index: net for net, indices in chosen.items() for index in indices}
+        fits = self.fitter(chosen, drawn)
+        for net in self.nets:
+            if net not in grid.ports:
+                continue
+            options = grid.second_pins[net]
+            first = [index for index in options if index in chosen[net]]
+            if len(first) != 1:
+                continue
+            crossing = self.crossing(first[0])
+            candidates = [index for index in options if index not in chosen[net]
+                          and grid.node_index[grid.resources[index].nodes[0]] in chosen[net]
+                          and self.crossing(index) != crossing]
+            distance = {index: abs(self.crossing(index)[0] - crossing[0]) + abs(self.crossing(index)[1] - crossing[1])
+                        for index in candidates}
+            for index in sorted(candidates, key=lambda index: (-distance[index], index)):
+                if fits(net, [index]):
+                    chosen[net].add(index)
+                    drawn[index] = net
+                    break
+
+    def crossing(self, pin):
+        return self.grid.pin_crossing[pin]
+
     def fitter(self, chosen, drawn):
         """A test that resources can join a net's finished routing without a clash or a notch."""
         grid, conflicts = self.grid, self.conflicts
@@ -274,4 +337,5 @@ class Router:
         if pads != len(grid.gate_groups):
             raise RouteError(f"{grid.subckt.name}: {pads} poly contacts for {len(grid.gate_groups)} poly columns")
         trees = {net: sorted(indices) for net, indices in chosen.items()}
-        return Routing(grid.subckt.name, grid.width, shapes, pins, totals, spent, self.limit, rounds, self.most, trees)
+        return Routing(grid.subckt.name, grid.width, shapes, pins, totals, spent, self.limit, rounds, self.most, trees,
+                       self.joint_time)

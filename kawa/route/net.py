@@ -283,14 +283,21 @@ class NetModel:
             for first, second, bridges in broken:
                 pair = [] if first in tree else [used[first].Not()]
                 pair += [] if second in tree else [used[second].Not()]
-                missing = [] if bridges is None else [index for index in bridges if index not in tree]
-                if bridges is None or any(index not in used for index in missing):
-                    if not pair:
-                        raise Infeasible(f"{grid.subckt.name}: net {self.net} holds a notch it can't fill")
-                    model.AddBoolOr(pair)
-                else:
-                    for index in missing:
-                        model.AddBoolOr(pair + [used[index]])
+                fills = []
+                for bridge in bridges or ():
+                    missing = [index for index in bridge if index not in tree]
+                    if any(index not in used for index in missing):
+                        continue
+                    if len(missing) == 1:
+                        fills.append(used[missing[0]])
+                    else:
+                        drawn_all = model.NewBoolVar("")
+                        for index in missing:
+                            model.AddImplication(drawn_all, used[index])
+                        fills.append(drawn_all)
+                if not pair and not fills:
+                    raise Infeasible(f"{grid.subckt.name}: net {self.net} holds a notch it can't fill")
+                model.AddBoolOr(pair + fills)
             for members, border in small:
                 model.AddBoolOr([used[index].Not() for index in members if index in used] + [used[index] for index in border])
 

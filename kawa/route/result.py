@@ -17,6 +17,7 @@ class Routing:
     rounds: int
     most: float  # the longest single net model, deterministic seconds
     trees: dict  # net: the grid resources that it draws
+    joint: float = 0.0  # deterministic seconds of the joint models, where the repair needed them
 
 
 def covered_tracks(shapes, width, wire, space):

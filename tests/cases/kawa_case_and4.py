@@ -2,9 +2,9 @@
 
 FUNCTION = {"Y": "A & B & C & D"}
 
-# With none, VSS and Y still clash after both negotiations and the exact repair
-SPARE_SITES = 1
+# The negotiation leaves VSS and Y clashing, so few rounds are spent before the joint model closes it
+SPARE_SITES = 0
 
 PLACE_LIMIT = 20_000_000
 ROUTE_LIMIT = 30.0
-ROUTE_ROUNDS = 60
+ROUTE_ROUNDS = 20

@@ -2,8 +2,7 @@
 
 FUNCTION = {"Z": "!CLK | (A & B & C)"}
 
-# Two spare sites: with none, make cases fails with Y, CLK and Z still clashing after both negotiations
-# and the exact repair, and with one, Y and Z.
+# Two spare sites: with none or one, the joint model of every net proves that the grid holds no routing.
 SPARE_SITES = 2
 
 PLACE_LIMIT = 20_000_000

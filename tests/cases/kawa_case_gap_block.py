@@ -10,8 +10,7 @@ GROUPS = {
     "right": ["MN2", "MN4", "MN5", "MP2"],
 }
 
-# Two spare sites: with none, make cases fails with VSS, Y, N1 and Z still clashing after both
-# negotiations and the exact repair, and with one gate A finds no path around the blocked metal.
+# Two spare sites: with one, the joint model is UNKNOWN at ROUTE_LIMIT.
 SPARE_SITES = 2
 
 PLACE_LIMIT = 50_000_000

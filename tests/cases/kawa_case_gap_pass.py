@@ -10,10 +10,8 @@ GROUPS = {
     "right": ["MN2", "MN4", "MN5", "MP2"],
 }
 
-# Four spare sites: with none to three, make cases fails with two to four nets still clashing after both
-# negotiations and the exact repair (C, N1, Y and Z at none). At four, 60 rounds leave C and Y clashing
-# and 90 close the cell.
-SPARE_SITES = 4
+# Three spare sites: with none to two, the joint model is UNKNOWN at ROUTE_LIMIT.
+SPARE_SITES = 3
 
 PLACE_LIMIT = 50_000_000
 ROUTE_LIMIT = 30.0

@@ -2,7 +2,7 @@
 
 FUNCTION = {"Y": "(S & A1) | (!S & A0)"}
 
-# With one spare site, VSS and Y still clash after both negotiations and the exact repair
+# With one spare site, the joint model of every net proves that the grid holds no routing
 SPARE_SITES = 2
 
 PLACE_LIMIT = 20_000_000

@@ -2,9 +2,9 @@
 
 FUNCTION = {"Y": "!(A ^ B)"}
 
-# With two spare sites, A and X still clash after both negotiations and the exact repair
-SPARE_SITES = 3
+# The negotiation leaves it clashing, so few rounds are spent before the joint model closes it
+SPARE_SITES = 0
 
 PLACE_LIMIT = 20_000_000
 ROUTE_LIMIT = 30.0
-ROUTE_ROUNDS = 60
+ROUTE_ROUNDS = 20
