@@ -5,6 +5,7 @@ import concurrent.futures
 import os
 import shutil
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -29,9 +30,12 @@ def cell_names(root, configuration=LIBRARY, folder=None):
 
 
 def build_cell(task):
-    """One cell in a worker of the pool: task is (root, name, out, folder)."""
+    """One cell in a worker of the pool: task is (root, name, out, folder). Returns the build report and
+    the wall seconds that the build took, which are printed only."""
     root, name, out, folder = task
-    return cell.build(root, name, out, rules.load(), folder)
+    started = time.monotonic()
+    report = cell.build(root, name, out, rules.load(), folder)
+    return report, time.monotonic() - started
 
 
 def cells(root, names, out, jobs, folder=None):
@@ -41,14 +45,15 @@ def cells(root, names, out, jobs, folder=None):
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
             try:
-                report = future.result()
+                report, seconds = future.result()
             except Exception as error:  # every failure is reported, and the command fails
                 failed.append(name)
                 print(f"{name}: FAILED: {error}", file=sys.stderr)
                 continue
             print(f"{name}: {report['sites']} sites, placer {report['place_rlimit_used']} of "
                   f"{report['place_rlimit_limit']} rlimit, router {report['route_rounds']} rounds, "
-                  f"most {report['route_most_deterministic_s']:.2f} of {report['route_limit_deterministic_s']} s per net")
+                  f"most {report['route_most_deterministic_s']:.2f} of {report['route_limit_deterministic_s']} s per net, "
+                  f"joint {report['route_joint_deterministic_s']:.2f} s, built in {seconds:.1f} s")
     return failed
 
 
