@@ -79,10 +79,11 @@ class Router:
             try:
                 chosen[net], time = self.models[net].solve({}, self.weights, self.limit, self.seed, self.blocked(net, chosen))
             except Infeasible:
-                # A net's connections are solved one after another, and an early one may block a later one;
-                # the joint model's tree is connected and clear of the others, so it stands.
+                # A net's connections are solved one after another, and an early one may block a later one.
+                # A tree of the joint model is connected and clear of the others, so it stands, and any other
+                # net goes to the joint model around the rest.
                 if net not in self.from_joint:
-                    raise
+                    chosen = self.joint(chosen, [net])
                 continue
             spent += time
             self.most = max(self.most, time)
@@ -153,7 +154,7 @@ class Router:
         together can't be drawn fails the cell."""
         grid = self.grid
         owner = self.owners(chosen)
-        places = self.clashes(owner) | self.notched(chosen)
+        places = self.clashes(owner) | self.notched(chosen) or {index for net in clashing for index in chosen[net]}
         xs = [x for index in places for _, x, _ in grid.resources[index].nodes]
         low, high = min(xs) - 3 * SITE_WIDTH // 2, max(xs) + 3 * SITE_WIDTH // 2
         window = [net for net in self.nets if net in clashing or any(
@@ -167,7 +168,7 @@ class Router:
             trees, spent = JointModel(self, nets, fixed).solve(self.limit, self.seed, hint=chosen)
             self.joint_time += spent
             if trees is not None:
-                self.from_joint = set(nets)
+                self.from_joint |= set(nets)
                 return {**chosen, **trees}
         raise RouteError(f"{grid.subckt.name}: no routing exists on the grid; after {self.rounds_used} rounds and "
                          f"the exact repair, the joint model of all nets is INFEASIBLE")
