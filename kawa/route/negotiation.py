@@ -3,6 +3,7 @@ Routing that comes out."""
 
 import collections
 
+from ..geometry import Box, clash
 from ..template import SITE_WIDTH
 from .conflicts import Conflicts, notch
 from .costs import CLASH_COST, HISTORY_WEIGHTS, METAL2_ACROSS, METAL2_EXTRA, PRESSURE_CAP, VIA_COST
@@ -271,10 +272,19 @@ class Router:
             distance = {index: abs(self.crossing(index)[0] - crossing[0]) + abs(self.crossing(index)[1] - crossing[1])
                         for index in candidates}
             for index in sorted(candidates, key=lambda index: (-distance[index], index)):
-                if fits(net, [index]):
+                if fits(net, [index]) and self.landing_clear(net, index, drawn):
                     chosen[net].add(index)
                     drawn[index] = net
                     break
+
+    def landing_clear(self, net, pin, drawn):
+        """Whether the block's via can land on a pin point: no other net's Metal2 comes within Mn.b of the
+        Metal2 pad that the via would draw at the point's track crossing."""
+        grid = self.grid
+        landing = Box.around(*self.crossing(pin), *grid.via_pads["vertical"][1])
+        return not any(layer == "Metal2" and clash(landing, box, grid.space["Metal2"]) != "apart"
+                       for index, owner in drawn.items() if owner != net
+                       for layer, box in grid.resources[index].shapes)
 
     def crossing(self, pin):
         return self.grid.pin_crossing[pin]
