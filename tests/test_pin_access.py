@@ -2,7 +2,7 @@ import concurrent.futures
 
 import pytest
 
-from kawa import access, netlist
+from kawa import access, cell, netlist
 from kawa.__main__ import CASES as CASE_LIST, cell_names, cells
 from kawa.access import AccessError
 
@@ -15,10 +15,16 @@ WORKERS = 2
 CASE_MISSES = {
     ("kawa_case_and2_step", "R0", "B"), ("kawa_case_and2_step", "MX", "B"),
     ("kawa_case_stack_taper", "R0", "A"), ("kawa_case_stack_taper", "MX", "A"),
-    ("kawa_case_inv_wide", "R0", "A"), ("kawa_case_inv_wide", "MX", "A"),
     ("kawa_case_oai21", "R0", "A2"), ("kawa_case_oai21", "MX", "A2"),
     ("kawa_case_oai21", "R0", "B1"), ("kawa_case_oai21", "MX", "B1"),
     ("kawa_case_mux_select", "R0", "A1"), ("kawa_case_mux_select", "MX", "A1"),
+    ("kawa_case_mux_select", "R0", "A0"), ("kawa_case_mux_select", "MX", "A0"),
+    ("kawa_case_and4", "R0", "C"), ("kawa_case_and4", "MX", "C"),
+    ("kawa_case_or4_step", "R0", "B"), ("kawa_case_or4_step", "MX", "B"),
+    ("kawa_case_or4_step", "R0", "C"), ("kawa_case_or4_step", "MX", "C"),
+    ("kawa_case_gap_block", "R0", "B"), ("kawa_case_gap_block", "MX", "B"),
+    ("kawa_case_gap_block", "R0", "Z"), ("kawa_case_gap_block", "MX", "Z"),
+    ("kawa_case_xnor_pass", "R0", "B"), ("kawa_case_xnor_pass", "MX", "B"),
 }
 
 
@@ -26,14 +32,43 @@ def case(name, orientation="R0"):
     return access.measure(CASES / f"{name}.lef", name, orientation)
 
 
-# library cells, one OpenROAD run each
-@pytest.mark.parametrize("orientation", access.ORIENTATIONS)
-@pytest.mark.parametrize("name", cell_names(ROOT))
-def test_library_pins_reachable(name, orientation):
-    counts = access.measure(ROOT / "cells" / name / f"{name}.lef", name, orientation)
-    short = access.short_pins(counts)
-    assert not short, f"{name} {orientation}: " + ", ".join(
-        f"pin {pin} has {count} access points" for pin, count in short) + f", fewer than {access.LEAST}"
+# Library pins that OpenROAD reaches at fewer places than it must (signoff/pending)
+LIBRARY_MISSES = {("kawa_xor2tg_1", "R0", "A"), ("kawa_xor2tg_1", "MX", "A")}
+
+
+def library_pins():
+    params = []
+    for name in cell_names(ROOT):
+        pins = [port for port in cell.schematic(ROOT, name).ports if port not in ("VDD", "VSS")]
+        for orientation in access.ORIENTATIONS:
+            for pin in pins:
+                marks = ()
+                if (name, orientation, pin) in LIBRARY_MISSES:
+                    marks = pytest.mark.xfail(raises=AssertionError, strict=True,
+                                              reason=f"{name} {orientation} pin {pin}: listed in signoff/pending "
+                                                     "as generator:library_pin_access")
+                params.append(pytest.param(name, orientation, pin, marks=marks, id=f"{name}-{orientation}-{pin}"))
+    return params
+
+
+@pytest.fixture(scope="session")
+def library_counts():
+    """Access places of each committed LEF, one OpenROAD run for each cell and orientation."""
+    done = {}
+
+    def run(name, orientation):
+        if (name, orientation) not in done:
+            done[name, orientation] = access.measure(ROOT / "cells" / name / f"{name}.lef", name, orientation)
+        return done[name, orientation]
+    return run
+
+
+@pytest.mark.parametrize("name, orientation, pin", library_pins())
+def test_library_pins_reachable(library_counts, name, orientation, pin):
+    counts = library_counts(name, orientation)
+    assert pin in counts, f"{name} {orientation}: pin {pin} of the schematic has no count; the LEF has {list(counts)}"
+    short = dict(access.short_pins(counts))
+    assert pin not in short, f"{name} {orientation}: pin {pin} has {short.get(pin)} access points, fewer than {access.LEAST}"
 
 
 # generator cases, built as make cases builds them

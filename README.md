@@ -12,7 +12,7 @@ writes for each cell.
 | Cell | Function | Devices | Sites |
 |---|---|---|---|
 | kawa_xor2tg_1 | Y = A ^ B, transmission-gate XOR of type A, pass output | 6 | 6 |
-| kawa_fa_1 | S, CO of A + B + CI, mirror adder at drive 1 | 28 | 24 |
+| kawa_fa_1 | S, CO of A + B + CI, mirror adder at drive 1 | 28 | 22 |
 
 The library's cells are the ones that signoff/kawa_carry.toml lists, and `make`
 builds exactly those. doc/template.md gives the template and each cell's

@@ -78,7 +78,10 @@ Metal1 runs on these rows:
 The pin rows are the rows that fall on the block's 420 nm tracks. A pin is a
 Metal1 bar on one of them that reaches from a column to the nearest x = 480 k,
 at most half a site away, and covers that track crossing with a Via1 pad, so
-that the block's router lands a via inside the pin.
+that the block's router lands a via inside the pin. Once the cell is routed,
+each port gets a second such point at another crossing wherever one fits: on a
+node that the net already draws, less than a site from its column, as far from
+the first point as the net reaches.
 
 Metal2 runs only on the block's own tracks, so that every piece of it lies
 inside the wire of one track: the vertical tracks at x = 480 k inside the cell
@@ -97,23 +100,62 @@ Columns are the contacted diffusions and the gate centre lines, merged where a
 contact pad may overhang its column. A gate contact shifted off its column
 takes its channel-row wires from its own far edge, so the column beside it
 stays free. Such a wire touches only that contact, so the router draws the
-two together. A diffusion contact takes its Metal1 end caps along x or along
+two together. Each such wire also comes as tall as the contact's pad (260
+instead of 160). A wire that leaves the neighbour column along y would
+otherwise meet the pad with a notch 25 to 45 nm wide, and the tall wire fills
+it. A diffusion contact takes its Metal1 end caps along x or along
 y, whichever leaves the neighbours room. Poly contacts take their end caps
 along y.
+
+Two pieces of one net closer than the space rule make a notch unless metal
+fills the gap between them. The router counts a gap as filled by the wires of
+its row or column that span it, or by any one resource whose metal covers the
+whole gap, such as a tall gate wire.
+
+## Routing
+
+The nets first negotiate for room with quick shortest-path trees, paying more
+each round for what they take from each other, until no two nets clash. Each
+net is then solved exactly in CP-SAT, one connection at a time, with the other
+nets' metal blocked, and only OPTIMAL passes. If the negotiation runs out of
+rounds, the nets that still clash are ripped up and solved exactly around the
+rest, one at a time. Nets that still clash after that are solved jointly in
+one CP-SAT model (kawa/route/joint.py): first alone, with every other net's
+metal kept, then with every net that draws within one and a half sites of a
+clash, then all nets.
+
+The joint model has a Boolean for each resource that each net may draw and,
+for each net, an integer flow from its first terminal to every other one, so
+that whatever it draws is connected. It keeps one net on each resource,
+nothing of another net beside it, one option of each terminal and one poly
+contact on each poly column, and every notch filled. It has no objective, so
+OPTIMAL means that it found a drawing, and the exact per-net models then
+shorten each net around the others. A piece of metal under the least area is
+cut off and that net solved again alone, and failing that, all of them. The
+search runs without its LP relaxation and with one presolve pass. On
+kawa_case_and4 at its placed width that took 1.9 deterministic seconds
+against 6.1 with CP-SAT's defaults, in scratch builds before commit 402c4b3. INFEASIBLE for all nets is a proof
+that our grid holds no routing of the placed cell at that width, and UNKNOWN at
+the cell's limit fails the cell as before.
 
 ## Cells
 
 Each cell's generator source (cells/CELL/CELL.py) holds its limits. The
 placer's limit is a Z3 rlimit count, the router's is a CP-SAT deterministic
-time for each net, and each of the two negotiations has a number of rounds.
-The figures below come from the build reports (build/report/CELL.json) that
-`make cells` wrote in the CI run of commit 6852eab (`.ci/run` on a clean
-clone, two cores).
+time for each model, and each of the two negotiations has a number of rounds.
+The figures below come from the build reports (build/report/CELL.json) of
+`make JOBS=4` at commit 3185047, whose `make cells` printed build times of
+16.5 s for kawa_xor2tg_1 and 83.7 s for kawa_fa_1, two cells at a time beside
+a three-job `make cases`.
 
-| Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit |
-|---|---|---|---|---|---|---|---|
-| kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 0 | 6 sites | 192071 / 20000000 | 334 / 400 | 0.002 / 30 s |
-| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 6 | 24 sites | 97208455 / 1000000000 | 77 / 240 | 0.02 / 60 s |
+| Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit | Joint models |
+|---|---|---|---|---|---|---|---|---|
+| kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 0 | 6 sites | 192071 / 20000000 | 255 / 400 | 0.002 / 30 s | none |
+| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 4 | 22 sites | 97208455 / 1000000000 | 238 / 240 | 0.14 / 60 s | none |
+
+Before the router's density work (the CI run of commit 62931ec), kawa_fa_1
+took 24 sites with six spare sites, and kawa_xor2tg_1 already routed at 6.
+kawa_fa_1 now takes 39.9 um2 instead of 43.5 um2.
 
 kawa_fa_1 is placed in three groups (carry, sum and outputs) because the flat
 model is not proved within a practical rlimit. At the block level the placer
@@ -121,14 +163,15 @@ minimises, after breaks and width, the spans of the nets that reach into more
 than one block, so that COB, the carry block's output, need not cross the
 whole cell to reach its gates in the sum block.
 
-kawa_xor2tg_1 routes at the width that the placer proves, given 200 rounds
-for each negotiation (with 60 or 120, B, AN and Y still clash). kawa_fa_1
-does not route at other spare sites near six. With `SPARE_SITES` set to 5 in a
-scratch copy of its generator source at commit 6852eab, the build failed with
-A and B still clashing after 240 rounds and the exact repair, and with 7 the
-Metal1 of A at one poly contact could not grow to M1.d. The router's results
-jump like this with small changes of width or limits, which is the router's
-density work.
+kawa_fa_1 misses the target of 19 sites. At 18 and 19 sites, the joint model
+of every net on the grid without the tall gate wires was INFEASIBLE within 2.6
+deterministic seconds. Its core of conflicting constraints was the output
+inverter: its input contact (SB) sits between the VSS column and S at the cell
+edge, 255 to 270 nm from each, and the channel row to its left is the gate
+contact of COB. With the tall wires, 21 sites are UNKNOWN after the cell's 60
+deterministic seconds. The negotiation closes 22 sites in its second run
+(238 of 240 rounds), and 23 closes too. These come from builds with
+`SPARE_SITES` lowered in scratch copies of the commits named.
 
 Neither cell closes on Metal1 alone. With `METAL2 = False` added to scratch
 copies of the sources at commit 6852eab, kawa_xor2tg_1 failed at 0 and 2
@@ -143,13 +186,17 @@ access finds access points on a pin, counted once where it finds one on Metal1
 and one on Metal2 at the same x and y. `pytest tests/test_pin_access.py` runs
 it on every committed LEF in R0 and MX with flow/make_tracks.tcl and fails
 below two places on any signal pin. Both orientations gave the same counts.
-The figures come from the build reports of the CI run of commit 6852eab and
-from `kawa.access.measure` on that commit's LEFs.
+The figures come from the build reports of `make JOBS=4` at commit 3185047
+and from `kawa.access.measure` on the LEFs that it built.
 
 | Cell | Metal2 | Vias | Vertical tracks taken | Horizontal tracks taken | Access places per pin |
 |---|---|---|---|---|---|
-| kawa_xor2tg_1 | 7.95 um | 9 | 5 of 7 | 8 of 10 | A 4, B 5, Y 5 |
-| kawa_fa_1 | 28.56 um | 18 | 21 of 25 | 8 of 10 | A 19, B 4, CI 13, CO 3, S 3 |
+| kawa_xor2tg_1 | 7.47 um | 8 | 5 of 7 | 8 of 10 | A 1, B 8, Y 4 |
+| kawa_fa_1 | 28.84 um | 16 | 19 of 23 | 8 of 10 | A 19, B 3, CI 3, CO 5, S 5 |
+
+In the CI run of commit 6852eab, before the router's density work, they were
+7.95 um, 9 vias and A 4, B 5, Y 5 for kawa_xor2tg_1, and 28.56 um, 18 vias, 21
+of 25 vertical tracks and A 19, B 4, CI 13, CO 3, S 3 for kawa_fa_1.
 
 Both cells still take most of the block's tracks somewhere along their width,
 where the kit's cells, which use Metal1 alone, take none. signoff/pending
@@ -164,40 +211,42 @@ pin access test.
 The pin access test also builds every case of signoff/kawa_cases.toml into a
 temporary folder, as `python -m kawa cases` does with two workers, and runs
 pin access on each case in R0 and MX with the same limit of two places. It
-does not read build/cases, so `make test` passes before `make cases` has run. The table
-gives the counts from `kawa.access.measure` on the LEFs that `make cases
-JOBS=4` built at commit 1dcde3f. R0 and MX gave the same counts.
+does not read build/cases, so `make test` passes before `make cases` has run.
+The table gives the counts from `kawa.access.measure` on the LEFs that `make
+cases JOBS=3` built at commit 3185047. R0 and MX gave the same counts.
 
 | Case | Access places per pin |
 |---|---|
 | kawa_case_and2_step | Z 4, A 4, B 0 |
-| kawa_case_or4_step | Z 3, A 6, B 6, C 12, D 4 |
+| kawa_case_or4_step | Z 5, A 3, B 0, C 0, D 3 |
 | kawa_case_stack_taper | Y 4, A 0, B 3, CLK 5 |
-| kawa_case_domino_taper | Z 3, A 4, B 6, C 8, CLK 11 |
-| kawa_case_gap_block | Y 17, Z 7, A 4, B 5, C 7 |
-| kawa_case_gap_pass | Y 13, Z 14, A 10, B 7, C 4 |
-| kawa_case_inv_wide | Y 5, A 1 |
-| kawa_case_aoi21 | Y 4, A1 4, A2 4, B1 5 |
-| kawa_case_oai21 | Y 4, A1 5, A2 0, B1 0 |
-| kawa_case_xnor_pass | Y 3, A 10, B 4 |
-| kawa_case_mux_select | Y 4, A0 3, A1 0, S 4 |
-| kawa_case_and4 | Y 4, A 4, B 11, C 4, D 6 |
+| kawa_case_domino_taper | Z 3, A 4, B 4, C 3, CLK 11 |
+| kawa_case_gap_block | Y 20, Z 0, A 4, B 0, C 6 |
+| kawa_case_gap_pass | Y 11, Z 18, A 9, B 4, C 4 |
+| kawa_case_inv_wide | Y 3, A 11 |
+| kawa_case_aoi21 | Y 5, A1 4, A2 4, B1 5 |
+| kawa_case_oai21 | Y 4, A1 3, A2 0, B1 0 |
+| kawa_case_xnor_pass | Y 6, A 15, B 0 |
+| kawa_case_mux_select | Y 5, A0 0, A1 0, S 3 |
+| kawa_case_and4 | Y 5, A 3, B 11, C 0, D 3 |
 
-Every short pin is a bare Metal1 gate pad at y = 1.55 to 1.81 um. Apart from
-A2 of kawa_case_oai21, each has another net's Metal1 185 nm above and below
-it. Each short pin in each orientation is a strict expected failure of the
-test, and signoff/pending lists them as generator:case_pin_access until the
-router's pin work closes them. The fault was first seen on kit-style netlists
-of an AOI21 and an OAI21. Our AOI21 is not short on any pin, so of our two
-only the OAI21 shows it.
+Two kinds of short pin show up. A bare Metal1 gate pad with another net's
+Metal1 185 nm above and below is one (B of kawa_case_and2_step, A of
+kawa_case_stack_taper, A2 and B1 of kawa_case_oai21). The other is a pin whose
+track crossings are all under another net's Metal2. The LEF covers that Metal2
+with an obstruction, so no Via1 can land on the pin. A1 of kawa_case_mux_select,
+under the Metal2 of SN, was the first of these, and the denser routing of the
+joint model and the tall gate wires added most of the others. Each short pin
+in each orientation is a strict expected failure of the test, and
+signoff/pending lists them as generator:case_pin_access.
 
-The last three rows of the table come from the LEFs that `make cases JOBS=2`
-built at commit 5c26947, again with the same counts in R0 and MX. A1 of
-kawa_case_mux_select is short for another reason. Its pad covers the track
-crossing at (0.96, 1.68) um, and the router ran the Metal2 of SN along both
-tracks through that crossing, so the LEF covers the pin with an obstruction
-and no Via1 can land on it. It is a strict expected failure too and stands in
-the same row of signoff/pending.
+We tried keeping other nets' Metal2 off the via landing of every pin point
+inside the router, as a spacing conflict between the pin point and that
+Metal2. kawa_xor2tg_1 then no longer routed at 6 sites (the joint model was
+UNKNOWN at its limit with 100 to 300 rounds per negotiation), so only the
+second pin points keep to that rule. A of kawa_xor2tg_1 has one access place
+in its committed LEF, against four before this issue, and signoff/pending
+lists it as generator:library_pin_access.
 
 ## Probe block
 
@@ -222,93 +271,69 @@ passed: both cells used, DRC clean in the kit's deck and LVS matched.
 The cases in tests/cases are netlists that we wrote to test the generator, not
 library cells. `make cases` builds them under build/cases and runs `signoff run
 signoff/kawa_cases.toml --only drc,lvs,lef,abutment`, so the kit's deck judges
-their layout. The table gives what each case holds and its width in the CI run
-of commit 6852eab, in which all of them passed drc, lvs, lef and abutment.
+their layout.
 
-| Case | What it holds | Spare sites | Width |
-|---|---|---|---|
-| kawa_case_and2_step | a 640/840 NAND2 sharing VSS and VDD with a 740/1120 inverter, so width steps at the contacted pitch | 0 | 5 sites |
-| kawa_case_or4_step | a 640 nm NOR4 sharing VSS with a 740 nm inverter, meant as a step at the contacted pitch with 70 nm of rounding room per column gap | 2 | 9 sites |
-| kawa_case_stack_taper | a precharged NAND3 whose stack tapers 840/740/640, so width steps at the stepped uncontacted pitch of 430 | 0 | 4 sites |
-| kawa_case_domino_taper | a precharged NAND4 with a tapered stack and an output inverter, so steps at both pitches | 2 | 8 sites |
-| kawa_case_gap_block | a PMOS-only block placed between two blocks with NMOS | 2 | 12 sites |
-| kawa_case_gap_pass | the same arrangement with other nets | 4 | 15 sites |
-| kawa_case_inv_wide | an inverter at the template's widest devices, NMOS 930 and PMOS 1240 | 0 | 3 sites |
-| kawa_case_aoi21 | a two-input AOI (AOI21) at the widths of the kit's drive-1 cells, NMOS 740 and PMOS 1120 | 0 | 5 sites |
-| kawa_case_oai21 | a two-input OAI (OAI21) at the same widths | 0 | 5 sites |
+The table gives what each case holds and its widths in `make cases JOBS=3`
+at commit 3185047, in which all twelve passed drc, lvs, lef and abutment. The
+build time is the wall time that `python -m kawa cases` printed for each case
+in that run, three cases at a time beside a four-job `make` of the library.
+The widths before are those of the CI run of commit 62931ec, and for the last
+three rows those of `make cases JOBS=2` at commit 5c26947.
 
-The AOI21 and OAI21 cases came in at commit 6c42263, and their widths come
-from `make cases JOBS=4` at 1dcde3f, in which all nine cases passed drc, lvs,
-lef and abutment. Their gates are 130 nm like those of the other cases,
-although the kit's drive-1 OAI draws 150 nm.
+| Case | What it holds | Devices | Placed | Width before | Width | Build time |
+|---|---|---|---|---|---|---|
+| kawa_case_and2_step | a 640/840 NAND2 sharing VSS and VDD with a 740/1120 inverter, so width steps at the contacted pitch | 6 | 5 sites | 5 | 5 | 3.8 s |
+| kawa_case_or4_step | a 640 nm NOR4 sharing VSS with a 740 nm inverter, a step at the contacted pitch | 10 | 7 sites | 9 | 7 | 15.3 s |
+| kawa_case_stack_taper | a precharged NAND3 whose stack tapers 840/740/640, so width steps at the stepped uncontacted pitch of 430 | 4 | 4 sites | 4 | 4 | 1.7 s |
+| kawa_case_domino_taper | a precharged NAND4 with a tapered stack and an output inverter, so steps at both pitches | 7 | 6 sites | 8 | 8 | 3.7 s |
+| kawa_case_gap_block | a PMOS-only block placed between two blocks with NMOS | 9 | 10 sites | 12 | 12 | 25.2 s |
+| kawa_case_gap_pass | the same arrangement with other nets | 9 | 11 sites | 15 | 14 | 26.3 s |
+| kawa_case_inv_wide | an inverter at the template's widest devices, NMOS 930 and PMOS 1240 | 2 | 3 sites | 3 | 3 | 0.3 s |
+| kawa_case_aoi21 | a two-input AOI (AOI21) at the widths of the kit's drive-1 cells, NMOS 740 and PMOS 1120 | 6 | 5 sites | 5 | 5 | 1.7 s |
+| kawa_case_oai21 | a two-input OAI (OAI21) at the same widths | 6 | 5 sites | 5 | 5 | 2.8 s |
+| kawa_case_xnor_pass | an XNOR from two input inverters, two transmission gates onto X and a restoring output inverter | 10 | 8 sites | 11 | 8 | 28.8 s |
+| kawa_case_mux_select | a two-input mux from a select inverter, two tristate inverters onto Z and an output inverter | 12 | 8 sites | 10 | 10 | 9.6 s |
+| kawa_case_and4 | a NAND4 onto Z and an output inverter | 10 | 7 sites | 8 | 7 | 15.5 s |
 
-Four cases need spare sites because the router does not close them at the
-width that the placer proves, since Metal2 keeps to the block's tracks. Each
-generator source names the failures at fewer spare sites, from builds with
-`SPARE_SITES` lowered in scratch copies at commit 6852eab. kawa_case_or4_step
-and kawa_case_gap_pass routed without spare sites before, so or4_step's step
-is now judged with more room than the placer proves. tests/test_cases.py
-expects all four failures at 0 spare sites, and signoff/pending lists them. The placement of
-both gap cases is checked without spare sites by tests/test_cases.py, whose
-row neighbours must keep the distances of the table above. The placer of
-commit 3bd9aa3, whose block model spaced only neighbouring blocks, put the
-NMOS across the middle block 870 nm apart in kawa_case_gap_block and 790 nm
-apart in kawa_case_gap_pass (kawa.place.place with the cases' groups),
-against 1020 for a break.
+The last three are our dense cases for the router's density work, with
+inverted nets inside the cell, at NMOS 740 and PMOS 1120. The AOI21 and OAI21
+gates are 130 nm like those of the other cases, although the kit's drive-1
+OAI draws 150 nm.
 
-Three denser cases came in at commit 5c26947 for the router's density work.
-Each holds 10 to 12 devices with inverted nets inside the cell. All devices
-are NMOS 740 and PMOS 1120.
+kawa_case_or4_step, kawa_case_and4 and kawa_case_xnor_pass now route at the
+width that the placer proves. Their negotiation does not settle, so their
+sources give each negotiation 20 rounds and the joint model closes them (0.6
+to 4.6 deterministic seconds). Four cases still need spare sites, and each
+generator source says what fails with fewer. For kawa_case_domino_taper and
+kawa_case_mux_select, the joint model of every net proves that our grid holds
+no routing at the placed width or one site more. kawa_case_gap_block and
+kawa_case_gap_pass fail there on UNKNOWN at their limit, or on a net that finds
+no path around the others' exact trees. tests/test_cases.py expects each of
+these failures, and signoff/pending lists them as
+generator:case_without_spare_sites and generator:case_one_spare_site.
+kawa_case_gap_block, kawa_case_gap_pass and kawa_case_xnor_pass took longer
+than the 20 s that each case may take, and signoff/pending lists that as
+generator:case_build_time.
 
-| Case | What it holds |
-|---|---|
-| kawa_case_xnor_pass | an XNOR from two input inverters, two transmission gates onto X and a restoring output inverter |
-| kawa_case_mux_select | a two-input mux from a select inverter, two tristate inverters onto Z and an output inverter |
-| kawa_case_and4 | a NAND4 onto Z and an output inverter |
-
-Their figures come from the build reports of `make cases JOBS=2` at commit
-5c26947, in which all twelve cases passed drc, lvs, lef and abutment. The
-spare sites are the fewest at which the router closes each case, found with
-`SPARE_SITES` lowered in scratch copies of that commit. The build time is the
-wall time of `python -m kawa cases CASE --jobs 1` on one core at that commit,
-in two runs.
-
-| Case | Devices | Placed width | Spare sites | Width | Build time |
-|---|---|---|---|---|---|
-| kawa_case_xnor_pass | 10 | 8 sites (3580 of Activ extent, two breaks) | 3 | 11 sites | 9.0 and 12.3 s |
-| kawa_case_mux_select | 12 | 8 sites (3800 of Activ extent) | 2 | 10 sites | 8.2 and 11.4 s |
-| kawa_case_and4 | 10 | 7 sites (3070 of Activ extent) | 1 | 8 sites | 4.7 and 4.8 s |
-
-The router's target is the placed width plus one spare site. The XNOR and
-the mux miss it. With one spare site, VSS, B, X, BN and Y of the XNOR and
-VSS and Y of the mux still clash after both negotiations and the exact
-repair. tests/test_cases.py expects both failures at one spare site, and
-signoff/pending lists them as generator:case_one_spare_site. With two, the
-XNOR still has A and X clashing. kawa_case_and4 closes at placed width plus
-one, but not at either neighbour. With none, VSS and Y still clash, and with
-two, gate D finds no path around the blocked metal.
+The placement of both gap cases is checked without spare sites by
+tests/test_cases.py, whose row neighbours must keep the distances of the table
+in Devices. The placer of commit 3bd9aa3, whose block model spaced only
+neighbouring blocks, put the NMOS across the middle block 870 nm apart in
+kawa_case_gap_block and 790 nm apart in kawa_case_gap_pass (kawa.place.place
+with the cases' groups), against 1020 for a break.
 
 ## Where the generator differs from the plan
 
-- The router does not solve one CP-SAT model for the whole cell. The nets
-  first negotiate for room with quick shortest-path trees, paying more each
-  round for what they take from each other, until no two nets clash. A place
-  that stays contested grows dearer by 8 clash costs a round. If that does not
-  settle within the cell's rounds, the negotiation starts again at 32. The
-  build report of kawa_xor2tg_1 counts 334 rounds, so its first negotiation
-  used all of its 200 and the second settled after 134. Each net
-  is then solved exactly in CP-SAT, one connection at a time, with the other
-  nets' metal blocked, and only OPTIMAL passes. If the negotiation runs out of
-  rounds, the nets that still clash are ripped up together and solved exactly
-  around the rest. The plan's single model for the whole cell is not
-  built.
+- The joint model covers only the nets that still clash after the
+  negotiation and the exact repair, then their window, then the whole cell,
+  rather than every net from the start (see Routing). It has no objective,
+  and the exact per-net models shorten its trees afterwards.
 - The exact models minimise one weighted length rather than Metal2 length,
   vias and length in turn. Metal2 counts four times its length and a via
   counts as 10 um of Metal1.
-- The router places one pad on a track crossing for each pin. The second pad
-  that the plan asks for where the width allows is not placed yet, although
-  OpenROAD finds three or more access places on every pin (see Metal2 and pin
-  access).
+- A port gets its second pin point only where one fits beside the finished
+  routing and no other net's Metal2 covers its via landing. signoff/pending
+  lists the ports that have one point only.
 - The plan keeps a cell's Metal2 on the block's horizontal tracks. Those meet
   a Metal1 row, where a via can sit, only at y = 1260, 1680 and 2100. With the
   vertical Metal2 wires and their vias taken out of kawa/route.py (since split
