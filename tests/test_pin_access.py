@@ -36,19 +36,25 @@ def case(name, orientation="R0"):
 LIBRARY_MISSES = {("kawa_xor2tg_1", "R0", "A"), ("kawa_xor2tg_1", "MX", "A")}
 
 
-def library_pins():
+def pin_params(cells, misses, row):
+    """One test for each cell, orientation and signal pin; a listed miss is a strict expected failure."""
     params = []
-    for name in cell_names(ROOT):
-        pins = [port for port in cell.schematic(ROOT, name).ports if port not in ("VDD", "VSS")]
+    for name, pins in cells:
         for orientation in access.ORIENTATIONS:
             for pin in pins:
                 marks = ()
-                if (name, orientation, pin) in LIBRARY_MISSES:
+                if (name, orientation, pin) in misses:
                     marks = pytest.mark.xfail(raises=AssertionError, strict=True,
                                               reason=f"{name} {orientation} pin {pin}: listed in signoff/pending "
-                                                     "as generator:library_pin_access")
+                                                     f"as {row}")
                 params.append(pytest.param(name, orientation, pin, marks=marks, id=f"{name}-{orientation}-{pin}"))
     return params
+
+
+def library_pins():
+    cells = [(name, [port for port in cell.schematic(ROOT, name).ports if port not in netlist.SUPPLIES])
+             for name in cell_names(ROOT)]
+    return pin_params(cells, LIBRARY_MISSES, "generator:library_pin_access")
 
 
 @pytest.fixture(scope="session")
@@ -81,17 +87,7 @@ def signal_ports(name):
 
 
 def case_pins():
-    params = []
-    for name in case_names():
-        for orientation in access.ORIENTATIONS:
-            for pin in signal_ports(name):
-                marks = ()
-                if (name, orientation, pin) in CASE_MISSES:
-                    marks = pytest.mark.xfail(raises=AssertionError, strict=True,
-                                              reason=f"{name} {orientation} pin {pin}: listed in signoff/pending "
-                                                     "as generator:case_pin_access")
-                params.append(pytest.param(name, orientation, pin, marks=marks, id=f"{name}-{orientation}-{pin}"))
-    return params
+    return pin_params([(name, signal_ports(name)) for name in case_names()], CASE_MISSES, "generator:case_pin_access")
 
 
 def measure_or_error(lef, name, orientation):

@@ -7,6 +7,8 @@ from ortools.sat.python import cp_model
 
 from .errors import RouteError
 
+WIRING = ("m1node", "m2node", "m1edge", "m2edge", "via")
+
 
 class JointModel:
     """One model for several nets: a Boolean for each resource that each net may draw, and for each net a
@@ -22,11 +24,15 @@ class JointModel:
         self.build()
 
     def free(self, net):
-        """What the net may draw: its own resources, less the other nets' metal and what lies too close to it."""
-        router = self.router
+        """What the net may draw: its nodes, wires and vias and the options of its terminals, less the other
+        nets' metal and what lies too close to it. The model has no objective, so a contact or pad that no
+        terminal needs is left out rather than priced."""
+        router, grid = self.router, self.grid
         taken = {index for tree in self.fixed.values() for index in tree}
+        options = {index for _, group in grid.terminals[net] for index in group}
         return {index for index in router.models[net].allowed
-                if index not in taken and not any(other in taken for other in router.conflicts.between.get(index, ()))}
+                if (grid.resources[index].kind in WIRING or index in options) and index not in taken
+                and not any(other in taken for other in router.conflicts.between.get(index, ()))}
 
     def build(self):
         model, conflicts = self.model, self.router.conflicts
@@ -75,7 +81,10 @@ class JointModel:
                 continue
             for node in resource.nodes:
                 node_index = grid.node_index[node]
-                model.AddImplication(variable, own[node_index]) if node_index in own else model.Add(variable == 0)
+                if node_index in own:
+                    model.AddImplication(variable, own[node_index])
+                else:
+                    model.Add(variable == 0)
 
         # notches inside the net, each filled by one of its bridges or not drawn
         for first, pairs in sorted(net_model.notches.items()):
