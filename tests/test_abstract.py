@@ -93,10 +93,23 @@ def test_pin_metal_not_obstruction(inverter):
     assert not pin_rects & set(macro["obs"])
 
 
-def test_pin_metal2_is_port(inverter):
-    """The inverter joins its output pads on Metal2, which belongs to pin Y and is no obstruction."""
-    macro = read_lef(inverter[3].read_text())
-    assert any(layer == "Metal2" for layer, _ in macro["pins"]["Y"]["rects"])
+def test_pin_metal2_is_port(inverter, tmp_path):
+    """Metal2 on a via over pin Y's Metal1 belongs to pin Y and is no obstruction. The router joins the
+    inverter on Metal1 alone, so the via and its Metal2 are drawn into a copy here."""
+    subckt, _, built, lef = inverter
+    x0, y0, x1, y1 = max((rect for layer, rect in read_lef(lef.read_text())["pins"]["Y"]["rects"] if layer == "Metal1"),
+                         key=lambda rect: (rect[2] - rect[0]) * (rect[3] - rect[1]))
+    x, y = (x0 + x1) // 2, (y0 + y1) // 2
+    layout = db.Layout()
+    layout.read(str(built))
+    cell = layout.cell("inv")
+    cell.shapes(layout.layer(*LAYERS["Via1"])).insert(db.Box(x - 95, y - 95, x + 95, y + 95))
+    cell.shapes(layout.layer(*LAYERS["Metal2"])).insert(db.Box(x - 100, y - 300, x + 100, y + 300))
+    gds = tmp_path / "inv.gds"
+    layout.write(str(gds))
+    abstract.write(gds, "inv", subckt, tmp_path / "inv.lef", GENERATOR)
+    macro = read_lef((tmp_path / "inv.lef").read_text())
+    assert ("Metal2", (x - 100, y - 300, x + 100, y + 300)) in macro["pins"]["Y"]["rects"]
     assert not any(layer == "Metal2" for layer, _ in macro["obs"])
 
 
