@@ -213,12 +213,12 @@ temporary folder, as `python -m kawa cases` does with two workers, and runs
 pin access on each case in R0 and MX with the same limit of two places. It
 does not read build/cases, so `make test` passes before `make cases` has run.
 The table gives the counts from `kawa.access.measure` on the LEFs that `make
-cases JOBS=3` built at commit 3185047. R0 and MX gave the same counts.
+cases JOBS=3` built at commit bd23238. R0 and MX gave the same counts.
 
 | Case | Access places per pin |
 |---|---|
 | kawa_case_and2_step | Z 4, A 4, B 0 |
-| kawa_case_or4_step | Z 5, A 3, B 0, C 0, D 3 |
+| kawa_case_or4_step | Z 5, A 3, B 12, C 0, D 3 |
 | kawa_case_stack_taper | Y 4, A 0, B 3, CLK 5 |
 | kawa_case_domino_taper | Z 3, A 4, B 4, C 3, CLK 11 |
 | kawa_case_gap_block | Y 20, Z 0, A 4, B 0, C 6 |
@@ -226,7 +226,7 @@ cases JOBS=3` built at commit 3185047. R0 and MX gave the same counts.
 | kawa_case_inv_wide | Y 3, A 11 |
 | kawa_case_aoi21 | Y 5, A1 4, A2 4, B1 5 |
 | kawa_case_oai21 | Y 4, A1 3, A2 0, B1 0 |
-| kawa_case_xnor_pass | Y 6, A 15, B 0 |
+| kawa_case_xnor_pass | Y 6, A 12, B 3 |
 | kawa_case_mux_select | Y 5, A0 0, A1 0, S 3 |
 | kawa_case_and4 | Y 5, A 3, B 11, C 0, D 3 |
 
