@@ -64,8 +64,7 @@ def test_case_routes_without_spare_sites(name, template):
 # Cases that the router does not close with one site more than the placer proves, the target of its
 # density work. Each is listed in signoff/pending like those above.
 @pytest.mark.xfail(raises=RouteError, strict=True, reason="listed in signoff/pending: generator:case_one_spare_site")
-@pytest.mark.parametrize("name", ["kawa_case_mux_select", "kawa_case_domino_taper",
-                                  "kawa_case_gap_block", "kawa_case_gap_pass"])
+@pytest.mark.parametrize("name", ["kawa_case_mux_select", "kawa_case_domino_taper", "kawa_case_gap_pass"])
 def test_case_routes_with_one_spare_site(name, template):
     values, subckt, _, placement = build(name, template, spare_sites=1)
     route.route(placement, subckt, template, values["ROUTE_LIMIT"], values["ROUTE_ROUNDS"])

@@ -10,8 +10,8 @@ GROUPS = {
     "right": ["MN2", "MN4", "MN5", "MP2"],
 }
 
-# Two spare sites: with one, the joint model is UNKNOWN at ROUTE_LIMIT.
-SPARE_SITES = 2
+# One spare site: the negotiation leaves it clashing, and the joint model closes it
+SPARE_SITES = 1
 
 PLACE_LIMIT = 50_000_000
 ROUTE_LIMIT = 30.0

@@ -169,9 +169,18 @@ deterministic seconds. Its core of conflicting constraints was the output
 inverter: its input contact (SB) sits between the VSS column and S at the cell
 edge, 255 to 270 nm from each, and the channel row to its left is the gate
 contact of COB. With the tall wires, 21 sites are UNKNOWN after the cell's 60
-deterministic seconds. The negotiation closes 22 sites in its second run
-(238 of 240 rounds), and 23 closes too. These come from builds with
-`SPARE_SITES` lowered in scratch copies of the commits named.
+deterministic seconds. These come from builds with `SPARE_SITES` lowered in
+scratch copies of commit 402c4b3.
+
+The router closes kawa_fa_1 at 22 sites (the negotiation settles in its second
+run, 238 of 240 rounds), but that layout joins pin A with a Metal2 strap along
+y = 2.1 um from x = 2.3 to 7.1 um. Three iterations of the probe block's
+detailed router then left six Metal2 shorts between the nets on A and the
+carry chain from CO to the next CI, and the run at 64 iterations was still at
+four after its twelfth. At 23 sites the same three iterations end with no
+violation. The cell is therefore kept at 23 sites, one less than before.
+These probe runs used flow/probe/probe.tcl with its iterations set to 3 in a
+scratch copy, at commit c42e9fd.
 
 Neither cell closes on Metal1 alone. With `METAL2 = False` added to scratch
 copies of the sources at commit 6852eab, kawa_xor2tg_1 failed at 0 and 2
