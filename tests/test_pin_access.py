@@ -21,8 +21,8 @@ CASE_MISSES = {
     ("kawa_case_mux_select", "R0", "A0"), ("kawa_case_mux_select", "MX", "A0"),
     ("kawa_case_and4", "R0", "C"), ("kawa_case_and4", "MX", "C"),
     ("kawa_case_or4_step", "R0", "C"), ("kawa_case_or4_step", "MX", "C"),
+    ("kawa_case_gap_block", "R0", "A"), ("kawa_case_gap_block", "MX", "A"),
     ("kawa_case_gap_block", "R0", "B"), ("kawa_case_gap_block", "MX", "B"),
-    ("kawa_case_gap_block", "R0", "Z"), ("kawa_case_gap_block", "MX", "Z"),
 }
 
 

@@ -144,18 +144,18 @@ Each cell's generator source (cells/CELL/CELL.py) holds its limits. The
 placer's limit is a Z3 rlimit count, the router's is a CP-SAT deterministic
 time for each model, and each of the two negotiations has a number of rounds.
 The figures below come from the build reports (build/report/CELL.json) of
-`make JOBS=4` at commit 3185047, whose `make cells` printed build times of
-16.5 s for kawa_xor2tg_1 and 83.7 s for kawa_fa_1, two cells at a time beside
-a three-job `make cases`.
+`make JOBS=4` at commit 25e248f, whose `make cells` printed build times of
+19.0 s for kawa_xor2tg_1 and 82.3 s for kawa_fa_1, two cells at a time beside
+other jobs.
 
 | Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit | Joint models |
 |---|---|---|---|---|---|---|---|---|
 | kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 0 | 6 sites | 192071 / 20000000 | 255 / 400 | 0.002 / 30 s | none |
-| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 4 | 22 sites | 97208455 / 1000000000 | 238 / 240 | 0.14 / 60 s | none |
+| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 5 | 23 sites | 97208455 / 1000000000 | 232 / 240 | 0.014 / 60 s | none |
 
 Before the router's density work (the CI run of commit 62931ec), kawa_fa_1
 took 24 sites with six spare sites, and kawa_xor2tg_1 already routed at 6.
-kawa_fa_1 now takes 39.9 um2 instead of 43.5 um2.
+kawa_fa_1 now takes 41.7 um2 instead of 43.5 um2.
 
 kawa_fa_1 is placed in three groups (carry, sum and outputs) because the flat
 model is not proved within a practical rlimit. At the block level the placer
@@ -195,13 +195,13 @@ access finds access points on a pin, counted once where it finds one on Metal1
 and one on Metal2 at the same x and y. `pytest tests/test_pin_access.py` runs
 it on every committed LEF in R0 and MX with flow/make_tracks.tcl and fails
 below two places on any signal pin. Both orientations gave the same counts.
-The figures come from the build reports of `make JOBS=4` at commit 3185047
+The figures come from the build reports of `make JOBS=4` at commit 25e248f
 and from `kawa.access.measure` on the LEFs that it built.
 
 | Cell | Metal2 | Vias | Vertical tracks taken | Horizontal tracks taken | Access places per pin |
 |---|---|---|---|---|---|
 | kawa_xor2tg_1 | 7.47 um | 8 | 5 of 7 | 8 of 10 | A 1, B 8, Y 4 |
-| kawa_fa_1 | 28.84 um | 16 | 19 of 23 | 8 of 10 | A 19, B 3, CI 3, CO 5, S 5 |
+| kawa_fa_1 | 36.36 um | 21 | 22 of 24 | 8 of 10 | A 21, B 5, CI 9, CO 4, S 5 |
 
 In the CI run of commit 6852eab, before the router's density work, they were
 7.95 um, 9 vias and A 4, B 5, Y 5 for kawa_xor2tg_1, and 28.56 um, 18 vias, 21
@@ -222,7 +222,8 @@ temporary folder, as `python -m kawa cases` does with two workers, and runs
 pin access on each case in R0 and MX with the same limit of two places. It
 does not read build/cases, so `make test` passes before `make cases` has run.
 The table gives the counts from `kawa.access.measure` on the LEFs that `make
-cases JOBS=3` built at commit bd23238. R0 and MX gave the same counts.
+cases JOBS=3` built at commit bd23238, and for kawa_case_gap_block on its LEF
+from `kawa.cell.build` at commit 25e248f. R0 and MX gave the same counts.
 
 | Case | Access places per pin |
 |---|---|
@@ -230,7 +231,7 @@ cases JOBS=3` built at commit bd23238. R0 and MX gave the same counts.
 | kawa_case_or4_step | Z 5, A 3, B 12, C 0, D 3 |
 | kawa_case_stack_taper | Y 4, A 0, B 3, CLK 5 |
 | kawa_case_domino_taper | Z 3, A 4, B 4, C 3, CLK 11 |
-| kawa_case_gap_block | Y 20, Z 0, A 4, B 0, C 6 |
+| kawa_case_gap_block | Y 9, Z 18, A 0, B 0, C 13 |
 | kawa_case_gap_pass | Y 11, Z 18, A 9, B 4, C 4 |
 | kawa_case_inv_wide | Y 3, A 11 |
 | kawa_case_aoi21 | Y 5, A1 4, A2 4, B1 5 |
@@ -295,7 +296,7 @@ three rows those of `make cases JOBS=2` at commit 5c26947.
 | kawa_case_or4_step | a 640 nm NOR4 sharing VSS with a 740 nm inverter, a step at the contacted pitch | 10 | 7 sites | 9 | 7 | 15.3 s |
 | kawa_case_stack_taper | a precharged NAND3 whose stack tapers 840/740/640, so width steps at the stepped uncontacted pitch of 430 | 4 | 4 sites | 4 | 4 | 1.7 s |
 | kawa_case_domino_taper | a precharged NAND4 with a tapered stack and an output inverter, so steps at both pitches | 7 | 6 sites | 8 | 8 | 3.7 s |
-| kawa_case_gap_block | a PMOS-only block placed between two blocks with NMOS | 9 | 10 sites | 12 | 12 | 25.2 s |
+| kawa_case_gap_block | a PMOS-only block placed between two blocks with NMOS | 9 | 10 sites | 12 | 11 | 161.3 s |
 | kawa_case_gap_pass | the same arrangement with other nets | 9 | 11 sites | 15 | 14 | 26.3 s |
 | kawa_case_inv_wide | an inverter at the template's widest devices, NMOS 930 and PMOS 1240 | 2 | 3 sites | 3 | 3 | 0.3 s |
 | kawa_case_aoi21 | a two-input AOI (AOI21) at the widths of the kit's drive-1 cells, NMOS 740 and PMOS 1120 | 6 | 5 sites | 5 | 5 | 1.7 s |
@@ -310,17 +311,20 @@ gates are 130 nm like those of the other cases, although the kit's drive-1
 OAI draws 150 nm.
 
 kawa_case_or4_step, kawa_case_and4 and kawa_case_xnor_pass now route at the
-width that the placer proves. Their negotiation does not settle, so their
+width that the placer proves, and kawa_case_gap_block one site over it. Its
+width comes from a build at commit 25e248f and its build time from one with
+`SPARE_SITES` lowered in a scratch copy of c42e9fd, whose routing code is the
+same. Their negotiation does not settle, so their
 sources give each negotiation 20 rounds and the joint model closes them (0.6
 to 4.6 deterministic seconds). Four cases still need spare sites, and each
 generator source says what fails with fewer. For kawa_case_domino_taper and
 kawa_case_mux_select, the joint model of every net proves that our grid holds
-no routing at the placed width or one site more. kawa_case_gap_block and
-kawa_case_gap_pass fail there on UNKNOWN at their limit, or on a net that finds
-no path around the others' exact trees. tests/test_cases.py expects each of
+no routing at the placed width or one site more. kawa_case_gap_pass fails
+there on UNKNOWN at its limit, and kawa_case_gap_block at its placed width
+too. tests/test_cases.py expects each of
 these failures, and signoff/pending lists them as
 generator:case_without_spare_sites and generator:case_one_spare_site.
-kawa_case_gap_block, kawa_case_gap_pass and kawa_case_xnor_pass took longer
+kawa_case_gap_block, kawa_case_gap_pass and kawa_case_xnor_pass take longer
 than the 20 s that each case may take, and signoff/pending lists that as
 generator:case_build_time.
 
