@@ -125,7 +125,8 @@ class Router:
 
     def repair(self, chosen):
         """The negotiation ended with clashes. The nets in them are ripped up together and solved exactly
-        around the others' metal, in routing order and then in reverse; failing that, one at a time."""
+        around the others' metal, in routing order and then in reverse; failing that, one at a time, and
+        the nets that still clash go to the joint model."""
         clashing = self.clashing(chosen)
         signals = [net for net in self.nets if net not in ("VDD", "VSS")]
         for order in (clashing, clashing[::-1], signals, signals[::-1]):

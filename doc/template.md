@@ -215,7 +215,11 @@ Before this, the LEF wrote a pin's Metal2 as an obstruction. kawa_fa_1 joined
 the two pads of CO with a Metal2 strap, which the OBS turned into a cover over
 every Via1 landing on the pads, so OpenROAD found no access point on CO. The
 fault `pin_metal_obstruction` plants that abstract again and must fail the
-pin access test.
+pin access test. Since the routing of commit 3185047, pin Y of
+kawa_xor2tg_1 keeps two access places on Metal1 without its Metal2, so that
+test no longer catches it, and signoff/pending lists the miss. The fault
+`pin_metal_obstruction_port` plants the same patch, and the abstract test of
+pin Metal2 (tests/test_abstract.py) catches it.
 
 The pin access test also builds every case of signoff/kawa_cases.toml into a
 temporary folder, as `python -m kawa cases` does with two workers, and runs
