@@ -183,7 +183,14 @@ the generator repairs, and the rest come with the issues that they concern.
        20 s, the cases with their sign-off in 2 minutes, and each fault
        rebuilds only the cell that it needs.
      - The step times that ``.ci/run`` prints, recorded for each issue's CI
-       run under ``taskset -c 0,1`` in ``doc/characterisation.md``.
+       run under ``taskset -c 0,1`` in ``doc/characterisation.md``, and the
+       build time of each cell and case that ``make cells`` and ``make
+       cases`` print. In the CI run of commit 394372f the library built in
+       80.6 s (kawa_fa_1, with kawa_xor2tg_1 beside it in 16.5 s). Two cases
+       took longer than 20 s (kawa_case_gap_pass 27.0 s and
+       kawa_case_gap_block 119.4 s), and the cases with their sign-off took
+       188 s. ``signoff/pending`` lists both misses as
+       generator:case_build_time.
 
 Third review
 ------------

@@ -167,6 +167,7 @@ prints (`== make STEP: N s`).
 | 21d95f4 | 129 s | 491 s | 33 s | 10 min 56 s |
 | 1ba1be3 | 212 s | 694 s | 40 s | 15 min 51 s |
 | 62931ec | 218 s | 647 s | 41 s | 15 min 9 s |
+| 394372f | 1023 s | 1208 s | 188 s | 40 min 24 s |
 
 In every run the Debian packages were already on the machine and PyPI was
 reachable, so installing them took a few seconds. `make test` includes
@@ -185,3 +186,10 @@ builds both library cells once a session for the route and abstract tests.
 At 1ba1be3 the sign-off has six faults, among them placer_break_overlap,
 which rebuilds kawa_fa_1 (126 s for all six in that run), and `make cases`
 builds nine cases.
+
+At 394372f `make test` also runs the cases that the router does not close at
+their placed width or one site over it, each as an expected failure, and the
+slowest of these end on UNKNOWN at their joint model's limit. Together with
+twelve cases built for pin access, that took `make test` from 218 to 1023 s.
+The sign-off has seven faults (322 s in that run), and `make cases` builds
+twelve cases, kawa_case_gap_block alone in 119 s.

@@ -144,9 +144,10 @@ Each cell's generator source (cells/CELL/CELL.py) holds its limits. The
 placer's limit is a Z3 rlimit count, the router's is a CP-SAT deterministic
 time for each model, and each of the two negotiations has a number of rounds.
 The figures below come from the build reports (build/report/CELL.json) of
-`make JOBS=4` at commit 25e248f, whose `make cells` printed build times of
-19.0 s for kawa_xor2tg_1 and 82.3 s for kawa_fa_1, two cells at a time beside
-other jobs.
+`make JOBS=4` at commit 25e248f. In the CI run of commit 394372f (`.ci/run`
+on a clean clone, two cores), `make cells` printed build times of 16.5 s for
+kawa_xor2tg_1 and 80.6 s for kawa_fa_1, built side by side, with the same
+widths and solver figures.
 
 | Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit | Joint models |
 |---|---|---|---|---|---|---|---|---|
@@ -287,27 +288,27 @@ library cells. `make cases` builds them under build/cases and runs `signoff run
 signoff/kawa_cases.toml --only drc,lvs,lef,abutment`, so the kit's deck judges
 their layout.
 
-The table gives what each case holds and its widths in `make cases JOBS=3`
-at commit 3185047, in which all twelve passed drc, lvs, lef and abutment. The
-build time is the wall time that `python -m kawa cases` printed for each case
-in that run, three cases at a time beside a four-job `make` of the library.
+The table gives what each case holds, its widths and its build time in the CI
+run of commit 394372f (`.ci/run` on a clean clone, two cores, two cases at a
+time), in which all twelve passed drc, lvs, lef and abutment. The build time
+is the wall time that `python -m kawa cases` printed for each case.
 The widths before are those of the CI run of commit 62931ec, and for the last
 three rows those of `make cases JOBS=2` at commit 5c26947.
 
 | Case | What it holds | Devices | Placed | Width before | Width | Build time |
 |---|---|---|---|---|---|---|
-| kawa_case_and2_step | a 640/840 NAND2 sharing VSS and VDD with a 740/1120 inverter, so width steps at the contacted pitch | 6 | 5 sites | 5 | 5 | 3.8 s |
-| kawa_case_or4_step | a 640 nm NOR4 sharing VSS with a 740 nm inverter, a step at the contacted pitch | 10 | 7 sites | 9 | 7 | 15.3 s |
-| kawa_case_stack_taper | a precharged NAND3 whose stack tapers 840/740/640, so width steps at the stepped uncontacted pitch of 430 | 4 | 4 sites | 4 | 4 | 1.7 s |
-| kawa_case_domino_taper | a precharged NAND4 with a tapered stack and an output inverter, so steps at both pitches | 7 | 6 sites | 8 | 8 | 3.7 s |
-| kawa_case_gap_block | a PMOS-only block placed between two blocks with NMOS | 9 | 10 sites | 12 | 11 | 161.3 s |
-| kawa_case_gap_pass | the same arrangement with other nets | 9 | 11 sites | 15 | 14 | 26.3 s |
+| kawa_case_and2_step | a 640/840 NAND2 sharing VSS and VDD with a 740/1120 inverter, so width steps at the contacted pitch | 6 | 5 sites | 5 | 5 | 3.4 s |
+| kawa_case_or4_step | a 640 nm NOR4 sharing VSS with a 740 nm inverter, a step at the contacted pitch | 10 | 7 sites | 9 | 7 | 15.4 s |
+| kawa_case_stack_taper | a precharged NAND3 whose stack tapers 840/740/640, so width steps at the stepped uncontacted pitch of 430 | 4 | 4 sites | 4 | 4 | 1.4 s |
+| kawa_case_domino_taper | a precharged NAND4 with a tapered stack and an output inverter, so steps at both pitches | 7 | 6 sites | 8 | 8 | 2.7 s |
+| kawa_case_gap_block | a PMOS-only block placed between two blocks with NMOS | 9 | 10 sites | 12 | 11 | 119.4 s |
+| kawa_case_gap_pass | the same arrangement with other nets | 9 | 11 sites | 15 | 14 | 27.0 s |
 | kawa_case_inv_wide | an inverter at the template's widest devices, NMOS 930 and PMOS 1240 | 2 | 3 sites | 3 | 3 | 0.3 s |
-| kawa_case_aoi21 | a two-input AOI (AOI21) at the widths of the kit's drive-1 cells, NMOS 740 and PMOS 1120 | 6 | 5 sites | 5 | 5 | 1.7 s |
-| kawa_case_oai21 | a two-input OAI (OAI21) at the same widths | 6 | 5 sites | 5 | 5 | 2.8 s |
-| kawa_case_xnor_pass | an XNOR from two input inverters, two transmission gates onto X and a restoring output inverter | 10 | 8 sites | 11 | 8 | 28.8 s |
-| kawa_case_mux_select | a two-input mux from a select inverter, two tristate inverters onto Z and an output inverter | 12 | 8 sites | 10 | 10 | 9.6 s |
-| kawa_case_and4 | a NAND4 onto Z and an output inverter | 10 | 7 sites | 8 | 7 | 15.5 s |
+| kawa_case_aoi21 | a two-input AOI (AOI21) at the widths of the kit's drive-1 cells, NMOS 740 and PMOS 1120 | 6 | 5 sites | 5 | 5 | 1.5 s |
+| kawa_case_oai21 | a two-input OAI (OAI21) at the same widths | 6 | 5 sites | 5 | 5 | 1.8 s |
+| kawa_case_xnor_pass | an XNOR from two input inverters, two transmission gates onto X and a restoring output inverter | 10 | 8 sites | 11 | 8 | 16.6 s |
+| kawa_case_mux_select | a two-input mux from a select inverter, two tristate inverters onto Z and an output inverter | 12 | 8 sites | 10 | 10 | 7.9 s |
+| kawa_case_and4 | a NAND4 onto Z and an output inverter | 10 | 7 sites | 8 | 7 | 10.9 s |
 
 The last three are our dense cases for the router's density work, with
 inverted nets inside the cell, at NMOS 740 and PMOS 1120. The AOI21 and OAI21
@@ -315,22 +316,23 @@ gates are 130 nm like those of the other cases, although the kit's drive-1
 OAI draws 150 nm.
 
 kawa_case_or4_step, kawa_case_and4 and kawa_case_xnor_pass now route at the
-width that the placer proves, and kawa_case_gap_block one site over it. Its
-width comes from a build at commit 25e248f and its build time from one with
-`SPARE_SITES` lowered in a scratch copy of c42e9fd, whose routing code is the
-same. Their negotiation does not settle, so their
-sources give each negotiation 20 rounds and the joint model closes them (0.6
-to 4.6 deterministic seconds). Four cases still need spare sites, and each
-generator source says what fails with fewer. For kawa_case_domino_taper and
-kawa_case_mux_select, the joint model of every net proves that our grid holds
-no routing at the placed width or one site more. kawa_case_gap_pass fails
-there on UNKNOWN at its limit, and kawa_case_gap_block at its placed width
-too. tests/test_cases.py expects each of
-these failures, and signoff/pending lists them as
+width that the placer proves. Their negotiation does not settle, so their
+sources give each negotiation 20 rounds, and the joint model closes them in
+0.5 to 2.1 deterministic seconds. kawa_case_gap_block routes one site over its
+placed width, and most of its build time goes to the joint model (24
+deterministic seconds).
+
+Four cases still need spare sites, and each generator source says what fails
+with fewer. For kawa_case_domino_taper and kawa_case_mux_select, the joint
+model of every net proves that our grid holds no routing at the placed width
+or one site more. kawa_case_gap_pass fails there on UNKNOWN at its limit, and
+kawa_case_gap_block at its placed width too. tests/test_cases.py expects each
+of these failures, and signoff/pending lists them as
 generator:case_without_spare_sites and generator:case_one_spare_site.
-kawa_case_gap_block, kawa_case_gap_pass and kawa_case_xnor_pass take longer
-than the 20 s that each case may take, and signoff/pending lists that as
-generator:case_build_time.
+
+kawa_case_gap_block and kawa_case_gap_pass take longer than the 20 s that
+each case may take, and `make cases` took 188 s against its 2 minutes.
+signoff/pending lists both as generator:case_build_time.
 
 The placement of both gap cases is checked without spare sites by
 tests/test_cases.py, whose row neighbours must keep the distances of the table
