@@ -152,8 +152,8 @@ class Router:
 
     def joint(self, chosen, clashing):
         """The nets that still clash, solved together around the others' metal: first alone, then with every
-        net that draws inside the window where they clash, then all nets. Only a proof that all nets
-        together can't be drawn fails the cell."""
+        net that draws inside the window where they clash, then all nets. A proof that all nets together
+        can't be drawn fails the cell, and so does any model that reaches its limit undecided."""
         grid = self.grid
         owner = self.owners(chosen)
         places = self.clashes(owner) | self.notched(chosen) or {index for net in clashing for index in chosen[net]}
