@@ -88,7 +88,7 @@ def subcircuits(path):
 
 
 def transistor(words, where):
-    """One device line: its (model, w nm, l nm) and how many fingers and multiples it stands for."""
+    """One device line: its (model, finger w nm, l nm) and how many fingers and multiples it stands for."""
     models = [word for word in words if word in MOS_MODELS]
     if len(models) != 1:
         raise NetlistError(f"{where}: {words[0]} is not one of our transistors")
@@ -100,17 +100,21 @@ def transistor(words, where):
         parameters[key.lower()] = text
     if "w" not in parameters or "l" not in parameters:
         raise NetlistError(f"{where}: {words[0]} has no w or l")
-    count = 1
+    numbers = {}
     for key in ("m", "ng" if "ng" in parameters else "nf"):
         number = value(parameters.get(key, "1"), where)
         if number != int(number) or number < 1:
             raise NetlistError(f"{where}: {key} of {words[0]} must be a positive whole number")
-        count *= int(number)
-    return (models[0], round(value(parameters["w"], where) * 1e9), round(value(parameters["l"], where) * 1e9)), count
+        numbers[key] = int(number)
+    fingers = numbers.get("ng", numbers.get("nf"))
+
+    # w is the total of all fingers, so each finger is counted at its own width
+    finger = round(value(parameters["w"], where) * 1e9 / fingers)
+    return (models[0], finger, round(value(parameters["l"], where) * 1e9)), numbers["m"] * fingers
 
 
 def schematic_devices(subckt):
     found = collections.Counter()
     for device in subckt.devices:
-        found[device.model, device.w, device.l] += device.ng * device.m
+        found[device.model, device.w // device.ng, device.l] += device.ng * device.m
     return found

@@ -65,6 +65,28 @@ class Subckt:
         """Devices, counting each finger and multiplier."""
         return sum(device.ng * device.m for device in self.devices)
 
+    def fingers(self, grid):
+        """The same subcircuit with a single-finger device for each finger, named NAME.K from the left.
+        The CDL's w is the total width of all fingers, as the kit writes it."""
+        devices = []
+        for device in self.devices:
+            if device.ng == 1:
+                devices.append(device)
+                continue
+            if device.w % (device.ng * grid):
+                raise NetlistError(f"{self.name}: {device.name} has w={device.w} nm in {device.ng} fingers, "
+                                   f"which is not a whole number of {grid} nm steps each")
+            devices += [dataclasses.replace(device, name=f"{device.name}.{finger}", w=device.w // device.ng, ng=1)
+                        for finger in range(1, device.ng + 1)]
+        return dataclasses.replace(self, devices=devices)
+
+    def finger_names(self, name):
+        """Names that the fingers of a device take in fingers()."""
+        device = next((device for device in self.devices if device.name == name), None)
+        if device is None or device.ng == 1:
+            return [name]
+        return [f"{name}.{finger}" for finger in range(1, device.ng + 1)]
+
 
 def value(text, where):
     match = re.fullmatch(r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())

@@ -3,7 +3,7 @@
 import dataclasses
 import itertools
 
-from .place import Spacing, check_devices, eligible_nets, sides
+from .place import Spacing, check_devices, eligible_nets, fold, sides
 
 
 @dataclasses.dataclass(frozen=True)
@@ -85,6 +85,7 @@ def least_extent(columns, gaps, spacing):
 
 def search(subckt, template):
     """The least (breaks, extent) over every order and flip of both rows."""
+    subckt = fold(subckt)
     spacing = Spacing.from_rules(template.rules, check_devices(subckt, template))
     eligible = eligible_nets(subckt)
     rows = [[device for device in subckt.devices if device.kind == kind] for kind in ("n", "p")]

@@ -6,6 +6,7 @@ import itertools
 import z3
 
 from .geometry import GRID
+from .netlist import NetlistError
 from .template import PSD_OVERHANG, SITE_WIDTH
 
 
@@ -120,12 +121,19 @@ def check_devices(subckt, template):
     for device in subckt.devices:
         if device.ng != 1 or device.m != 1:
             raise PlaceError(f"{subckt.name}: {device.name} has ng={device.ng} m={device.m}; "
-                             "this placer takes single-finger devices")
+                             "the placer takes single fingers, and a multiple must be a device of its own")
         template.activ(device.kind, device.w)
     lengths = {device.l for device in subckt.devices}
     if len(lengths) != 1:
         raise PlaceError(f"{subckt.name}: all gates must have one length")
     return lengths.pop()
+
+
+def fold(subckt):
+    try:
+        return subckt.fingers(GRID)
+    except NetlistError as error:
+        raise PlaceError(str(error)) from None
 
 
 def euler_breaks(devices):
@@ -316,7 +324,9 @@ class Model:
 
 
 def place(subckt, template, limit, groups=None, seed=1):
-    """Flat placement, or two levels where the cell names groups: each group alone, then the groups as blocks."""
+    """Flat placement, or two levels where the cell names groups: each group alone, then the groups as blocks.
+    A folded device is placed as its fingers, and a group that names it takes all of them."""
+    schematic, subckt = subckt, fold(subckt)
     spacing = Spacing.from_rules(template.rules, check_devices(subckt, template))
     eligible = eligible_nets(subckt)
     if not groups:
@@ -324,6 +334,8 @@ def place(subckt, template, limit, groups=None, seed=1):
         solution, used = model.solve(limit)
         positions = model.positions(solution)
     else:
+        groups = {group: [finger for name in members for finger in schematic.finger_names(name)]
+                  for group, members in groups.items()}
         named = [name for members in groups.values() for name in members]
         devices = {device.name: device for device in subckt.devices}
         missing = sorted(set(devices) - set(named))

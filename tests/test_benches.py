@@ -40,14 +40,14 @@ def test_order_figure():
 
 
 # A folded device shows as one line for each finger; a multiple is a device of its own.
-@pytest.mark.parametrize("parameter, figure", [("ng=2", 28), ("m=2", 29)])
+@pytest.mark.parametrize("parameter, figure", [("w=1.48u l=130.00n ng=2", 28), ("w=740.00n l=130.00n m=2", 29)])
 def test_device_figure_counts_multiples_not_fingers(tmp_path, parameter, figure):
     folder = tmp_path / "cells" / "kawa_fa_1"
     folder.mkdir(parents=True)
     schematic = (ROOT / "cells" / "kawa_fa_1" / "kawa_fa_1.cdl").read_text()
     first = "MN0 X1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1"
     assert first in schematic
-    (folder / "kawa_fa_1.cdl").write_text(schematic.replace(first, f"MN0 X1 A VSS VSS sg13_lv_nmos w=740.00n l=130.00n {parameter}"))
+    (folder / "kawa_fa_1.cdl").write_text(schematic.replace(first, f"MN0 X1 A VSS VSS sg13_lv_nmos {parameter}"))
     finger = "X0 x1 A__label2xt0 VSS__label6xt0 VSS__label6xt1 sg13_lv_nmos w=0.74u l=0.13u\n"
     netlist = tmp_path / "cell.spice"
     netlist.write_text(FULL_ADDER.read_text().replace(finger, finger + finger.replace("X0 ", "X28 "), 1))

@@ -18,7 +18,7 @@ def test_cases_listed():
     names = cell_names(ROOT, CASES, FOLDER)
     assert {"kawa_case_and2_step", "kawa_case_or4_step", "kawa_case_stack_taper", "kawa_case_gap_block", "kawa_case_gap_pass",
             "kawa_case_inv_wide", "kawa_case_aoi21", "kawa_case_oai21", "kawa_case_xnor_pass",
-            "kawa_case_mux_select", "kawa_case_and4"} <= set(names)
+            "kawa_case_mux_select", "kawa_case_and4", "kawa_case_fold_inv", "kawa_case_fold_carry"} <= set(names)
 
 
 # the placer keeps row neighbours apart across a block with no device in their row

@@ -14,16 +14,22 @@ def test_counts_match_schematic():
     assert sum(found.values()) == 6
 
 
+# w is the total over the fingers, as the kit writes it
 def test_multiplier_and_fingers_count(tmp_path):
     path = tmp_path / "cell.spice"
-    path.write_text(".subckt c A VSS\nX0 A A VSS VSS sg13_lv_nmos w=0.74u l=0.13u m=2 ng=3\n.ends\n")
+    path.write_text(".subckt c A VSS\nX0 A A VSS VSS sg13_lv_nmos w=2.22u l=0.13u m=2 ng=3\n.ends\n")
     assert extracted.devices(path) == collections.Counter({("sg13_lv_nmos", 740, 130): 6})
 
 
 def test_nf_counts_as_fingers(tmp_path):
     path = tmp_path / "cell.spice"
-    path.write_text(".subckt c A VSS\nX0 A A VSS VSS sg13_lv_nmos w=0.74u l=0.13u nf=2\n.ends\n")
+    path.write_text(".subckt c A VSS\nX0 A A VSS VSS sg13_lv_nmos w=1.48u l=0.13u nf=2\n.ends\n")
     assert extracted.devices(path) == collections.Counter({("sg13_lv_nmos", 740, 130): 2})
+
+
+def test_folded_schematic_device_counts_its_fingers():
+    subckt = netlist.Subckt("c", ["A", "VSS"], {}, [netlist.Mos("M0", "A", "A", "VSS", "VSS", "sg13_lv_nmos", 1400, 130, 2)])
+    assert extracted.schematic_devices(subckt) == collections.Counter({("sg13_lv_nmos", 700, 130): 2})
 
 
 @pytest.mark.parametrize("count, expected", [("m=1", 1), ("ng=1", 1), ("m=1e0", 1), ("m=3 nf=1", 3)])

@@ -23,6 +23,7 @@ CASE_MISSES = {
     ("kawa_case_or4_step", "R0", "C"), ("kawa_case_or4_step", "MX", "C"),
     ("kawa_case_gap_block", "R0", "A"), ("kawa_case_gap_block", "MX", "A"),
     ("kawa_case_gap_block", "R0", "B"), ("kawa_case_gap_block", "MX", "B"),
+    ("kawa_case_fold_inv", "R0", "A"), ("kawa_case_fold_inv", "MX", "A"),
 }
 
 

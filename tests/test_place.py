@@ -6,7 +6,7 @@ import pytest
 from kawa import cell, netlist, order, place
 from kawa.__main__ import cell_names
 from kawa.place import PlaceError, Spacing
-from kawa.template import PSD_OVERHANG, SITE_WIDTH
+from kawa.template import PSD_OVERHANG, SITE_WIDTH, TemplateError
 
 from conftest import ROOT
 
@@ -207,3 +207,62 @@ def test_blocks_keep_shared_net_short(template, groups):
     placed = place.place(SHARED, template, 20_000_000, groups)
     x = {device.name: device.x for device in placed.devices}
     assert abs(x["M1"] - x["M2"]) < abs(x["M0"] - x["M2"])
+
+
+# folded devices
+def inverter(nmos, pmos, ng):
+    devices = [netlist.Mos("MN0", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", nmos, 130, ng),
+               netlist.Mos("MP0", "Y", "A", "VDD", "VDD", "sg13_lv_pmos", pmos, 130, ng)]
+    return netlist.Subckt("inv", ["Y", "A", "VDD", "VSS"], {"Y": "O", "A": "I", "VDD": "B", "VSS": "B"}, devices)
+
+
+def test_fingers_split_the_total_width():
+    folded = inverter(1200, 2000, 2).fingers(5)
+    assert [(device.name, device.w, device.ng) for device in folded.devices] == [
+        ("MN0.1", 600, 1), ("MN0.2", 600, 1), ("MP0.1", 1000, 1), ("MP0.2", 1000, 1)]
+    assert {(device.drain, device.gate, device.source) for device in folded.devices} == {("Y", "A", "VSS"), ("Y", "A", "VDD")}
+
+
+def test_folded_inverter_shares_a_diffusion(template):
+    placement = place.place(inverter(1200, 2000, 2), template, 20_000_000)
+    assert placement.breaks == 0
+    for kind in ("n", "p"):
+        first, second = placement.row(kind)
+        assert first.right == second.left
+        assert first.gate == second.gate == "A"
+
+
+# Each finger is held to the template's widest single device: 930 nm NMOS.
+@pytest.mark.parametrize("nmos, refused", [(1860, False), (1870, True)])
+def test_finger_width_limit(template, nmos, refused):
+    subckt = inverter(nmos, 2000, 2)
+    if refused:
+        with pytest.raises(TemplateError, match="nMOS width 935 nm is over the template's 930 nm"):
+            place.place(subckt, template, 20_000_000)
+    else:
+        assert place.place(subckt, template, 20_000_000).breaks == 0
+
+
+def test_finger_off_grid_refused(template):
+    with pytest.raises(PlaceError, match="w=1205 nm in 2 fingers"):
+        place.place(inverter(1205, 2000, 2), template, 20_000_000)
+
+
+def test_multiple_refused(template):
+    subckt = inverter(740, 1120, 1)
+    subckt.devices[0] = dataclasses.replace(subckt.devices[0], m=2)
+    with pytest.raises(PlaceError, match="MN0 has ng=1 m=2"):
+        place.place(subckt, template, 20_000_000)
+
+
+def test_group_takes_every_finger(template):
+    subckt = inverter(1200, 2000, 2)
+    placement = place.place(subckt, template, 20_000_000, {"n": ["MN0"], "p": ["MP0"]})
+    assert sorted(device.name for device in placement.devices) == ["MN0.1", "MN0.2", "MP0.1", "MP0.2"]
+    with pytest.raises(PlaceError, match="every device once"):
+        place.place(subckt, template, 20_000_000, {"n": ["MN0.1", "MN0"], "p": ["MP0"]})
+
+
+def test_brute_force_folds_too(template):
+    subckt = inverter(1200, 2000, 2)
+    assert order.search(subckt, template).extent == place.place(subckt, template, 20_000_000).extent

@@ -29,10 +29,20 @@ same numbers in every cell, two cells abut in either orientation.
 ## Devices
 
 The NMOS Activ is aligned to its top edge at y = 1410 and the PMOS Activ to
-its top edge at y = 3300. The widest devices are 930 (NMOS, down to the
+its top edge at y = 3300. The widest fingers are 930 (NMOS, down to the
 substrate tap's pSD space) and 1240 (PMOS, down to the NWell and pSD
-enclosures). A wider device is refused with the template's limit in the
-error. Every device is sg13_lv_nmos or sg13_lv_pmos with L = 130.
+enclosures). A wider device is folded in the schematic, as the kit writes it:
+`w` is the total width and `ng` the number of fingers, so
+`MP2 COB CI Y1 VDD sg13_lv_pmos m=1 w=1.60u l=130.00n ng=2` is two fingers of
+800. The placer places each finger as a device of its own (MP2.1 and MP2.2),
+and a group that names MP2 takes both. The fingers usually end up side by side
+around a shared diffusion, but nothing requires it, because they are in
+parallel either way. The kit's LVS sums the parallel fingers back into one
+device, and the devices bench counts schematic transistors, so a folded
+transistor is still one. A finger wider than the limit above, or a total that
+does not split into 5 nm steps, is refused with the reason in the error.
+Multiples (`m`) are refused; write them as devices of their own. Every device
+is sg13_lv_nmos or sg13_lv_pmos with L = 130.
 
 The placer keeps these centre-to-centre distances, all derived from the kit's
 rule table:
