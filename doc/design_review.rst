@@ -164,6 +164,31 @@ the generator repairs, and the rest come with the issues that they concern.
      - Severity
      - Fix
      - Covered by
+   * - 11
+     - Rival energy taken from the cell's own VDD misses the load of a pass
+       output. The TG XOR charges a rising Y (about 24 fJ into four inv_1
+       and 5 fF) through input B's driver, so it would look several times
+       cheaper than sg13g2_xor2_1.
+     - high
+     - The rival bench takes the supply charge of the cell and of its input
+       drivers together, less the same drivers run with no cell on them, on
+       both sides of every pair.
+     - ``tests/test_rivals.py``, whose pass-gate case must find its load's
+       charge in the total, and the energy columns of ``doc/rivals.md``.
+   * - 12
+     - Resizing the mirror adder needs PMOS near 1.4 um, over the 1240 nm
+       single-finger limit, and the placer refused ng other than 1. Folding
+       would also change the extracted device count under the locked 28.
+     - high
+     - A device with ng=2 is placed, routed and drawn as two fingers, with
+       the CDL's w as the total width, as the kit writes it. The devices
+       bench compares the extracted fingers with the schematic at finger
+       width and counts one device per schematic transistor, and the kit's
+       LVS ties the layout to the schematic.
+     - The folding tests of ``tests/test_place.py`` and
+       ``tests/test_extracted.py``, the cases kawa_case_fold_inv and
+       kawa_case_fold_carry, which ``make cases`` runs through the kit's
+       deck, and the ``fa_mirror_devices`` row on every ``signoff run``.
    * - 13
      - The placement fault written as an exchange of two devices gives
        overlapping Activ (a short) or a router failure, and a move before the
@@ -174,6 +199,15 @@ the generator repairs, and the rest come with the issues that they concern.
        table, so it holds whatever the cell's width.
      - The fault ``diffusion_space_short``, which rebuilds kawa_xor2tg_1 and
        must fail ``drc`` in every ``signoff run`` (CI runs it whole).
+   * - 14
+     - A transistor hand calculation can't catch swapped edges, because the
+       kit's inv_1 rise and fall differ by only 8 to 18% across its table.
+     - medium
+     - The rival bench's edges are checked on an ideal switch into R and C
+       whose rising resistance is twice the falling one, where 0.693 RC must
+       hold within 2% on each edge. The transistor stage is held only to a
+       factor of 2 of its hand calculation.
+     - ``tests/test_rivals.py``.
    * - 15
      - A 5-minute build budget per cell, faults that rebuild both cells and a
        second sign-off run for the cases would pass the 60-minute CI limit
