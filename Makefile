@@ -13,7 +13,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all cells extract liberty verilog views test signoff probe cases chain clean
+.PHONY: all cells extract liberty verilog views test signoff probe cases chain rivals clean
 
 all: views
 
@@ -67,6 +67,11 @@ cases: $(VENV)/done
 # kawa_xor2tg_1 in two paths with kit drivers, and the kit drivers alone, timed by ngspice and by OpenSTA on the Liberty
 chain:
 	$(PY) benches/chain.py
+
+# Our cells against kit cells of the same function, both RC-extracted; PAIRS=CELL runs one pair and keeps the others' figures.
+# Three ngspice processes unless JOBS is given.
+rivals: $(VENV)/done
+	$(PY) benches/rivals.py --jobs $(if $(filter command line,$(origin JOBS)),$(JOBS),3) $(if $(PAIRS),--pairs $(PAIRS))
 
 clean:
 	rm -rf build

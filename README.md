@@ -45,7 +45,8 @@ CI (`.ci/run`) does after the tests. `make cases` then builds the generator's ow
 cases from `tests/cases` and has the kit's deck judge them (drc, lvs, lef and
 abutment) under `signoff/kawa_cases.toml`. doc/template.md lists the cases.
 `make chain` runs the chain bench of kawa_xor2tg_1 (kawa_xor2tg_1 notes, Chain bench)
-on the built cells.
+on the built cells, and `make rivals` times each cell against kit cells of the same
+function with kit drivers and loads and writes doc/rivals.md.
 
 ## Sign-off
 
