@@ -398,9 +398,11 @@ def ratio(ours, kit):
 
 # runs
 def commit(root):
+    """The short commit, and whether the tree differs from it in anything but the report that the run writes."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{DOC}"], cwd=root,
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise RivalsError("git is not on PATH") from None
     if head.returncode != 0 or status.returncode != 0:

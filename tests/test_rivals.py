@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 
 import pytest
@@ -149,3 +150,20 @@ def test_chain_propagates():
     state = rivals.chain_states(chain, ("CI", "CO"))[0]
     assert rivals.levels(chain, {**state, "CI1": 1})["CO4"] == 1
     assert ("carry2", "sg13g2_mux2_1", {"S": "p2", "A0": "A2", "A1": "CO1", "X": "CO2"}) in chain.parts()
+
+
+# the run's commit
+def test_commit_ignores_the_report_alone(tmp_path):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=kawa-carry", "-c", "user.email=dev@kawa-carry.invalid", *words],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "README.md").write_text("kawa\n")
+    git("add", "README.md")
+    git("commit", "-q", "-m", "first")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / rivals.DOC).write_text("report\n")
+    assert not rivals.commit(tmp_path).endswith("with uncommitted changes")
+    (tmp_path / "README.md").write_text("kawa-carry\n")
+    assert rivals.commit(tmp_path).endswith(" with uncommitted changes")
