@@ -42,7 +42,7 @@ takes the others from that file, so each pair below names the run that made it.
 
 ## kawa_xor2tg_1 against sg13g2_xor2_1
 
-The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit 514c8af.
+The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit 2a27337.
 
 ### kawa_xor2tg_1 at typ_1p20V_25C
 
@@ -70,7 +70,7 @@ The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at 
 
 ## kawa_fa_1 against sg13g2_xor2_1 x2 + sg13g2_mux2_1
 
-The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit 514c8af.
+The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit 2a27337.
 
 The kit side is sg13g2_xor2_1 (A=A, B=B, X=P), sg13g2_xor2_1 (A=P, B=CI, X=S), sg13g2_mux2_1 (S=P, A0=A, A1=CI, X=CO), simulated as one subcircuit.
 
