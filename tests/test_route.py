@@ -257,3 +257,33 @@ def test_shifted_gate_wires_take_their_contact(template):
     assert used
     for wire, net in used:
         assert set(grid.needs[wire]) & set(trees[net]), (net, grid.resources[wire].shapes)
+
+
+# folded devices: row neighbours of one device share a poly contact, other fingers keep their own
+def poly_contacts(routing, template):
+    return [box for layer, box, net in routing.shapes if layer == "Cont" and (box.y0 + box.y1) // 2 == template.channel]
+
+
+def test_neighbour_fingers_share_one_contact(template):
+    _, subckt, _, placement = placed_cell("kawa_case_fold_inv", template, ROOT / "tests" / "cases")
+    routing = route.route(placement, subckt, template, ROUTE_LIMIT, ROUTE_ROUNDS)
+    assert len(poly_contacts(routing, template)) == 1
+    lines = [box for layer, box, net in routing.shapes if layer == "GatPoly" and net == "A"]
+    region = db.Region([db.Box(box.x0, box.y0, box.x1, box.y1) for box in lines]).merged()
+    assert region.count() == 1
+
+
+def test_parted_fingers_keep_their_contacts(template):
+    _, subckt, _, placement = placed_cell("kawa_case_fold_carry", template, ROOT / "tests" / "cases")
+    grid = route.Grid(placement, subckt, template)
+    columns = {device.name: device.column for device in placement.devices}
+    joined = grid.strapped()
+    neighbours = {(left.name, right.name) for kind in ("n", "p") for left, right in zip(placement.row(kind), placement.row(kind)[1:])}
+    seen = set()
+    for parent in ("MN2", "MP2", "MN5", "MP5"):
+        first, second = columns[f"{parent}.1"], columns[f"{parent}.2"]
+        together = (f"{parent}.1", f"{parent}.2") in neighbours or (f"{parent}.2", f"{parent}.1") in neighbours
+        assert (joined.get(first, first) == joined.get(second, second)) == together, parent
+        seen.add(together)
+    assert seen == {True, False}
+    assert len(grid.gate_groups) == len({joined.get(column, column) for column in columns.values()})

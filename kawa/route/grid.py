@@ -245,27 +245,53 @@ class Grid:
             options.setdefault(device.column, set()).update(choices)
         return {column: sorted(choices) for column, choices in options.items()}
 
+    def strapped(self):
+        """Poly columns joined into one gate: the fingers of a folded device that are row neighbours."""
+        joined = {}
+        xs = sorted({device.x for device in self.placement.devices})
+        for kind in ("n", "p"):
+            row = self.placement.row(kind)
+            for left, right in zip(row, row[1:]):
+                between = [x for x in xs if left.x < x < right.x]
+                if (folded_parent(left.name) and folded_parent(left.name) == folded_parent(right.name)
+                        and left.right == right.left and not between):
+                    first = joined.get(left.column, left.column)
+                    joined[right.column] = first
+                    joined.setdefault(left.column, first)
+        return joined
+
     def gate_pads(self):
-        """One poly contact per poly column, at one of its options; gate lines are fixed poly."""
+        """One poly contact per gate, at one of its options; gate lines are fixed poly. Row neighbours that
+        are fingers of one device share one contact, and a poly strap along the channel row joins their lines."""
         y = self.template.channel
         half = self.template.poly_pad()
         columns = {}
         for device in self.placement.devices:
             columns.setdefault(device.column, []).append(device)
+        joined = self.strapped()
+        gates = {}
         for column, members in columns.items():
-            gate = members[0].gate
-            low = min(self.template.poly_span(device.kind, device.width)[0] for device in members)
-            high = max(self.template.poly_span(device.kind, device.width)[1] for device in members)
-            line_half = members[0].length // 2
-            line = Box(members[0].x - line_half, min(low, y - half), members[0].x + line_half, max(high, y + half))
-            self.fixed.append(("GatPoly", line, gate))
+            gates.setdefault(joined.get(column, column), []).append(column)
+        for group in gates.values():
+            gate = columns[group[0]][0].gate
             indices = []
-            for x in self.pad_options[column]:
-                shapes = [("Metal1", Box.around(x, y, *self.poly_contact_pad)),
-                          ("GatPoly", Box.around(x, y, 2 * half, 2 * half)),
-                          ("Cont", Box.around(x, y, self.contact_size, self.contact_size))]
-                indices.append(self.add("gate", [("Metal1", self.column_of[members[0].x], y)], shapes, 0, {gate}))
-            self.terminals[gate].append((f"gate {gate} at x={members[0].x}", indices))
+            for column in group:
+                members = columns[column]
+                low = min(self.template.poly_span(device.kind, device.width)[0] for device in members)
+                high = max(self.template.poly_span(device.kind, device.width)[1] for device in members)
+                line_half = members[0].length // 2
+                line = Box(members[0].x - line_half, min(low, y - half), members[0].x + line_half, max(high, y + half))
+                self.fixed.append(("GatPoly", line, gate))
+                for x in self.pad_options[column]:
+                    shapes = [("Metal1", Box.around(x, y, *self.poly_contact_pad)),
+                              ("GatPoly", Box.around(x, y, 2 * half, 2 * half)),
+                              ("Cont", Box.around(x, y, self.contact_size, self.contact_size))]
+                    indices.append(self.add("gate", [("Metal1", self.column_of[members[0].x], y)], shapes, 0, {gate}))
+            if len(group) > 1:
+                xs = [columns[column][0].x for column in group]
+                line_half = columns[group[0]][0].length // 2
+                self.fixed.append(("GatPoly", Box(min(xs) - line_half, y - line_half, max(xs) + line_half, y + line_half), gate))
+            self.terminals[gate].append((f"gate {gate} at x={columns[group[0]][0].x}", indices))
             self.gate_groups.append(indices)
 
     def pins(self):
@@ -292,6 +318,12 @@ class Grid:
                                 self.pin_crossing[index] = (x, y)
             self.terminals[net].append((f"pin {net}", options))
             self.second_pins[net] = options + seconds
+
+
+def folded_parent(name):
+    """The schematic device of a finger named NAME.K, or None."""
+    parent, dot, finger = name.rpartition(".")
+    return parent if dot and finger.isdigit() else None
 
 
 def small_pieces(grid, indices, layer, least):

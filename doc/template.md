@@ -37,7 +37,10 @@ enclosures). A wider device is folded in the schematic, as the kit writes it:
 800. The placer places each finger as a device of its own (MP2.1 and MP2.2),
 and a group that names MP2 takes both. The fingers usually end up side by side
 around a shared diffusion, but nothing requires it, because they are in
-parallel either way. The kit's LVS sums the parallel fingers back into one
+parallel either way. Fingers that are row neighbours share one poly contact,
+and a poly strap along the channel row (y = 1680, as wide as the gate is long)
+joins their gate lines, so the router has one gate terminal less to reach.
+Fingers placed apart keep a contact each. The kit's LVS sums the parallel fingers back into one
 device, and the devices bench counts schematic transistors, so a folded
 transistor is still one. A finger wider than the limit above, or a total that
 does not split into 5 nm steps, is refused with the reason in the error.
