@@ -45,12 +45,12 @@ def test_device_figure_counts_multiples_not_fingers(tmp_path, parameter, figure)
     folder = tmp_path / "cells" / "kawa_fa_1"
     folder.mkdir(parents=True)
     schematic = (ROOT / "cells" / "kawa_fa_1" / "kawa_fa_1.cdl").read_text()
-    first = "MN0 X1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1"
+    first = "MN13 S SB VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1"
     assert first in schematic
-    (folder / "kawa_fa_1.cdl").write_text(schematic.replace(first, f"MN0 X1 A VSS VSS sg13_lv_nmos {parameter}"))
-    finger = "X0 x1 A__label2xt0 VSS__label6xt0 VSS__label6xt1 sg13_lv_nmos w=0.74u l=0.13u\n"
+    (folder / "kawa_fa_1.cdl").write_text(schematic.replace(first, f"MN13 S SB VSS VSS sg13_lv_nmos {parameter}"))
+    finger = "X26 S__label1xt0 sb VSS__label6xt21 VSS__label6xt22 sg13_lv_nmos w=0.74u l=0.13u\n"
     netlist = tmp_path / "cell.spice"
-    netlist.write_text(FULL_ADDER.read_text().replace(finger, finger + finger.replace("X0 ", "X28 "), 1))
+    netlist.write_text(FULL_ADDER.read_text().replace(finger, finger + finger.replace("X26 ", "X28 "), 1))
     assert bench.device_figure(tmp_path, netlist) == ("fa_mirror", figure)
 
 
@@ -72,7 +72,7 @@ def test_missing_netlist_fails(tmp_path, figure):
 
 @pytest.mark.parametrize("figure, netlist, line, message", [
     (bench.device_figure, FULL_ADDER, "X27 S__label1xt1 sb VDD__label5xt21 VDD__label5xt22 sg13_lv_pmos w=1.12u l=0.13u\n",
-     "sg13_lv_pmos w=1120 l=130: 13 extracted, 14 in the schematic"),
+     "sg13_lv_pmos w=1120 l=130: 9 extracted, 10 in the schematic"),
     (bench.order_figure, XOR, "X4 Y B an VSS sg13_lv_nmos w=0.74u l=0.13u\n",
      "sg13_lv_nmos w=740 l=130: 2 extracted, 3 in the schematic"),
 ], ids=["devices", "order"])
@@ -131,7 +131,7 @@ def test_script_without_netlist_fails(script):
 
 
 def test_script_with_one_device_less_fails(tmp_path):
-    line = "X0 x1 A__label2xt0 VSS__label6xt0 VSS__label6xt1 sg13_lv_nmos w=0.74u l=0.13u\n"
+    line = "X26 S__label1xt0 sb VSS__label6xt21 VSS__label6xt22 sg13_lv_nmos w=0.74u l=0.13u\n"
     result = run_bench("devices", one_less(FULL_ADDER, line, tmp_path))
     assert result.returncode != 0
     assert result.stdout == ""

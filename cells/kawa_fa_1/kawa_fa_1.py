@@ -17,9 +17,10 @@ GROUPS = {
     "outputs": ["MN12", "MP12", "MN13", "MP13"],
 }
 
-# Five spare sites make 23. At 22 the cell routes, but a Metal2 strap of A across 4.8 um leaves the probe
-# block's router shorting A to the carry chain; at 21 the joint model of every net is UNKNOWN at
-# ROUTE_LIMIT, and at 18 and 19 the output inverter's input contact has no way in between VSS and S.
+# Five spare sites make 23. With the equal widths before the carry gate was sized, 22 routed but a Metal2
+# strap of A across 4.8 um left the probe block's router shorting A to the carry chain, 21 was UNKNOWN at
+# ROUTE_LIMIT, and at 18 and 19 the output inverter's input contact had no way in between VSS and S.
+# The sized cell has been built at 23 only.
 SPARE_SITES = 5
 
 PLACE_LIMIT = 1_000_000_000
