@@ -42,7 +42,7 @@ takes the others from that file, so each pair below names the run that made it.
 
 ## kawa_xor2tg_1 against sg13g2_xor2_1
 
-The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit 2a27337.
+The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit c85bce8.
 
 ### kawa_xor2tg_1 at typ_1p20V_25C
 
@@ -70,7 +70,7 @@ The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at 
 
 ## kawa_fa_1 against sg13g2_xor2_1 x2 + sg13g2_mux2_1
 
-The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3 --pairs kawa_fa_1` at commit 350e817 with uncommitted changes.
+The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit c85bce8.
 
 The kit side is sg13g2_xor2_1 (A=A, B=B, X=P), sg13g2_xor2_1 (A=P, B=CI, X=S), sg13g2_mux2_1 (S=P, A0=A, A1=CI, X=CO), simulated as one subcircuit.
 
@@ -78,46 +78,46 @@ The kit side is sg13g2_xor2_1 (A=A, B=B, X=P), sg13g2_xor2_1 (A=P, B=CI, X=S), s
 
 | Arc | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps | Ours energy fJ | Kit energy fJ | Energy ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A to CO | 273.4 | 203.5 | 269.1 | 226.5 | 1.02 | 110.3 | 124.5 | 55.46 | 62.00 | 0.89 |
-| A to S | 375.5 | 256.2 | 317.7 | 261.8 | 1.18 | 109.1 | 191.2 | 43.88 | 57.78 | 0.76 |
-| B to CO | 279.3 | 203.6 | 314.5 | 281.3 | 0.89 | 110.3 | 97.7 | 54.75 | 59.98 | 0.91 |
-| B to S | 378.2 | 252.1 | 315.2 | 254.5 | 1.20 | 108.4 | 191.2 | 42.49 | 49.02 | 0.87 |
-| CI to CO | 160.8 | 159.4 | 156.5 | 145.2 | 1.03 | 106.8 | 98.7 | 52.63 | 44.15 | 1.19 |
-| CI to S | 275.2 | 239.5 | 164.8 | 132.6 | 1.67 | 106.8 | 189.1 | 41.65 | 34.86 | 1.19 |
+| A to CO | 203.1 | 184.6 | 269.1 | 226.5 | 0.75 | 98.8 | 124.5 | 58.69 | 62.00 | 0.95 |
+| A to S | 294.4 | 240.9 | 317.7 | 261.8 | 0.93 | 105.9 | 191.2 | 46.44 | 57.78 | 0.80 |
+| B to CO | 197.2 | 177.9 | 314.5 | 281.3 | 0.63 | 98.8 | 97.7 | 57.30 | 59.98 | 0.96 |
+| B to S | 286.1 | 233.9 | 315.2 | 254.5 | 0.91 | 106.3 | 191.2 | 44.74 | 49.02 | 0.91 |
+| CI to CO | 166.6 | 155.6 | 156.5 | 145.2 | 1.06 | 95.1 | 98.7 | 54.42 | 44.15 | 1.23 |
+| CI to S | 262.7 | 220.7 | 164.8 | 132.6 | 1.59 | 105.9 | 189.1 | 42.88 | 34.86 | 1.23 |
 
 | Pin | Ours fF | Kit fF | Ratio |
 |---|---|---|---|
-| A | 12.77 | 8.05 | 1.59 |
-| B | 11.30 | 4.64 | 2.44 |
-| CI | 10.32 | 8.79 | 1.17 |
+| A | 12.98 | 8.05 | 1.61 |
+| B | 11.19 | 4.64 | 2.41 |
+| CI | 9.34 | 8.79 | 1.06 |
 
 Chain of 4:
 
 | Path | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps |
 |---|---|---|---|---|---|---|---|
-| first CI to last CO | 605.1 | 597.7 | 578.0 | 528.8 | 1.05 | 106.9 | 98.8 |
-| first CI to last S | 700.0 | 687.6 | 553.7 | 504.5 | 1.26 | 99.2 | 183.4 |
+| first CI to last CO | 622.8 | 574.5 | 578.0 | 528.8 | 1.08 | 95.1 | 98.8 |
+| first CI to last S | 717.1 | 668.9 | 553.7 | 504.5 | 1.30 | 100.7 | 183.4 |
 
 ### kawa_fa_1 at slow_1p08V_125C
 
 | Arc | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps | Ours energy fJ | Kit energy fJ | Energy ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A to CO | 435.8 | 325.7 | 433.7 | 364.9 | 1.00 | 169.0 | 165.4 | 43.96 | 49.22 | 0.89 |
-| A to S | 603.0 | 411.5 | 500.9 | 415.0 | 1.20 | 167.5 | 289.2 | 34.74 | 45.79 | 0.76 |
-| B to CO | 443.3 | 325.0 | 500.7 | 449.3 | 0.89 | 169.1 | 148.9 | 43.48 | 47.68 | 0.91 |
-| B to S | 605.4 | 404.8 | 496.2 | 403.3 | 1.22 | 166.2 | 289.2 | 33.72 | 38.94 | 0.87 |
-| CI to CO | 255.0 | 253.4 | 249.7 | 231.8 | 1.02 | 162.9 | 150.9 | 41.89 | 35.09 | 1.19 |
-| CI to S | 437.9 | 384.4 | 258.1 | 209.3 | 1.70 | 163.7 | 286.0 | 33.14 | 27.71 | 1.20 |
+| A to CO | 322.7 | 294.7 | 433.7 | 364.9 | 0.74 | 151.0 | 165.4 | 46.61 | 49.22 | 0.95 |
+| A to S | 469.5 | 386.8 | 500.9 | 415.0 | 0.94 | 161.8 | 289.2 | 36.87 | 45.79 | 0.81 |
+| B to CO | 311.8 | 283.3 | 500.7 | 449.3 | 0.62 | 151.1 | 148.9 | 45.56 | 47.68 | 0.96 |
+| B to S | 454.8 | 375.3 | 496.2 | 403.3 | 0.92 | 162.3 | 289.2 | 35.57 | 38.94 | 0.91 |
+| CI to CO | 263.7 | 246.7 | 249.7 | 231.8 | 1.06 | 144.7 | 150.9 | 43.32 | 35.09 | 1.23 |
+| CI to S | 419.6 | 353.2 | 258.1 | 209.3 | 1.63 | 161.8 | 286.0 | 34.13 | 27.71 | 1.23 |
 
 | Pin | Ours fF | Kit fF | Ratio |
 |---|---|---|---|
-| A | 12.32 | 7.73 | 1.59 |
-| B | 10.94 | 4.48 | 2.44 |
-| CI | 10.13 | 8.51 | 1.19 |
+| A | 12.50 | 7.73 | 1.62 |
+| B | 10.79 | 4.48 | 2.41 |
+| CI | 9.03 | 8.51 | 1.06 |
 
 Chain of 4:
 
 | Path | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps |
 |---|---|---|---|---|---|---|---|
-| first CI to last CO | 962.5 | 954.9 | 923.7 | 848.0 | 1.04 | 163.0 | 150.9 |
-| first CI to last S | 1124.7 | 1100.1 | 880.2 | 806.9 | 1.28 | 150.8 | 278.4 |
+| first CI to last CO | 987.2 | 913.5 | 923.7 | 848.0 | 1.07 | 144.7 | 150.9 |
+| first CI to last S | 1142.2 | 1066.2 | 880.2 | 806.9 | 1.30 | 152.9 | 278.4 |
