@@ -173,8 +173,10 @@ the generator repairs, and the rest come with the issues that they concern.
      - The rival bench takes the supply charge of the cell and of its input
        drivers together, less the same drivers run with no cell on them, on
        both sides of every pair.
-     - ``tests/test_rivals.py``, whose pass-gate case must find its load's
-       charge in the total, and the energy columns of ``doc/rivals.md``.
+     - ``test_pass_load_counted_through_the_driver`` in
+       ``tests/test_rivals.py``, whose pass gate must find its load's charge
+       in the total while its own VDD pin shows under a tenth of it, and the
+       energy columns of ``doc/rivals.md`` (``make rivals`` at 46ef482).
    * - 12
      - Resizing the mirror adder needs PMOS near 1.4 um, over the 1240 nm
        single-finger limit, and the placer refused ng other than 1. Folding
@@ -184,11 +186,15 @@ the generator repairs, and the rest come with the issues that they concern.
        the CDL's w as the total width, as the kit writes it. The devices
        bench compares the extracted fingers with the schematic at finger
        width and counts one device per schematic transistor, and the kit's
-       LVS ties the layout to the schematic.
-     - The folding tests of ``tests/test_place.py`` and
-       ``tests/test_extracted.py``, the cases kawa_case_fold_inv and
-       kawa_case_fold_carry, which ``make cases`` runs through the kit's
-       deck, and the ``fa_mirror_devices`` row on every ``signoff run``.
+       LVS ties the layout to the schematic. Fingers that are row neighbours
+       share one poly contact through a poly strap.
+     - The folding tests of ``tests/test_place.py``, ``tests/test_route.py``,
+       ``tests/test_extracted.py`` and ``tests/test_benches.py``, and the
+       cases kawa_case_fold_inv and kawa_case_fold_carry, which ``make
+       cases`` runs through the kit's deck. The sized kawa_fa_1 keeps every
+       device in one finger, because the router does not close the folded
+       sizes (``generator:folded_adder`` in ``signoff/pending``), so the
+       ``fa_mirror_devices`` row has no folded device to count yet.
    * - 13
      - The placement fault written as an exchange of two devices gives
        overlapping Activ (a short) or a router failure, and a move before the
@@ -207,7 +213,8 @@ the generator repairs, and the rest come with the issues that they concern.
        whose rising resistance is twice the falling one, where 0.693 RC must
        hold within 2% on each edge. The transistor stage is held only to a
        factor of 2 of its hand calculation.
-     - ``tests/test_rivals.py``.
+     - ``test_switch_into_rc`` and ``test_one_stage_against_hand_calculation``
+       in ``tests/test_rivals.py``.
    * - 15
      - A 5-minute build budget per cell, faults that rebuild both cells and a
        second sign-off run for the cases would pass the 60-minute CI limit

@@ -12,7 +12,7 @@ writes for each cell.
 | Cell | Function | Devices | Sites |
 |---|---|---|---|
 | kawa_xor2tg_1 | Y = A ^ B, transmission-gate XOR of type A, pass output | 6 | 6 |
-| kawa_fa_1 | S, CO of A + B + CI, mirror adder at drive 1 | 28 | 22 |
+| kawa_fa_1 | S, CO of A + B + CI, mirror adder at drive 1, sized for the carry chain | 28 | 23 |
 
 The library's cells are the ones that signoff/kawa_carry.toml lists, and `make`
 builds exactly those. doc/template.md gives the template and each cell's
@@ -46,7 +46,8 @@ cases from `tests/cases` and has the kit's deck judge them (drc, lvs, lef and
 abutment) under `signoff/kawa_cases.toml`. doc/template.md lists the cases.
 `make chain` runs the chain bench of kawa_xor2tg_1 (kawa_xor2tg_1 notes, Chain bench)
 on the built cells, and `make rivals` times each cell against kit cells of the same
-function with kit drivers and loads and writes doc/rivals.md.
+function with kit drivers and loads and writes doc/rivals.md. The kawa_fa_1 notes
+(Sizing for the carry chain) compare the adder's sizes against it.
 
 ## Sign-off
 

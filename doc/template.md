@@ -165,7 +165,13 @@ widths and solver figures.
 | Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit | Joint models |
 |---|---|---|---|---|---|---|---|---|
 | kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 0 | 6 sites | 192071 / 20000000 | 255 / 400 | 0.002 / 30 s | none |
-| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 5 | 23 sites | 97208455 / 1000000000 | 232 / 240 | 0.014 / 60 s | none |
+| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 5 | 23 sites | 97208443 / 1000000000 | 232 / 240 | 0.014 / 60 s | none |
+
+The kawa_fa_1 row is that of `make JOBS=4` at commit c85bce8, after the carry
+gate was sized for the chain (kawa_fa_1 notes). The wider devices kept the
+placement, the routing and the figures of the Metal2 table below, and the Z3
+count moved from 97208455 to 97208443. The paragraphs below about 18 to 22
+sites come from the equal widths before that sizing.
 
 Before the router's density work (the CI run of commit 62931ec), kawa_fa_1
 took 24 sites with six spare sites, and kawa_xor2tg_1 already routed at 6.
@@ -210,7 +216,8 @@ and one on Metal2 at the same x and y. `pytest tests/test_pin_access.py` runs
 it on every committed LEF in R0 and MX with flow/make_tracks.tcl and fails
 below two places on any signal pin. Both orientations gave the same counts.
 The figures come from the build reports of `make JOBS=4` at commit 25e248f
-and from `kawa.access.measure` on the LEFs that it built.
+and from `kawa.access.measure` on the LEFs that it built. The sized kawa_fa_1
+of commit c85bce8 gave the same figures.
 
 | Cell | Metal2 | Vias | Vertical tracks taken | Horizontal tracks taken | Access places per pin |
 |---|---|---|---|---|---|
