@@ -144,6 +144,10 @@ slow, of which 6 and 24 come from windows widened by the tail check.
 | kawa_fa_1 | typ_1p20V_25C | 1232 | 18 | 0.372 s |
 | kawa_fa_1 | slow_1p08V_125C | 1276 | 44 | 0.305 s |
 
+The kawa_fa_1 sized for the carry chain (kawa_fa_1 notes) took 1230
+transients at typ and 1274 at slow in `make signoff JOBS=4` at commit 46ef482,
+two fewer at each corner than the rows above.
+
 Each cell sets TRANSIENT_LIMIT in its generator source (500 and 1400), and
 `make liberty` fails when a corner passes it. In that run signoff's arcs
 check found the delay and slew tables within 0.5% of its own runs wherever it
@@ -168,6 +172,7 @@ prints (`== make STEP: N s`).
 | 1ba1be3 | 212 s | 694 s | 40 s | 15 min 51 s |
 | 62931ec | 218 s | 647 s | 41 s | 15 min 9 s |
 | 394372f | 1023 s | 1208 s | 188 s | 40 min 24 s |
+| cc1fe4d | 947 s | 1200 s | 215 s | 39 min 28 s |
 
 In every run the Debian packages were already on the machine and PyPI was
 reachable, so installing them took a few seconds. `make test` includes
