@@ -249,7 +249,7 @@ does not read build/cases, so `make test` passes before `make cases` has run.
 The table gives the counts from `kawa.access.measure` on the LEFs that `make
 cases JOBS=3` built at commit bd23238, for kawa_case_gap_block on its LEF
 from `kawa.cell.build` at commit 25e248f, and for the two folded cases on those
-of `make cases JOBS=2` at commit b53e147. R0 and MX gave the same counts.
+of `make cases JOBS=3` at commit fc19b77. R0 and MX gave the same counts.
 
 | Case | Access places per pin |
 |---|---|
@@ -266,7 +266,7 @@ of `make cases JOBS=2` at commit b53e147. R0 and MX gave the same counts.
 | kawa_case_mux_select | Y 5, A0 0, A1 0, S 3 |
 | kawa_case_and4 | Y 5, A 3, B 11, C 0, D 3 |
 | kawa_case_fold_inv | Y 6, A 1 |
-| kawa_case_fold_carry | CO 4, A 5, B 2, CI 9 |
+| kawa_case_fold_carry | CO 6, A 3, B 5, CI 8 |
 
 Two kinds of short pin show up. A bare Metal1 gate pad with another net's
 Metal1 185 nm above and below is one (B of kawa_case_and2_step, A of
@@ -332,11 +332,11 @@ three rows those of `make cases JOBS=2` at commit 5c26947.
 | kawa_case_xnor_pass | an XNOR from two input inverters, two transmission gates onto X and a restoring output inverter | 10 | 8 sites | 11 | 8 | 16.6 s |
 | kawa_case_mux_select | a two-input mux from a select inverter, two tristate inverters onto Z and an output inverter | 12 | 8 sites | 10 | 10 | 7.9 s |
 | kawa_case_and4 | a NAND4 onto Z and an output inverter | 10 | 7 sites | 8 | 7 | 10.9 s |
-| kawa_case_fold_inv | an inverter whose NMOS (2 x 600) and PMOS (2 x 1000) are both folded | 2 in 4 fingers | 4 sites | | 4 | 0.4 s |
-| kawa_case_fold_carry | a mirror adder's carry gate with CI's devices (2 x 650, 2 x 800) and the output inverter (2 x 740, 2 x 1120) folded | 12 in 16 fingers | 11 sites | | 11 | 40.5 s |
+| kawa_case_fold_inv | an inverter whose NMOS (2 x 600) and PMOS (2 x 1000) are both folded | 2 in 4 fingers | 4 sites | | 4 | 0.5 s |
+| kawa_case_fold_carry | a mirror adder's carry gate with CI's devices (2 x 650, 2 x 800) and the output inverter (2 x 740, 2 x 1120) folded | 12 in 16 fingers | 11 sites | | 11 | 24.7 s |
 
 The two folded cases came with the mirror adder's sizing, and their widths
-and build times are those of `make cases JOBS=2` at commit b53e147, where all
+and build times are those of `make cases JOBS=3` at commit fc19b77, where all
 fourteen cases passed drc, lvs, lef and abutment. The kit's LVS matches each
 pair of fingers with its schematic device of ng=2. The placer puts the
 fingers of the carry case's MN2 and MP2 apart, on either side of the A and B
@@ -365,8 +365,8 @@ generator:case_without_spare_sites and generator:case_one_spare_site.
 
 kawa_case_gap_block and kawa_case_gap_pass take longer than the 20 s that
 each case may take, and `make cases` took 188 s against its 2 minutes.
-kawa_case_fold_carry, which routes at its placed width with 12 deterministic
-seconds in the joint model, takes 40.5 s.
+kawa_case_fold_carry, which routes at its placed width with 3 deterministic
+seconds in the joint model, takes 24.7 s.
 signoff/pending lists both as generator:case_build_time.
 
 The placement of both gap cases is checked without spare sites by
