@@ -66,7 +66,7 @@ class Subckt:
         return sum(device.ng * device.m for device in self.devices)
 
     def fingers(self, grid):
-        """The same subcircuit with a single-finger device for each finger, named NAME.K from the left.
+        """The same subcircuit with a single-finger device for each finger, named NAME.1 to NAME.K.
         The CDL's w is the total width of all fingers, as the kit writes it."""
         devices = []
         for device in self.devices:
@@ -86,6 +86,12 @@ class Subckt:
         if device is None or device.ng == 1:
             return [name]
         return [f"{name}.{finger}" for finger in range(1, device.ng + 1)]
+
+
+def folded_parent(name):
+    """The schematic device of a finger that fingers() named NAME.K, or None."""
+    parent, dot, finger = name.rpartition(".")
+    return parent if dot and finger.isdigit() else None
 
 
 def value(text, where):

@@ -6,6 +6,7 @@ import dataclasses
 import klayout.db as db
 
 from ..geometry import GRID, Box
+from ..netlist import folded_parent
 from ..template import RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH_Y
 from .errors import RouteError
 
@@ -318,12 +319,6 @@ class Grid:
                                 self.pin_crossing[index] = (x, y)
             self.terminals[net].append((f"pin {net}", options))
             self.second_pins[net] = options + seconds
-
-
-def folded_parent(name):
-    """The schematic device of a finger named NAME.K, or None."""
-    parent, dot, finger = name.rpartition(".")
-    return parent if dot and finger.isdigit() else None
 
 
 def small_pieces(grid, indices, layer, least):
