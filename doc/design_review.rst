@@ -191,11 +191,10 @@ the generator repairs, and the rest come with the issues that they concern.
      - The folding tests of ``tests/test_place.py``, ``tests/test_route.py``,
        ``tests/test_extracted.py`` and ``tests/test_benches.py``, and the
        cases kawa_case_fold_inv and kawa_case_fold_carry, which ``make
-       cases`` runs through the kit's deck. The sized kawa_fa_1 folds MP2
-       and its CO inverter (31 fingers), and the ``fa_mirror_devices`` row
-       of every ``signoff run`` counts it as 28. The PMOS near 1.4 um that
-       the review names are MP0 and MP1, which the router does not close in
-       two fingers (``generator:folded_adder`` in ``signoff/pending``).
+       cases`` runs through the kit's deck. The sized kawa_fa_1 keeps every
+       device in one finger, because the router does not close the folded
+       sizes (``generator:folded_adder`` in ``signoff/pending``), so the
+       ``fa_mirror_devices`` row has no folded device to count yet.
    * - 13
      - The placement fault written as an exchange of two devices gives
        overlapping Activ (a short) or a router failure, and a move before the

@@ -144,9 +144,9 @@ slow, of which 6 and 24 come from windows widened by the tail check.
 | kawa_fa_1 | typ_1p20V_25C | 1232 | 18 | 0.372 s |
 | kawa_fa_1 | slow_1p08V_125C | 1276 | 44 | 0.305 s |
 
-The kawa_fa_1 sized for the carry chain (kawa_fa_1 notes) took 1248
-transients at typ and 1284 at slow in `make JOBS=4` at commit 25a3287, with
-0.281 and 0.215 s per table transient.
+The kawa_fa_1 sized for the carry chain (kawa_fa_1 notes) took 1230
+transients at typ and 1274 at slow in `make signoff JOBS=4` at commit 46ef482,
+two fewer at each corner than the rows above.
 
 Each cell sets TRANSIENT_LIMIT in its generator source (500 and 1400), and
 `make liberty` fails when a corner passes it. In that run signoff's arcs

@@ -165,13 +165,13 @@ widths and solver figures.
 | Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit | Joint models |
 |---|---|---|---|---|---|---|---|---|
 | kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 0 | 6 sites | 192071 / 20000000 | 255 / 400 | 0.002 / 30 s | none |
-| kawa_fa_1 | 28 in 31 fingers | 19 sites (8760 of Activ extent) | 4 | 23 sites | 107982714 / 1000000000 | 240 / 240 | 0.015 / 60 s | 0.12 s |
+| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 5 | 23 sites | 97208443 / 1000000000 | 232 / 240 | 0.014 / 60 s | none |
 
-The kawa_fa_1 row is that of `make JOBS=4` at commit 25a3287, after the carry
-gate was sized for the chain (kawa_fa_1 notes). The fold of MP2 adds a site to
-the placement, and the cell keeps its 23 sites with four spare sites. The
-paragraphs below about 18 to 22 sites come from the equal widths before that
-sizing.
+The kawa_fa_1 row is that of `make JOBS=4` at commit c85bce8, after the carry
+gate was sized for the chain (kawa_fa_1 notes). The wider devices kept the
+placement, the routing and the figures of the Metal2 table below, and the Z3
+count moved from 97208455 to 97208443. The paragraphs below about 18 to 22
+sites come from the equal widths before that sizing.
 
 Before the router's density work (the CI run of commit 62931ec), kawa_fa_1
 took 24 sites with six spare sites, and kawa_xor2tg_1 already routed at 6.
@@ -216,17 +216,15 @@ and one on Metal2 at the same x and y. `pytest tests/test_pin_access.py` runs
 it on every committed LEF in R0 and MX with flow/make_tracks.tcl and fails
 below two places on any signal pin. Both orientations gave the same counts.
 The figures come from the build reports of `make JOBS=4` at commit 25e248f
-and from `kawa.access.measure` on the LEFs that it built, and for kawa_fa_1
-from those of `make JOBS=4` at commit 25a3287, after its sizing.
+and from `kawa.access.measure` on the LEFs that it built. The sized kawa_fa_1
+of commit c85bce8 gave the same figures.
 
 | Cell | Metal2 | Vias | Vertical tracks taken | Horizontal tracks taken | Access places per pin |
 |---|---|---|---|---|---|
 | kawa_xor2tg_1 | 7.47 um | 8 | 5 of 7 | 8 of 10 | A 1, B 8, Y 4 |
-| kawa_fa_1 | 45.70 um | 20 | 22 of 24 | 8 of 10 | A 16, B 36, CI 4, CO 4, S 3 |
+| kawa_fa_1 | 36.36 um | 21 | 22 of 24 | 8 of 10 | A 21, B 5, CI 9, CO 4, S 5 |
 
-Before the sizing (`make JOBS=4` at commit 25e248f), kawa_fa_1 drew 36.36 um
-of Metal2 with 21 vias and had A 21, B 5, CI 9, CO 4, S 5. In the CI run of
-commit 6852eab, before the router's density work, they were
+In the CI run of commit 6852eab, before the router's density work, they were
 7.95 um, 9 vias and A 4, B 5, Y 5 for kawa_xor2tg_1, and 28.56 um, 18 vias, 21
 of 25 vertical tracks and A 19, B 4, CI 13, CO 3, S 3 for kawa_fa_1.
 
