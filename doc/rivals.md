@@ -42,7 +42,7 @@ takes the others from that file, so each pair below names the run that made it.
 
 ## kawa_xor2tg_1 against sg13g2_xor2_1
 
-The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit 25a3287 with uncommitted changes.
+The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit c85bce8.
 
 ### kawa_xor2tg_1 at typ_1p20V_25C
 
@@ -70,7 +70,7 @@ The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at 
 
 ## kawa_fa_1 against sg13g2_xor2_1 x2 + sg13g2_mux2_1
 
-The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit 25a3287 with uncommitted changes.
+The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit c85bce8.
 
 The kit side is sg13g2_xor2_1 (A=A, B=B, X=P), sg13g2_xor2_1 (A=P, B=CI, X=S), sg13g2_mux2_1 (S=P, A0=A, A1=CI, X=CO), simulated as one subcircuit.
 
@@ -78,46 +78,46 @@ The kit side is sg13g2_xor2_1 (A=A, B=B, X=P), sg13g2_xor2_1 (A=P, B=CI, X=S), s
 
 | Arc | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps | Ours energy fJ | Kit energy fJ | Energy ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A to CO | 194.9 | 171.1 | 269.1 | 226.5 | 0.72 | 68.9 | 124.5 | 61.24 | 62.00 | 0.99 |
-| A to S | 317.1 | 265.9 | 317.7 | 261.8 | 1.00 | 109.6 | 191.2 | 49.06 | 57.78 | 0.85 |
-| B to CO | 201.9 | 177.8 | 314.5 | 281.3 | 0.64 | 69.0 | 97.7 | 62.92 | 59.98 | 1.05 |
-| B to S | 322.1 | 266.0 | 315.2 | 254.5 | 1.02 | 109.9 | 191.2 | 49.52 | 49.02 | 1.01 |
-| CI to CO | 155.4 | 144.8 | 156.5 | 145.2 | 0.99 | 65.2 | 98.7 | 58.02 | 44.15 | 1.31 |
-| CI to S | 281.1 | 242.1 | 164.8 | 132.6 | 1.71 | 109.6 | 189.1 | 45.51 | 34.86 | 1.31 |
+| A to CO | 203.1 | 184.6 | 269.1 | 226.5 | 0.75 | 98.8 | 124.5 | 58.69 | 62.00 | 0.95 |
+| A to S | 294.4 | 240.9 | 317.7 | 261.8 | 0.93 | 105.9 | 191.2 | 46.44 | 57.78 | 0.80 |
+| B to CO | 197.2 | 177.9 | 314.5 | 281.3 | 0.63 | 98.8 | 97.7 | 57.30 | 59.98 | 0.96 |
+| B to S | 286.1 | 233.9 | 315.2 | 254.5 | 0.91 | 106.3 | 191.2 | 44.74 | 49.02 | 0.91 |
+| CI to CO | 166.6 | 155.6 | 156.5 | 145.2 | 1.06 | 95.1 | 98.7 | 54.42 | 44.15 | 1.23 |
+| CI to S | 262.7 | 220.7 | 164.8 | 132.6 | 1.59 | 105.9 | 189.1 | 42.88 | 34.86 | 1.23 |
 
 | Pin | Ours fF | Kit fF | Ratio |
 |---|---|---|---|
-| A | 14.22 | 8.05 | 1.77 |
-| B | 14.19 | 4.64 | 3.06 |
-| CI | 9.75 | 8.79 | 1.11 |
+| A | 12.98 | 8.05 | 1.61 |
+| B | 11.19 | 4.64 | 2.41 |
+| CI | 9.34 | 8.79 | 1.06 |
 
 Chain of 4:
 
 | Path | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps |
 |---|---|---|---|---|---|---|---|
-| first CI to last CO | 582.7 | 531.6 | 578.0 | 528.8 | 1.01 | 64.8 | 98.8 |
-| first CI to last S | 707.0 | 660.4 | 553.7 | 504.5 | 1.28 | 102.8 | 183.4 |
+| first CI to last CO | 622.8 | 574.5 | 578.0 | 528.8 | 1.08 | 95.1 | 98.8 |
+| first CI to last S | 717.1 | 668.9 | 553.7 | 504.5 | 1.30 | 100.7 | 183.4 |
 
 ### kawa_fa_1 at slow_1p08V_125C
 
 | Arc | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps | Ours energy fJ | Kit energy fJ | Energy ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A to CO | 311.1 | 274.6 | 433.7 | 364.9 | 0.72 | 105.2 | 165.4 | 48.63 | 49.22 | 0.99 |
-| A to S | 507.1 | 427.6 | 500.9 | 415.0 | 1.01 | 167.8 | 289.2 | 38.97 | 45.79 | 0.85 |
-| B to CO | 321.1 | 285.0 | 500.7 | 449.3 | 0.64 | 105.3 | 148.9 | 50.08 | 47.68 | 1.05 |
-| B to S | 513.9 | 427.9 | 496.2 | 403.3 | 1.04 | 168.3 | 289.2 | 39.44 | 38.94 | 1.01 |
-| CI to CO | 246.5 | 230.3 | 249.7 | 231.8 | 0.99 | 98.7 | 150.9 | 46.18 | 35.09 | 1.32 |
-| CI to S | 448.8 | 387.9 | 258.1 | 209.3 | 1.74 | 167.9 | 286.0 | 36.23 | 27.71 | 1.31 |
+| A to CO | 322.7 | 294.7 | 433.7 | 364.9 | 0.74 | 151.0 | 165.4 | 46.61 | 49.22 | 0.95 |
+| A to S | 469.5 | 386.8 | 500.9 | 415.0 | 0.94 | 161.8 | 289.2 | 36.87 | 45.79 | 0.81 |
+| B to CO | 311.8 | 283.3 | 500.7 | 449.3 | 0.62 | 151.1 | 148.9 | 45.56 | 47.68 | 0.96 |
+| B to S | 454.8 | 375.3 | 496.2 | 403.3 | 0.92 | 162.3 | 289.2 | 35.57 | 38.94 | 0.91 |
+| CI to CO | 263.7 | 246.7 | 249.7 | 231.8 | 1.06 | 144.7 | 150.9 | 43.32 | 35.09 | 1.23 |
+| CI to S | 419.6 | 353.2 | 258.1 | 209.3 | 1.63 | 161.8 | 286.0 | 34.13 | 27.71 | 1.23 |
 
 | Pin | Ours fF | Kit fF | Ratio |
 |---|---|---|---|
-| A | 13.75 | 7.73 | 1.78 |
-| B | 13.89 | 4.48 | 3.10 |
-| CI | 9.43 | 8.51 | 1.11 |
+| A | 12.50 | 7.73 | 1.62 |
+| B | 10.79 | 4.48 | 2.41 |
+| CI | 9.03 | 8.51 | 1.06 |
 
 Chain of 4:
 
 | Path | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps |
 |---|---|---|---|---|---|---|---|
-| first CI to last CO | 924.5 | 848.4 | 923.7 | 848.0 | 1.00 | 98.5 | 150.9 |
-| first CI to last S | 1126.2 | 1055.1 | 880.2 | 806.9 | 1.28 | 156.2 | 278.4 |
+| first CI to last CO | 987.2 | 913.5 | 923.7 | 848.0 | 1.07 | 144.7 | 150.9 |
+| first CI to last S | 1142.2 | 1066.2 | 880.2 | 806.9 | 1.30 | 152.9 | 278.4 |
