@@ -50,7 +50,7 @@ def test_device_figure_counts_multiples_not_fingers(tmp_path, parameter, figure)
     (folder / "kawa_fa_1.cdl").write_text(schematic.replace(first, f"MN13 S SB VSS VSS sg13_lv_nmos {parameter}"))
     finger = "X26 S__label1xt0 sb VSS__label6xt21 VSS__label6xt22 sg13_lv_nmos w=0.74u l=0.13u\n"
     netlist = tmp_path / "cell.spice"
-    netlist.write_text(FULL_ADDER.read_text().replace(finger, finger + finger.replace("X26 ", "X31 "), 1))
+    netlist.write_text(FULL_ADDER.read_text().replace(finger, finger + finger.replace("X26 ", "X28 "), 1))
     assert bench.device_figure(tmp_path, netlist) == ("fa_mirror", figure)
 
 
@@ -72,7 +72,7 @@ def test_missing_netlist_fails(tmp_path, figure):
 
 @pytest.mark.parametrize("figure, netlist, line, message", [
     (bench.device_figure, FULL_ADDER, "X27 S__label1xt1 sb VDD__label5xt21 VDD__label5xt22 sg13_lv_pmos w=1.12u l=0.13u\n",
-     "sg13_lv_pmos w=1120 l=130: 11 extracted, 12 in the schematic"),
+     "sg13_lv_pmos w=1120 l=130: 9 extracted, 10 in the schematic"),
     (bench.order_figure, XOR, "X4 Y B an VSS sg13_lv_nmos w=0.74u l=0.13u\n",
      "sg13_lv_nmos w=740 l=130: 2 extracted, 3 in the schematic"),
 ], ids=["devices", "order"])

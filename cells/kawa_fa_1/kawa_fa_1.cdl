@@ -9,7 +9,7 @@ MN3 X2 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN4 COB B X2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP0 Y1 A VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
 MP1 Y1 B VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
-MP2 COB CI Y1 VDD sg13_lv_pmos m=1 w=1.60u l=130.00n ng=2
+MP2 COB CI Y1 VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
 MP3 Y2 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP4 COB B Y2 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * sum
@@ -28,8 +28,8 @@ MP9 Y4 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP10 Y5 B Y4 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP11 SB CI Y5 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * output inverters
-MN12 CO COB VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
-MP12 CO COB VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+MN12 CO COB VSS VSS sg13_lv_nmos m=1 w=930.00n l=130.00n ng=1
+MP12 CO COB VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
 MN13 S SB VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP13 S SB VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 .ENDS

@@ -17,11 +17,11 @@ GROUPS = {
     "outputs": ["MN12", "MP12", "MN13", "MP13"],
 }
 
-# Four spare sites make 23, since the folded MP2 adds a site to the placement. With the equal widths before
-# the carry gate was sized, 22 routed but a Metal2 strap of A across 4.8 um left the probe block's router
-# shorting A to the carry chain, 21 was UNKNOWN at ROUTE_LIMIT, and at 18 and 19 the output inverter's input
-# contact had no way in between VSS and S. The sized cell has been built at 23 only.
-SPARE_SITES = 4
+# Five spare sites make 23. With the equal widths before the carry gate was sized, 22 routed but a Metal2
+# strap of A across 4.8 um left the probe block's router shorting A to the carry chain, 21 was UNKNOWN at
+# ROUTE_LIMIT, and at 18 and 19 the output inverter's input contact had no way in between VSS and S.
+# The sized cell has been built at 23 only.
+SPARE_SITES = 5
 
 PLACE_LIMIT = 1_000_000_000
 ROUTE_LIMIT = 60.0
