@@ -55,7 +55,8 @@ def build(root, name, out, rules, folder=None):
     report = {
         "generator": GENERATOR,
         "cell": name,
-        "devices": subckt.count(),
+        "devices": sum(device.m for device in subckt.devices),
+        "fingers": subckt.count(),
         "sites": placement.width // SITE_WIDTH,
         "placer_sites": compact.width // SITE_WIDTH,
         "extent_nm": compact.extent,

@@ -65,11 +65,35 @@ less gate. Our router closes neither at 23 sites:
 | the first row with its ten narrow devices at 640 | 20 sites | 23, 24 and 26 sites | UNKNOWN |
 | the first row with MN12 1.17u ng=2, MP2 880, MN2 930 and MN0, MN1 930 in one finger | 20 sites | 23 sites | INFEASIBLE for all nets without the strap, UNKNOWN with it |
 | the widths now, with MN7 and MN11 at 400 and MP7 and MP11 at 500 | 18 sites | 23 sites | UNKNOWN |
+| the widths now, with MN8 and MP8 at 640 and the CO inverter as below | 18 sites | 23 sites | the exact model of SB FEASIBLE at its limit |
+| the widths now, with MP2 at 1.60u ng=2 and the CO inverter as below, and ROUTE_ROUNDS at 60 or 200 | 19 sites | 23 sites | UNKNOWN |
+| the same with MP2 at 2.00u ng=2 | 19 sites | 23 sites | UNKNOWN |
+| the same with MP0 and MP1 at 1.60u ng=2 | 21 sites | 23 and 24 sites | UNKNOWN |
 
 These were builds of the CDL with those widths in scratch copies of commit
-8fc9dff and of commit 350e817, which added the poly strap between neighbouring
-fingers. The first row failed at all three widths on both, the second and
-fourth were built on 350e817 only.
+8fc9dff and of commit 350e817 or later, which added the poly strap between
+neighbouring fingers. The first row failed at all three widths on both, and
+the others were built with the strap only.
+
+Two stronger sets routed inside the cell at 23 sites but not in the probe
+block. Both keep the widths above and make the CO inverter a drive-2 inverter,
+NMOS 1.48u and PMOS 2.24u, each in two fingers, whose gates share one contact
+through the poly strap:
+
+| Also changed | Placed | CI to CO (typ, slow) | Chain to last CO | A to S | CI to S | Probe block |
+|---|---|---|---|---|---|---|
+| nothing else | 18 sites | 1.03, 1.02 | 1.06, 1.05 | 0.99 | 1.71 | OpenROAD's detailed router stopped on a broken connection of a kit buffer's net |
+| MP2 at 1.60u in two fingers | 19 sites | 0.99, 0.99 | 1.01, 1.00 | 1.00 | 1.71 | 4 Metal2 violations (3 shorts and one spacing) left after 24 iterations of the detailed router |
+
+The ratios of the first set are those of `make rivals PAIRS=kawa_fa_1` on a
+scratch copy of commit d6a9d3f, and its probe run is `make probe` on the same
+tree. The second set was commit 25a3287, which a later commit reverts. Its
+ratios are `make rivals` at that commit, and its probe run is the one that
+`make signoff JOBS=4` started at commit 960a691.
+The second set brings a ripple of sixteen level with the kit (about 2652
+against 2625 ps at typ), at 1.31 times the kit's energy on CI to CO. It is the
+next sizing to keep once the probe block routes around its Metal2, which grew
+from 36.4 to 45.7 um.
 
 One narrower set did route at 23 sites: MP0 to MP2 1.24u, MN0 and MN1 930,
 MN2 730, MP12 1080, MN12 930, MP3, MP4, MN3, MN4, MP8 and MN8 640, MP7 and
