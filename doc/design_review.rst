@@ -176,7 +176,7 @@ the generator repairs, and the rest come with the issues that they concern.
      - ``test_pass_load_counted_through_the_driver`` in
        ``tests/test_rivals.py``, whose pass gate must find its load's charge
        in the total while its own VDD pin shows under a tenth of it, and the
-       energy columns of ``doc/rivals.md`` (``make rivals`` at 46ef482).
+       energy columns of ``doc/rivals.md`` (``make rivals`` at c85bce8).
    * - 12
      - Resizing the mirror adder needs PMOS near 1.4 um, over the 1240 nm
        single-finger limit, and the placer refused ng other than 1. Folding
@@ -192,9 +192,11 @@ the generator repairs, and the rest come with the issues that they concern.
        ``tests/test_extracted.py`` and ``tests/test_benches.py``, and the
        cases kawa_case_fold_inv and kawa_case_fold_carry, which ``make
        cases`` runs through the kit's deck. The sized kawa_fa_1 keeps every
-       device in one finger, because the router does not close the folded
-       sizes (``generator:folded_adder`` in ``signoff/pending``), so the
-       ``fa_mirror_devices`` row has no folded device to count yet.
+       device in one finger, so the ``fa_mirror_devices`` row has no folded
+       device to count yet. The router does not close it with MP0 and MP1
+       folded (``generator:folded_adder``), and with MP2 and the CO inverter
+       folded the probe block does not route it
+       (``generator:fa_probe_metal2``).
    * - 13
      - The placement fault written as an exchange of two devices gives
        overlapping Activ (a short) or a router failure, and a move before the

@@ -27,7 +27,7 @@ The rival bench (doc/rivals.md) sets kawa_fa_1 beside the kit composition of
 two sg13g2_xor2_1 and one sg13g2_mux2_1, both RC-extracted, behind
 sg13g2_inv_1 drivers and into four sg13g2_inv_1 inputs plus 5 fF. The table
 gives the worst delay over states and edges in ps. "Before" is `make rivals`
-at commit 332ebb0 and "now" is `make rivals` at commit 46ef482.
+at commit 332ebb0 and "now" is `make rivals` at commit c85bce8.
 
 | Arc | Before typ | Now typ | Kit typ | Ratio before | Ratio now | Before slow | Now slow | Kit slow | Ratio before | Ratio now |
 |---|---|---|---|---|---|---|---|---|---|---|
