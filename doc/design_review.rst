@@ -233,7 +233,11 @@ the generator repairs, and the rest come with the issues that they concern.
        took longer than 20 s (kawa_case_gap_pass 27.0 s and
        kawa_case_gap_block 119.4 s), and the cases with their sign-off took
        188 s. ``signoff/pending`` lists both misses as
-       generator:case_build_time.
+       generator:case_build_time. In the CI run of commit 94ceeb2 the
+       library built in 44.0 s (kawa_fa_1, sized for the carry chain) and
+       9.8 s (kawa_xor2tg_1), and the cases with their sign-off in 114 s,
+       with kawa_case_gap_block at 68.8 s and kawa_case_fold_carry at 23.6 s
+       still over 20 s.
 
 Third review
 ------------

@@ -173,6 +173,7 @@ prints (`== make STEP: N s`).
 | 62931ec | 218 s | 647 s | 41 s | 15 min 9 s |
 | 394372f | 1023 s | 1208 s | 188 s | 40 min 24 s |
 | cc1fe4d | 947 s | 1200 s | 215 s | 39 min 28 s |
+| 94ceeb2 | 561 s | 599 s | 114 s | 21 min 20 s |
 
 In every run the Debian packages were already on the machine and PyPI was
 reachable, so installing them took a few seconds. `make test` includes
@@ -198,3 +199,9 @@ slowest of these end on UNKNOWN at their joint model's limit. Together with
 twelve cases built for pin access, that took `make test` from 218 to 1023 s.
 The sign-off has seven faults (322 s in that run), and `make cases` builds
 twelve cases, kawa_case_gap_block alone in 119 s.
+
+At 94ceeb2 `make test` also runs the rival bench's tests and builds two more
+cases, the folded ones, and `make cases` builds fourteen. The same steps ran
+faster than at cc1fe4d. kawa_case_gap_block did the same work in both runs
+(120 rounds and 24 deterministic seconds in its joint model) and took 68.8 s
+against 119.4 s at 394372f, so the machine itself ran faster in this run.

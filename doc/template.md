@@ -33,9 +33,9 @@ its top edge at y = 3300. The widest fingers are 930 (NMOS, down to the
 substrate tap's pSD space) and 1240 (PMOS, down to the NWell and pSD
 enclosures). A wider device is folded in the schematic, as the kit writes it:
 `w` is the total width and `ng` the number of fingers, so
-`MP2 COB CI Y1 VDD sg13_lv_pmos m=1 w=1.60u l=130.00n ng=2` is two fingers of
-800. The placer places each finger as a device of its own (MP2.1 and MP2.2),
-and a group that names MP2 takes both. The fingers usually end up side by side
+`MP0 Y A VDD VDD sg13_lv_pmos m=1 w=2.00u l=130.00n ng=2` (kawa_case_fold_inv)
+is two fingers of 1000. The placer places each finger as a device of its own
+(MP0.1 and MP0.2), and a group that names MP0 takes both. The fingers usually end up side by side
 around a shared diffusion, but nothing requires it, because they are in
 parallel either way. Fingers that are row neighbours share one poly contact,
 and a poly strap along the channel row (y = 1680, as wide as the gate is long)
