@@ -203,5 +203,5 @@ twelve cases, kawa_case_gap_block alone in 119 s.
 At 94ceeb2 `make test` also runs the rival bench's tests and builds two more
 cases, the folded ones, and `make cases` builds fourteen. The same steps ran
 faster than at cc1fe4d. kawa_case_gap_block did the same work in both runs
-(120 rounds and 24 deterministic seconds in its joint model) and took 68.8 s
+(24 deterministic seconds in its joint model in both) and took 68.8 s
 against 119.4 s at 394372f, so the machine itself ran faster in this run.
