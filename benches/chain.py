@@ -183,14 +183,10 @@ def subckt_ports(path, name):
 
 
 def extract(root, folder):
-    command = ["signoff", "extract", CONFIG, *KINDS, "-j", "1", "--out", str(folder)]
     try:
-        result = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ChainError("signoff is not on PATH") from None
-    if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
-        raise ChainError(f"{' '.join(command)} failed: {' / '.join(tail) or f'exit status {result.returncode}'}")
+        extracted.signoff_extract(root, CONFIG, KINDS, folder)
+    except extracted.ExtractError as error:
+        raise ChainError(str(error)) from None
 
 
 def netlists(root):

@@ -144,24 +144,16 @@ def levels(bench, inputs):
 
 def sensitising(function, pin):
     """States of the other inputs in which pin switches at least one output."""
-    found = []
-    for state in function.states([name for name in function.inputs if name != pin]):
-        held = dict(state)
-        if any(expression.value({**held, pin: 0}) != expression.value({**held, pin: 1})
-               for expression in function.outputs.values()):
-            found.append(held)
-    return found
+    switching = {arc.state for arc in function.arcs() if arc.pin == pin}
+    others = [name for name in function.inputs if name != pin]
+    return [dict(state) for state in function.states(others) if state in switching]
 
 
 def propagating(function, carry):
     """States of the other inputs in which the carry out follows the carry in."""
     carry_in, carry_out = carry
-    expression = function.outputs[carry_out]
-    found = []
-    for state in function.states([name for name in function.inputs if name != carry_in]):
-        held = dict(state)
-        if not expression.value({**held, carry_in: 0}) and expression.value({**held, carry_in: 1}):
-            found.append(held)
+    found = [dict(arc.state) for arc in function.arcs()
+             if arc.pin == carry_in and arc.output == carry_out and arc.positive]
     if not found:
         raise RivalsError(f"{carry_out} never follows {carry_in}")
     return found
@@ -194,16 +186,10 @@ def netlist(path, cell, remedy):
 
 
 def extract(root, config, names, to, logs):
-    command = ["signoff", "extract", config, *names, "-j", "1", "--out", str(logs)]
-    if to is not None:
-        command += ["--to", str(to)]
     try:
-        result = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise RivalsError("signoff is not on PATH") from None
-    if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
-        raise RivalsError(f"{' '.join(command)} failed: {' / '.join(tail) or f'exit status {result.returncode}'}")
+        extracted.signoff_extract(root, config, names, logs, to)
+    except extracted.ExtractError as error:
+        raise RivalsError(str(error)) from None
 
 
 def function_of(root, name):

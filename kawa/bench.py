@@ -44,7 +44,7 @@ def device_figure(root, path):
     if name not in DEVICE_FIGURES:
         raise BenchError(f"{path}: no device-count figure for {name}")
     subckt = matched_schematic(root, path, name)
-    return DEVICE_FIGURES[name], sum(device.m for device in subckt.devices)
+    return DEVICE_FIGURES[name], subckt.transistors()
 
 
 def order_figure(root, path):

@@ -55,7 +55,7 @@ def build(root, name, out, rules, folder=None):
     report = {
         "generator": GENERATOR,
         "cell": name,
-        "devices": sum(device.m for device in subckt.devices),
+        "devices": subckt.transistors(),
         "fingers": subckt.count(),
         "sites": placement.width // SITE_WIDTH,
         "placer_sites": compact.width // SITE_WIDTH,

@@ -1,9 +1,28 @@
 """Transistors of an extracted SPICE netlist, as signoff writes it for a cell."""
 
 import collections
+import subprocess
 from pathlib import Path
 
 from .netlist import MOS_MODELS, NetlistError, logical_lines, read_text, value
+
+
+class ExtractError(Exception):
+    pass
+
+
+def signoff_extract(root, config, names, logs, to=None):
+    """Run signoff extract on the named cells of config with one job, its logs under logs."""
+    command = ["signoff", "extract", config, *names, "-j", "1", "--out", str(logs)]
+    if to is not None:
+        command += ["--to", str(to)]
+    try:
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ExtractError("signoff is not on PATH") from None
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
+        raise ExtractError(f"{' '.join(command)} failed: {' / '.join(tail) or f'exit status {result.returncode}'}")
 
 
 def cell_name(path):

@@ -65,6 +65,10 @@ class Subckt:
         """Devices, counting each finger and multiplier."""
         return sum(device.ng * device.m for device in self.devices)
 
+    def transistors(self):
+        """Transistors as the papers count them: one for each multiple, however many fingers it has."""
+        return sum(device.m for device in self.devices)
+
     def fingers(self, grid):
         """The same subcircuit with a single-finger device for each finger, named NAME.1 to NAME.K.
         The CDL's w is the total width of all fingers, as the kit writes it."""

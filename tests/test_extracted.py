@@ -150,3 +150,15 @@ def test_ports_continued_on_plus_lines(tmp_path):
     path = tmp_path / "continued.spice"
     path.write_text("* extracted\n.subckt kawa_case_fa CO S\n+ A B\n+ CI VDD VSS\nM0 CO A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
     assert extracted.ports(path, "kawa_case_fa") == ("CO", "S", "A", "B", "CI", "VDD", "VSS")
+
+
+# the signoff extract runner
+def test_extract_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(extracted.ExtractError, match="signoff is not on PATH"):
+        extracted.signoff_extract(tmp_path, "signoff/absent.toml", [], tmp_path / "logs")
+
+
+def test_extract_of_missing_config_fails(tmp_path):
+    with pytest.raises(extracted.ExtractError, match="signoff extract signoff/absent.toml .* failed"):
+        extracted.signoff_extract(tmp_path, "signoff/absent.toml", ["kawa_fa_1"], tmp_path / "logs")

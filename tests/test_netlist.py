@@ -106,4 +106,13 @@ def test_fault(old, new, message):
 def test_library_counts(name, count):
     subckt = netlist.read(ROOT / "cells" / name / f"{name}.cdl", name)
     assert subckt.name == name
-    assert subckt.count() == count
+    assert subckt.transistors() == count
+    assert subckt.count() >= count
+
+
+# a folded device is one transistor, a multiple is two
+def test_transistors_and_fingers():
+    devices = [netlist.Mos("M0", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", 1480, 130, ng=2),
+               netlist.Mos("M1", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", 740, 130, m=2)]
+    subckt = netlist.Subckt("c", ["Y", "A", "VSS"], {}, devices)
+    assert (subckt.transistors(), subckt.count()) == (3, 4)
