@@ -27,7 +27,8 @@ The rival bench (doc/rivals.md) sets kawa_fa_1 beside the kit composition of
 two sg13g2_xor2_1 and one sg13g2_mux2_1, both RC-extracted, behind
 sg13g2_inv_1 drivers and into four sg13g2_inv_1 inputs plus 5 fF. The table
 gives the worst delay over states and edges in ps. "Before" is `make rivals`
-at commit 332ebb0 and "now" is `make rivals` at commit c85bce8.
+at commit 2a27337 and "now" is `make rivals` at commit c85bce8 (recorded in
+doc/rivals.md by commits 332ebb0 and 46ef482).
 
 | Arc | Before typ | Now typ | Kit typ | Ratio before | Ratio now | Before slow | Now slow | Kit slow | Ratio before | Ratio now |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -54,10 +55,12 @@ what makes the mirror adder 28 transistors.
 
 ## Sizes that were tried and not kept
 
-Reaching the targets needs two more things than the sizes above. MP0 and MP1
-must be about 2 um, which is two fingers each, and the sum gate's CI and COB
-devices must be narrow (400 nm NMOS and 500 nm PMOS), so that CI and COB carry
-less gate. Our router closes neither at 23 sites:
+A width search on the schematic, in a scratch bench that is not part of the
+repository and whose figures after extraction proved optimistic (see below),
+pointed to two more things than the sizes above. MP0 and MP1 would have to be
+about 2 um, which is two fingers each, and the sum gate's CI and COB
+devices narrow (400 nm NMOS and 500 nm PMOS), so that CI and COB carry less
+gate. Our router closes neither at 23 sites:
 
 | Widths built | Placed | Tried at | Result |
 |---|---|---|---|
