@@ -1,4 +1,5 @@
-"""Pin access of one cell: at how many places OpenROAD finds access points on each signal pin, on our block tracks."""
+"""Pin access of one cell: at how many places OpenROAD finds access points on each signal pin, on our block tracks,
+and at how many of them the access via lands wholly on the pin's own metal."""
 
 import os
 import re
@@ -6,6 +7,7 @@ import shutil
 import subprocess
 import tempfile
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[1]
 TRACKS = ROOT / "flow" / "make_tracks.tcl"
@@ -118,19 +120,144 @@ foreach point [$block getAccessPoints] {
 foreach name $signal {
   puts "kawa-access pin $name [dict size $places($name)]"
 }
-puts "kawa-access end [llength $signal]"
 """
 
+# The run is a Python script in OpenROAD around the Tcl one, because from Python we can read the vias that pin
+# access records for each access point (with ctypes, see below).
+DRIVER = r"""# Written by kawa.access for one pin access run
+import ctypes
+import sys
+
+import odb
+import openroad
+
+tech = openroad.Tech()
+design = openroad.Design(tech)
+
+# evalTclString returns a Tcl error as its result and carries on, so the script runs under catch.
+if design.evalTclString("catch {source access.tcl}") != "0":
+    design.evalTclString("flush stdout")
+    print("Error: " + design.evalTclString("set ::errorInfo"), flush=True)
+    sys.exit(1)
+design.evalTclString("flush stdout")
+
+block = design.getBlock()
+inst = block.findInst("u0")
+signal = [mterm for mterm in inst.getMaster().getMTerms() if mterm.getSigType() not in ("POWER", "GROUND")]
+
+# pin shapes
+for mterm in signal:
+    for mpin in mterm.getMPins():
+        for box in mpin.getGeometry():
+            if box.isVia():
+                sys.exit(f"Error: pin {mterm.getName()} has a via in its ports")
+            print(f"kawa-access shape {mterm.getName()} {box.getTechLayer().getName()} "
+                  f"{box.xMin()} {box.yMin()} {box.xMax()} {box.yMax()}")
+
+# back to the cell's frame
+# Pin access keeps an access point relative to the instance's location, the lower left corner of the placed
+# cell, with the orientation already applied. The location goes back on before the inverse transform.
+location = inst.getLocation()
+to_cell = inst.getTransform()
+to_cell.invert()
+
+
+def cell_point(x, y):
+    point = odb.Point(location[0] + x, location[1] + y)
+    to_cell.apply(point)
+    return point.x(), point.y()
+
+
+# vias of an access point
+# Neither binding converts what dbAccessPoint::getVias returns, a std::vector of std::vector<dbObject*> with one
+# list for each number of cuts. We read the libstdc++ vectors (begin and end pointers) in place and look the
+# entries up among the addresses of the technology's and the block's vias.
+WORD = ctypes.sizeof(ctypes.c_void_p)
+vias = {int(via.this): via for via in list(openroad.get_db_tech().getVias()) + list(block.getVias())}
+
+
+def vector(address, size):
+    begin, end = (ctypes.c_void_p.from_address(address + offset).value or 0 for offset in (0, WORD))
+    if end < begin or (end - begin) % size or (end - begin) // size > 64:
+        sys.exit(f"Error: cannot read a via list at {address:#x}")
+    return range(begin, end, size)
+
+
+def first_via(point):
+    # The copy has no destructor in the binding, and disowning it keeps SWIG from warning about the leak.
+    record = point.getVias()
+    record.disown()
+    by_cuts = vector(int(record), 3 * WORD)
+    if not by_cuts:
+        return None
+    single = vector(by_cuts[0], WORD)
+    if not single:
+        sys.exit("Error: an access point has vias but no single-cut one")
+    address = ctypes.c_void_p.from_address(single[0]).value
+    if address not in vias:
+        sys.exit(f"Error: an access point names a via at {address:#x}, which is not in the database")
+    return vias[address]
+
+
+# access points
+# A point's landing is the metal, on the point's layer, of the first single-cut via that pin access lists for it
+# (the one it ranks first). A point with planar access only lands on itself.
+for point in block.getAccessPoints():
+    pin = point.getMPin().getMTerm().getName()
+    layer = point.getLayer().getName()
+    x, y = point.getPoint()
+    via = first_via(point)
+    if via is None:
+        name, corners = "none", [(x, y), (x, y)]
+    else:
+        if via.getBottomLayer().getName() != layer:
+            sys.exit(f"Error: via {via.getName()} of an access point on {layer} does not start on {layer}")
+        boxes = [box for box in via.getBoxes() if box.getTechLayer().getName() == layer]
+        if len(boxes) != 1:
+            sys.exit(f"Error: via {via.getName()} has {len(boxes)} shapes on {layer}")
+        name = via.getName()
+        corners = [(x + boxes[0].xMin(), y + boxes[0].yMin()), (x + boxes[0].xMax(), y + boxes[0].yMax())]
+    (x0, y0), (x1, y1) = (cell_point(*corner) for corner in corners)
+    print("kawa-access point {} {} {} {} {} {} {} {} {}".format(pin, layer, *cell_point(x, y), name,
+                                                               min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+print(f"kawa-access end {len(signal)}", flush=True)
+"""
+
+NUMBER = r"(-?\d+)"
 LINES = (
     ("placed", re.compile(r"kawa-access placed (\S+)")),
     ("unreachable", re.compile(r"kawa-access unreachable (\S+)")),
     ("pin", re.compile(r"kawa-access pin (\S+) (\d+)")),
+    ("shape", re.compile(r"kawa-access shape (\S+) (\S+)" + f" {NUMBER}" * 4)),
+    ("point", re.compile(r"kawa-access point (\S+) (\S+)" + f" {NUMBER}" * 2 + r" (\S+)" + f" {NUMBER}" * 4)),
     ("end", re.compile(r"kawa-access end (\d+)")),
 )
 
 
 class AccessError(Exception):
     pass
+
+
+class Access(NamedTuple):
+    """Access places of one pin: all of them, and those whose landing lies wholly on the pin's metal."""
+    places: int
+    on_pin: int
+
+
+def inside(box, rectangles):
+    """Whether the box (x0, y0, x1, y1) lies within the union of the rectangles, edges included."""
+    x0, y0, x1, y1 = box
+    xs = sorted({x0, x1} | {x for rectangle in rectangles for x in rectangle[0::2] if x0 < x < x1})
+    ys = sorted({y0, y1} | {y for rectangle in rectangles for y in rectangle[1::2] if y0 < y < y1})
+
+    # No rectangle edge crosses a grid line's segment or a cell between the lines, so each of them is covered
+    # wholly or not at all, and one sample of each tells. Coordinates are doubled to keep the middles whole.
+    def samples(values):
+        return [2 * value for value in values] + [low + high for low, high in zip(values, values[1:])]
+
+    return all(any(2 * left <= x <= 2 * right and 2 * bottom <= y <= 2 * top
+                   for left, bottom, right, top in rectangles)
+               for x in samples(xs) for y in samples(ys))
 
 
 def signal_pins(lef, cell):
@@ -181,11 +308,12 @@ def netlist(cell, pins):
 
 
 def read_counts(log, pins, orientation):
-    """Access points of each pin from the run's log; every kawa-access line must parse, and every pin
-    must be there exactly once."""
+    """Access places of each pin from the run's log: {pin: Access}. Every kawa-access line must parse, and every
+    pin must be counted exactly once."""
     if any(line.startswith("[ERROR") for line in log.splitlines()):
         raise AccessError("OpenROAD reported an error:\n" + tail(log))
     counts, unreachable, placed, end = {}, [], [], []
+    shapes, points = {}, []
     for line in log.splitlines():
         if not line.startswith("kawa-access"):
             continue
@@ -205,6 +333,19 @@ def read_counts(log, pins, orientation):
             if match[1] in counts:
                 raise AccessError(f"pin {match[1]} is counted twice")
             counts[match[1]] = int(match[2])
+        elif kind == "shape":
+            rectangle = tuple(int(value) for value in match.groups()[2:])
+            if rectangle[0] >= rectangle[2] or rectangle[1] >= rectangle[3]:
+                raise AccessError(f"an empty shape: {line!r}")
+            shapes.setdefault((match[1], match[2]), []).append(rectangle)
+        elif kind == "point":
+            pin, layer, x, y, via = match[1], match[2], int(match[3]), int(match[4]), match[5]
+            landing = tuple(int(value) for value in match.groups()[5:])
+            if not (landing[0] <= x <= landing[2] and landing[1] <= y <= landing[3]):
+                raise AccessError(f"a landing that misses its own point: {line!r}")
+            if via == "none" and landing != (x, y, x, y):
+                raise AccessError(f"a point without a via that lands beyond itself: {line!r}")
+            points.append((pin, layer, (x, y), landing))
         else:
             end.append(int(match[1]))
     if placed != [orientation]:
@@ -220,7 +361,25 @@ def read_counts(log, pins, orientation):
     for pin in unreachable:
         if counts.get(pin) != 0:
             raise AccessError(f"pin {pin} has no access point in OpenROAD's error, but a count of {counts.get(pin)}")
-    return {pin: counts[pin] for pin in pins}
+
+    # places on the pin's metal
+    strangers = sorted({pin for pin, _ in shapes} - set(pins)) + sorted({point[0] for point in points} - set(pins))
+    if strangers:
+        raise AccessError(f"shapes or points of pins not in the LEF: {strangers}")
+    bare = [pin for pin in pins if not any(key[0] == pin for key in shapes)]
+    if bare:
+        raise AccessError(f"pins without shapes in the log: {bare}")
+    places = {pin: set() for pin in pins}
+    on_pin = {pin: set() for pin in pins}
+    for pin, layer, place, landing in points:
+        places[pin].add(place)
+        if inside(landing, shapes.get((pin, layer), [])):
+            on_pin[pin].add(place)
+    for pin in pins:
+        if len(places[pin]) != counts[pin]:
+            raise AccessError(f"pin {pin} has a count of {counts[pin]}, "
+                              f"but its points lie at {len(places[pin])} places")
+    return {pin: Access(counts[pin], len(on_pin[pin])) for pin in pins}
 
 
 def tail(log, lines=20):
@@ -228,7 +387,7 @@ def tail(log, lines=20):
 
 
 def measure(lef, cell, orientation, tracks=TRACKS):
-    """Access points of each signal pin of the cell, placed alone in the given orientation: {pin: count}."""
+    """Access places of each signal pin of the cell, placed alone in the given orientation: {pin: Access}."""
     if orientation not in ORIENTATIONS:
         raise AccessError(f"orientation {orientation} is not one of {', '.join(ORIENTATIONS)}")
     lef = Path(lef).resolve()
@@ -249,10 +408,11 @@ def measure(lef, cell, orientation, tracks=TRACKS):
 
     with tempfile.TemporaryDirectory(prefix="kawa_access_") as folder:
         (Path(folder) / "access.tcl").write_text(SCRIPT)
+        (Path(folder) / "access.py").write_text(DRIVER)
         (Path(folder) / "access.v").write_text(netlist(cell, pins))
         environment = dict(os.environ, KAWA_CELL=cell, KAWA_ORIENTATION=orientation, KAWA_CELL_LEF=str(lef),
                            KAWA_LAYERS=ROUTING_LAYERS, **{key: str(path) for key, path in kit.items()})
-        run = subprocess.run([openroad, "-no_init", "-no_splash", "-threads", "1", "-exit", "access.tcl"],
+        run = subprocess.run([openroad, "-python", "-no_init", "-no_splash", "-threads", "1", "-exit", "access.py"],
                              cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                              text=True, errors="replace")
     if run.returncode != 0:
@@ -264,5 +424,5 @@ def measure(lef, cell, orientation, tracks=TRACKS):
 
 
 def short_pins(counts, least=LEAST):
-    """The pins with fewer than least access points, in pin order: [(pin, count)]."""
-    return [(pin, count) for pin, count in counts.items() if count < least]
+    """The pins with fewer than least access places on their own metal, in pin order: [(pin, on_pin)]."""
+    return [(pin, access.on_pin) for pin, access in counts.items() if access.on_pin < least]

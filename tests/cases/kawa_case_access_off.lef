@@ -1,0 +1,53 @@
+# kawa_case_access_on_off with a Metal2 obstruction at the Metal2 spacing (0.21 um) right of a Via1_YY on the track crossing, so a Via1 at the pad's centre comes 10 nm too close and pin A keeps only the one 10 nm off its pad
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO kawa_case_access_off
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.92 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.385 1.535 0.595 1.825 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.335 1.115 1.545 1.405 ;
+        RECT 1.335 1.955 1.545 2.245 ;
+    END
+  END B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.92 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal2 ;
+      RECT 0.79 1.26 0.99 2.1 ;
+  END
+END kawa_case_access_off
+
+END LIBRARY
