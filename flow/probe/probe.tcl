@@ -20,7 +20,23 @@ set drc_report [file join $out_dir probe_drc.rpt]
 file mkdir $out_dir
 file delete -force $drc_report
 
+# Each run places the block at one utilisation, with our cells or with the kit cells in their place.
 set utilisation 64
+if {[info exists ::env(PROBE_UTILISATION)]} {
+  set utilisation $::env(PROBE_UTILISATION)
+}
+if {![string is entier -strict $utilisation] || $utilisation < 10 || $utilisation > 90} {
+  error "PROBE_UTILISATION must be a whole percentage from 10 to 90, not '$utilisation'"
+}
+set cells kawa
+if {[info exists ::env(PROBE_CELLS)]} {
+  set cells $::env(PROBE_CELLS)
+}
+if {$cells ni {kawa kit}} {
+  error "PROBE_CELLS must be kawa or kit, not '$cells'"
+}
+# The placement density keeps the same headroom over the utilisation at every size (0.70 at 64%).
+set density [format %.2f [expr {$utilisation / 100.0 + 0.06}]]
 set route_seed 17
 set route_iterations 64
 set_thread_count 1
@@ -31,7 +47,18 @@ read_lef [file join $platform lef sg13g2_stdcell.lef]
 foreach lef $kawa_lefs {
   read_lef $lef
 }
-read_verilog [file join $here probe.v]
+set netlist [file join $here probe.v]
+if {$cells eq "kit"} {
+  set stream [open $netlist]
+  set text [read $stream]
+  close $stream
+  set netlist [file join $out_dir probe_kit.v]
+  set stream [open $netlist w]
+  puts $stream "// Written by flow/probe/probe.tcl (make probe) from probe.v, with kit cells in place of ours"
+  puts -nonewline $stream [kit_netlist $text]
+  close $stream
+}
+read_verilog $netlist
 link_design kawa_probe
 
 # Floorplan
@@ -80,9 +107,10 @@ add_pdn_connect -grid probe_grid -layers {Metal1 Metal4}
 pdngen
 
 # Placement
-global_placement -skip_io -density 0.70
+set started [clock milliseconds]
+global_placement -skip_io -density $density
 place_pins -hor_layers Metal3 -ver_layers Metal2
-global_placement -density 0.70
+global_placement -density $density
 detailed_placement
 # Every empty site gets a kit filler, because the NWell pieces on either side of a gap are closer
 # than NW.b allows (0.62 um).
@@ -90,12 +118,16 @@ filler_placement {sg13g2_fill_1 sg13g2_fill_2}
 check_placement -verbose
 
 # Routing
+# Vias into Metal1 pins must lie wholly on the pin, as our pins offer two such landings each. Without it the
+# router also takes vias whose Metal1 hangs off a pin, on kit cells and ours alike, and the off-pin check
+# after this run fails on every such via at our pins.
 set_routing_layers -signal Metal2-Metal5
 global_route
 utl::teeStringBegin
-detailed_route -or_seed $route_seed -droute_end_iter $route_iterations -output_drc $drc_report \
-  -verbose 1
+detailed_route -via_in_pin_bottom_layer Metal1 -via_in_pin_top_layer Metal1 -or_seed $route_seed \
+  -droute_end_iter $route_iterations -output_drc $drc_report -verbose 1
 set route_log [utl::teeStringEnd]
+set place_to_route [expr {([clock milliseconds] - $started) / 1000.0}]
 if {![design_is_routed]} {
   error "detailed routing left nets unrouted"
 }
@@ -124,23 +156,29 @@ set core_area [expr {double([$core dx]) * [$core dy]}]
 
 set router_count [detailed_route_num_drvs]
 set report_count [drc_report_count $drc_report]
+set iterations [drt_iteration_violations $route_log]
 
 set summary [json_object [list \
   generated_by [json_string "make probe"] \
-  command [json_string "openroad -exit -no_init flow/probe/probe.tcl"] \
+  command [json_string "openroad -exit -no_init -threads 1 flow/probe/probe.tcl"] \
   design [json_string [$block getName]] \
+  cells [json_string $cells] \
   instances [json_object $instances "  "] \
   instance_count [llength [$block getInsts]] \
   core_area_um2 [format %.3f [expr {$core_area / $microns / $microns}]] \
+  target_utilisation $utilisation \
   utilisation [format %.4f [expr {$cell_area / $core_area}]] \
+  placement_density $density \
   route_seed $route_seed \
   route_iterations $route_iterations \
   drt_violations $router_count \
   drc_report_violations $report_count \
-  wire_length_um [drt_wire_length $route_log]]]
+  drt_iteration_violations [json_array $iterations] \
+  wire_length_um [drt_wire_length $route_log] \
+  place_to_route_s [format %.1f $place_to_route]]]
 set stream [open [file join $out_dir probe.json] w]
 puts $stream $summary
 close $stream
 puts $summary
 
-routing_verdict $router_count $report_count
+routing_verdict $router_count $report_count [lindex $iterations end]
