@@ -39,7 +39,7 @@ def layout(root, name, template, folder=None):
     compact = place.place(subckt, template, values["PLACE_LIMIT"], values.get("GROUPS"))
     placement = place.spread(compact, values["SPARE_SITES"])
     routing = route.route(placement, subckt, template, values["ROUTE_LIMIT"], values["ROUTE_ROUNDS"],
-                          metal2=values.get("METAL2", True))
+                          metal2=values.get("METAL2", True), metal2_tracks=values.get("METAL2_TRACKS"))
     return values, subckt, compact, placement, routing
 
 
@@ -47,7 +47,10 @@ def build(root, name, out, rules, folder=None):
     """Place, route, draw and abstract one cell under out; returns its build report."""
     template = Template(rules)
     values, subckt, compact, placement, routing = layout(root, name, template, folder)
-    vertical, horizontal = route.covered_tracks(routing.shapes, placement.width, rules.nm("Mn_a"), rules.nm("Mn_b"))
+    wire, space = rules.nm("Mn_a"), rules.nm("Mn_b")
+    vertical, horizontal = route.covered_tracks(routing.shapes, placement.width, wire, space)
+    interior = [x for x in vertical if 0 < x < placement.width]
+    ports = [port for port in subckt.ports if port not in ("VDD", "VSS")]
     out = Path(out)
     gds = out / "gds" / f"{name}.gds"
     draw.draw(placement, routing, template, subckt, gds)
@@ -73,6 +76,11 @@ def build(root, name, out, rules, folder=None):
         "routing": routing.counts,
         "metal2_vertical_tracks": vertical,
         "metal2_horizontal_tracks": horizontal,
+        "metal2_interior_tracks": placement.width // SITE_WIDTH - 1,
+        "metal2_interior_tracks_taken": len(interior),
+        "metal2_tracks_allowed": values.get("METAL2_TRACKS"),
+        "metal2_boxed_pins": route.boxed_pins(routing.shapes, ports, placement.width, wire, space),
+        "pin_landings": routing.landings,
     }
     path = out / "report" / f"{name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -28,6 +28,10 @@ def template(rules):
     return Template(rules)
 
 
+# A site more than the placer proves for the small test cells, which need it for two landings on every pin
+SPARE_SITES = 1
+
+
 @pytest.fixture(scope="session")
 def routed(template):
     """Place and route a case from tests/cases once per session: (subckt, placement, routing)."""
@@ -36,7 +40,7 @@ def routed(template):
     def run(name):
         if name not in done:
             subckt = netlist.read(CASES / f"{name}.cdl")
-            placement = place.place(subckt, template, PLACE_LIMIT)
+            placement = place.spread(place.place(subckt, template, PLACE_LIMIT), SPARE_SITES)
             routing = route.route(placement, subckt, template, ROUTE_LIMIT, ROUTE_ROUNDS)
             done[name] = subckt, placement, routing
         return done[name]

@@ -48,11 +48,11 @@ def test_covering_across_bins():
     assert covering([(Box(990, 0, 2100, 100), Item(7))])(Box(2090, 20, 2110, 80)) == []
 
 
-# The joint model on a case that the placer packs tight. The router's own clash and notch tests judge
+# The joint model on a case packed as tight as the pin rule lets it route. The router's own clash and notch tests judge
 # its trees, so a fault of the model in either shows here.
 @pytest.fixture(scope="module")
 def and4(template):
-    values, subckt, _, placement = placed_cell("kawa_case_and4", template, CASES, spare_sites=0)
+    values, subckt, _, placement = placed_cell("kawa_case_and4", template, CASES, spare_sites=1)
     return route.Router(route.Grid(placement, subckt, template), values["ROUTE_LIMIT"], 1)
 
 

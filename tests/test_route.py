@@ -4,7 +4,7 @@ import itertools
 import klayout.db as db
 import pytest
 
-from kawa import draw, route
+from kawa import cell, draw, route
 from kawa.__main__ import cell_names
 from kawa.draw import LAYERS
 from kawa.route import Infeasible, RouteError
@@ -74,24 +74,40 @@ def test_library_metal2_on_tracks(name, library_cell, rules):
         assert vertical or horizontal, box
 
 
-# Every pin point covers a track crossing in a pin row with a Via1 landing; a second point sits at another
-# crossing, and the build report counts the ports that have one.
+# Every port offers the block two Via1 landings at track crossings in pin rows, on two vertical tracks. The
+# via's Metal1 (in one of its two directions) lies wholly on the port's own Metal1, and its Metal2 pad keeps
+# Mn.b from the other nets' Metal2.
 @pytest.mark.parametrize("name", cell_names(ROOT))
-def test_library_pin_points_on_crossings(name, library_cell, rules, template):
+def test_library_pins_offer_two_landings(name, library_cell, rules, template):
     subckt, routing, _, _ = library_cell(name)
-    landing = rules.nm("V1_a") // 2 + rules.nm("V1_c")
-    second = 0
+    cut, cap, side = rules.nm("V1_a"), rules.nm("V1_c1"), rules.nm("V1_c")
+    enclosures = [(cut + 2 * cap, cut + 2 * side), (cut + 2 * side, cut + 2 * cap)]
+    metal2_pad = (max(cut + 2 * rules.nm("Mn_c"), rules.nm("Mn_a")), cut + 2 * rules.nm("Vn_c1"))
     for port in (port for port in subckt.ports if port not in ("VDD", "VSS")):
-        crossings = set()
-        for box in routing.pins[port]:
-            found = [(x, y) for x in range(SITE_WIDTH, routing.width, SITE_WIDTH) for y in template.pin_rows
-                     if box.x0 <= x - landing and x + landing <= box.x1 and box.y0 <= y - landing and y + landing <= box.y1]
-            assert found, (port, box)
-            crossings.update(found)
-        assert len(routing.pins[port]) <= 2
-        assert len(crossings) >= len(routing.pins[port]), port
-        second += len(routing.pins[port]) == 2
-    assert routing.counts["pins"] == second
+        landings = routing.landings[port]
+        assert len({x for x, _ in landings}) >= 2, (port, landings)
+        metal1 = region(*(box for layer, box, net in routing.shapes if layer == "Metal1" and net == port)).merged()
+        others = [box for layer, box, net in routing.shapes if layer == "Metal2" and net != port]
+        for x, y in landings:
+            assert x % SITE_WIDTH == 0 and 0 < x < routing.width and y in template.pin_rows, (port, x, y)
+            assert any((region(Box.around(x, y, *size)) - metal1).is_empty() for size in enclosures), (port, x, y)
+            pad = Box.around(x, y, *metal2_pad)
+            assert all(pad.distance(box) >= rules.nm("Mn_b") for box in others), (port, x, y)
+    assert routing.counts["pins"] == len([port for port in subckt.ports if port not in ("VDD", "VSS")])
+
+
+def region(*boxes):
+    return db.Region([db.Box(box.x0, box.y0, box.x1, box.y1) for box in boxes])
+
+
+# Metal2 takes only the tracks that the cell's source names, all interior ones where it names none
+@pytest.mark.parametrize("name", cell_names(ROOT))
+def test_library_metal2_on_named_tracks(name, library_cell, rules):
+    routing = library_cell(name)[1]
+    interior = range(1, routing.width // SITE_WIDTH)
+    allowed = cell.source(ROOT, name).get("METAL2_TRACKS") or interior
+    vertical, _ = route.covered_tracks(routing.shapes, routing.width, rules.nm("Mn_a"), rules.nm("Mn_b"))
+    assert vertical and {x // SITE_WIDTH for x in vertical} <= set(allowed)
 
 
 # The reported Metal2 length against the drawn Metal2: every merged piece is a wire as wide as Mn.a,
@@ -287,3 +303,157 @@ def test_parted_fingers_keep_their_contacts(template):
         seen.add(together)
     assert seen == {True, False}
     assert len(grid.gate_groups) == len({joined.get(column, column) for column in columns.values()})
+
+
+# named Metal2 tracks on a small cell: Metal2 only there, and along a row only between neighbours
+@pytest.mark.parametrize("tracks", [[1, 2], [1, 3], [3]])
+def test_grid_metal2_on_named_tracks(routed, template, tracks):
+    subckt, placement, _ = routed("nand2")
+    grid = route.Grid(placement, subckt, template, metal2_tracks=tracks)
+    allowed = {SITE_WIDTH * number for number in tracks}
+    metal2 = [resource for resource in grid.resources if resource.kind in ("m2node", "m2edge", "via")]
+    assert metal2
+    for resource in metal2:
+        xs = {x for layer, x, _ in resource.nodes if layer == "Metal2"}
+        assert xs <= allowed, resource
+        if resource.kind == "m2edge" and len(xs) == 2:
+            assert max(xs) - min(xs) == SITE_WIDTH, resource
+
+
+def test_grid_metal2_track_past_the_cell_fails(routed, template):
+    subckt, placement, _ = routed("nand2")
+    with pytest.raises(IndexError):
+        route.Grid(placement, subckt, template, metal2_tracks=[placement.width // SITE_WIDTH])
+
+
+# pin points: two terminals for each port, and a Metal2 keepout over each landing
+def test_pin_terminals(routed, template, rules):
+    subckt, placement, _ = routed("inv")
+    grid = route.Grid(placement, subckt, template)
+    labels = [label for label, _ in grid.terminals["A"] if label.startswith("pin")]
+    assert labels == ["pin A", "pin A second"]
+    first, second = (options for label, options in grid.terminals["A"] if label.startswith("pin"))
+    assert not set(first) & set(second)
+    assert {grid.pin_crossing[index] for index in first} <= {grid.pin_crossing[index] for index in second}
+    for index in first + second:
+        (layer, keep), = grid.resources[index].keepout
+        assert layer == "Metal2" and (keep.x0 + keep.x1) // 2 == grid.pin_crossing[index][0]
+
+
+def keepout_pair(space, gap):
+    """A pin point whose landing keeps out Metal2, and a Metal2 node gap nm from the landing."""
+    landing = Box(1000, 1000, 1200, 1290)
+    pin = route.Resource(0, "pin", (("Metal1", 900, 1145),), (("Metal1", Box(900, 1040, 1245, 1250)),), 0,
+                         frozenset({"A"}), (("Metal2", landing),))
+    node = route.Resource(1, "m2node", (("Metal2", 1440, 1680),), (("Metal2", Box(1200 + gap, 1000, 1400 + gap, 1200)),),
+                          0, frozenset({"A", "B"}))
+    return pin, node
+
+
+@pytest.mark.parametrize("gap, close", [(210, False), (205, True), (0, True)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_keepout_conflicts(rules, gap, close, reverse):
+    space = rules.nm("Mn_b")
+    assert space == 210
+    pin, node = keepout_pair(space, gap)
+    resources = [pin, node][::-1] if reverse else [pin, node]
+    grid = type("Grid", (), {"resources": [pin, node], "space": {"Metal2": space}})()
+    conflicts = route.Conflicts.__new__(route.Conflicts)
+    conflicts.grid = grid
+    conflicts.between = collections.defaultdict(set)
+    by_layer = {"Metal2": sorted(((box, resource) for resource in resources for layer, box in resource.shapes
+                                  if layer == "Metal2"), key=lambda item: item[0].x0)}
+    conflicts.keep_out(by_layer)
+    assert (1 in conflicts.between[0]) == close
+    assert (0 in conflicts.between[1]) == close
+
+
+# A port's second pin point never sits on the first one's track
+def test_open_options_leave_the_taken_track(routed, template):
+    subckt, placement, _ = routed("inv")
+    router = route.Router(route.Grid(placement, subckt, template), ROUTE_LIMIT, ROUTE_ROUNDS)
+    grid, model = router.grid, router.models["A"]
+    first, second = (options for label, options in grid.terminals["A"] if label.startswith("pin"))
+    taken = first[0]
+    tree = {taken, grid.node_index[grid.resources[taken].nodes[0]]}
+    x = grid.pin_crossing[taken][0]
+    left = model.open_options(tree, second)
+    assert left and all(grid.pin_crossing[index][0] != x for index in left)
+    assert set(second) - set(left) == {index for index in second if grid.pin_crossing[index][0] == x}
+    # the group that holds the tree's own point keeps it
+    assert taken in model.open_options(tree, first)
+
+
+def test_joint_pins_on_two_tracks(routed, template):
+    subckt, placement, _ = routed("inv")
+    router = route.Router(route.Grid(placement, subckt, template), ROUTE_LIMIT, 1)
+    trees, _ = route.JointModel(router, router.nets, {}).solve(ROUTE_LIMIT, 1)
+    grid = router.grid
+    for port in grid.ports:
+        xs = [grid.pin_crossing[index][0] for index in trees[port] if index in grid.pin_crossing]
+        assert len(xs) == 2 and len(set(xs)) == 2, (port, xs)
+
+
+# The router's own guard on the finished routing
+def landing_router(routed, template):
+    subckt, placement, routing = routed("inv")
+    return route.Router(route.Grid(placement, subckt, template), ROUTE_LIMIT, ROUTE_ROUNDS), routing
+
+
+def test_landings_pass(routed, template):
+    router, routing = landing_router(routed, template)
+    router.check_landings(routing.shapes, routing.landings)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda points: points[:1], "not two on two tracks"),
+    (lambda points: [points[0], (points[0][0], points[0][1] + 420)], "not two on two tracks"),
+])
+def test_landings_short_fail(routed, template, change, message):
+    router, routing = landing_router(routed, template)
+    landings = dict(routing.landings, A=change(routing.landings["A"]))
+    with pytest.raises(RouteError, match=message):
+        router.check_landings(routing.shapes, landings)
+
+
+@pytest.mark.parametrize("gap, fails", [(210, False), (205, True)])
+def test_landing_near_other_metal2(routed, template, gap, fails):
+    router, routing = landing_router(routed, template)
+    x, y = routing.landings["A"][0]
+    top = y + 145
+    shapes = routing.shapes + [("Metal2", Box(x - 100, top + gap, x + 100, top + gap + 400), "Y")]
+    if fails:
+        with pytest.raises(RouteError, match="within Mn.b"):
+            router.check_landings(shapes, routing.landings)
+    else:
+        router.check_landings(shapes, routing.landings)
+
+
+# pins whose Metal2 the block can't reach along a track
+def pin_metal2(*boxes, net="P"):
+    return [("Metal2", Box(*box), net) for box in boxes]
+
+
+def test_boxed_pin_found():
+    shapes = pin_metal2((860, 1500, 1060, 2000)) + pin_metal2((860, 500, 1060, 1200), (860, 2300, 1060, 3000), net="Q")
+    assert route.boxed_pins(shapes, ["P"], 1920, 200, 210) == {"P": [(860, 1500, 1060, 2000)]}
+    assert route.boxed_pins(shapes[::-1], ["P"], 1920, 200, 210) == {"P": [(860, 1500, 1060, 2000)]}
+
+
+@pytest.mark.parametrize("left, boxed", [(1270, False), (1265, True)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_boxed_pin_space_edge(left, boxed, reverse):
+    # The track below is taken; above, a wire beside the track keeps the space or comes 5 nm closer.
+    shapes = pin_metal2((860, 1500, 1060, 2000))
+    shapes += pin_metal2((860, 300, 1060, 1200), (left, 2300, left + 200, 3000), net="Q")
+    shapes = shapes[::-1] if reverse else shapes
+    assert bool(route.boxed_pins(shapes, ["P"], 1920, 200, 210)) == boxed
+
+
+def test_pin_on_two_tracks_needs_one_free():
+    # a strap across tracks 480 and 960, blocked above and below on 480 only
+    strap = pin_metal2((380, 1580, 1060, 1780))
+    blocked = pin_metal2((380, 2000, 580, 2600), (380, 800, 580, 1300), net="Q")
+    assert route.boxed_pins(strap + blocked, ["P"], 1920, 200, 210) == {}
+    both = blocked + pin_metal2((860, 2000, 1060, 2600), (860, 800, 1060, 1300), net="Q")
+    assert route.boxed_pins(strap + both, ["P"], 1920, 200, 210) == {"P": [(380, 1580, 1060, 1780)]}

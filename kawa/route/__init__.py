@@ -10,8 +10,8 @@ The modules, in the order that they build on each other:
 - net: NetModel, one net's tree, quick for the negotiation and exact in CP-SAT for the result.
 - joint: JointModel, the nets that still clash solved together in one CP-SAT model, around the others.
 - negotiation: Router, which negotiates room between the nets, solves each exactly, repairs clashes,
-  fills in contacts and second pin points and returns the Routing.
-- result: Routing, and the block tracks that a cell's Metal2 takes.
+  fills in contacts and returns the Routing.
+- result: Routing, the block tracks that a cell's Metal2 takes and the pins whose Metal2 it boxes in.
 """
 
 from .conflicts import Conflicts, gap_box, notch, related, unbridged
@@ -21,16 +21,16 @@ from .grid import Grid, Resource, cluster, small_pieces
 from .joint import JointModel
 from .negotiation import Router
 from .net import NetModel
-from .result import Routing, covered_tracks
+from .result import Routing, boxed_pins, covered_tracks
 
 __all__ = [
-    "route", "Routing", "covered_tracks", "RouteError", "Infeasible", "Grid", "Resource", "cluster", "small_pieces",
+    "route", "Routing", "covered_tracks", "boxed_pins", "RouteError", "Infeasible", "Grid", "Resource", "cluster", "small_pieces",
     "Conflicts", "notch", "unbridged", "gap_box", "related", "NetModel", "JointModel", "Router",
     "METAL2_EXTRA", "METAL2_ACROSS", "VIA_COST", "CLASH_COST", "PRESSURE_CAP", "HISTORY_WEIGHTS", "NOTCH_COST",
 ]
 
 
-def route(placement, subckt, template, limit, rounds, seed=1, metal2=True):
+def route(placement, subckt, template, limit, rounds, seed=1, metal2=True, metal2_tracks=None):
     """Route a placed cell: the grid of its resources, then the negotiation between its nets."""
-    grid = Grid(placement, subckt, template, metal2)
+    grid = Grid(placement, subckt, template, metal2, metal2_tracks)
     return Router(grid, limit, rounds, seed).run()

@@ -1,6 +1,7 @@
 """Spacing between resources: which ones no two nets may draw together, and which ones make a notch
 when one net draws both."""
 
+import bisect
 import collections
 
 from ..geometry import Box, clash
@@ -51,6 +52,29 @@ class Conflicts:
                         choices = [frozenset(wires)] if (wires := grid.bridges(layer, gap)) else []
                         choices += [frozenset([index]) for index in cover[layer](gap) if index not in (resource.index, other.index)]
                         self.same_net.append((resource.index, other.index, tuple(choices) or None))
+
+        self.keep_out(by_layer)
+
+    def keep_out(self, by_layer):
+        """Resources whose keepout another net's metal comes within the layer's space of."""
+        grid = self.grid
+        for layer in {layer for resource in grid.resources for layer, _ in resource.keepout}:
+            items = by_layer.get(layer, [])
+            starts = [box.x0 for box, _ in items]
+            space = grid.space[layer]
+            reach = max((box.width for box, _ in items), default=0) + space
+            for resource in grid.resources:
+                for keep_layer, keep in resource.keepout:
+                    if keep_layer != layer:
+                        continue
+                    low = bisect.bisect_left(starts, keep.x0 - reach)
+                    high = bisect.bisect_right(starts, keep.x1 + space)
+                    for box, other in items[low:high]:
+                        if other.index == resource.index or related(resource, other):
+                            continue
+                        if clash(keep, box, space) != "apart":
+                            self.between[resource.index].add(other.index)
+                            self.between[other.index].add(resource.index)
 
     def allowed(self, resource, net):
         banned = self.banned.get(resource.index, ())

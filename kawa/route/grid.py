@@ -21,12 +21,13 @@ class Resource:
     shapes: tuple  # (layer, Box)
     cost: int  # length in nm for wires
     nets: frozenset  # nets allowed to use it
+    keepout: tuple = ()  # (layer, Box) that other nets' metal on that layer keeps its space from, undrawn
 
 
 class Grid:
     """Columns from the placed devices and the pin tracks, rows from the template."""
 
-    def __init__(self, placement, subckt, template, metal2=True):
+    def __init__(self, placement, subckt, template, metal2=True, metal2_tracks=None):
         self.metal2 = metal2
         self.placement = placement
         self.subckt = subckt
@@ -86,7 +87,24 @@ class Grid:
             point = min(range(SITE_WIDTH, width, SITE_WIDTH), key=lambda x: (abs(x - column), x))
             if abs(point - column) <= SITE_WIDTH // 2:
                 self.pin_points[column] = point
-        self.layer_columns = {"Metal1": self.columns, "Metal2": sorted(set(self.pin_points.values()))}
+        # Metal2 runs on the interior vertical tracks next to the device columns, and a via's Metal1 pad reaches
+        # over to the nearest from its column. A cell may name the tracks instead, and then its Metal2 runs
+        # along a track row only between two neighbouring ones, so that it takes no other track from the block.
+        interior = list(range(SITE_WIDTH, width, SITE_WIDTH))
+        self.named_tracks = metal2_tracks is not None
+        if self.named_tracks:
+            self.metal2_tracks = [interior[number - 1] for number in metal2_tracks]
+            self.via_tracks = {}
+            for column in self.columns if self.metal2_tracks else []:
+                track = min(self.metal2_tracks, key=lambda x: (abs(x - column), x))
+                if abs(track - column) <= SITE_WIDTH:
+                    self.via_tracks[column] = track
+            metal2_columns = self.metal2_tracks if self.via_tracks else []
+        else:
+            self.via_tracks = dict(self.pin_points)
+            metal2_columns = sorted(set(self.via_tracks.values()))
+            self.metal2_tracks = metal2_columns
+        self.layer_columns = {"Metal1": self.columns, "Metal2": metal2_columns}
         self.resources = []
         self.fixed = []  # (layer, Box, net)
         self.terminals = collections.defaultdict(list)  # net: [(label, [resource index])]
@@ -94,8 +112,8 @@ class Grid:
         self.build()
 
     # resources
-    def add(self, kind, nodes, shapes, cost, nets):
-        resource = Resource(len(self.resources), kind, tuple(nodes), tuple(shapes), cost, frozenset(nets))
+    def add(self, kind, nodes, shapes, cost, nets, keepout=()):
+        resource = Resource(len(self.resources), kind, tuple(nodes), tuple(shapes), cost, frozenset(nets), tuple(keepout))
         self.resources.append(resource)
         return resource.index
 
@@ -138,6 +156,8 @@ class Grid:
             columns = self.layer_columns[layer]
             for y in rows if layer == "Metal1" else self.track_rows:
                 for a, b in zip(columns, columns[1:]):
+                    if layer == "Metal2" and self.named_tracks and b - a != SITE_WIDTH:
+                        continue
                     self.edge_index[layer, (a, y), (b, y)] = self.add(
                         kind, [(layer, a, y), (layer, b, y)], [(layer, self.wire_box(layer, (a, y), (b, y)))], b - a, nets)
             for x in columns:
@@ -182,7 +202,7 @@ class Grid:
                 self.column_wires[layer, a[0]].append((a[1], b[1], index))
 
         # A via sits on a track crossing, and its Metal1 pad reaches over to the column that it serves.
-        for column, x in sorted(self.pin_points.items()) if self.metal2 else []:
+        for column, x in sorted(self.via_tracks.items()) if self.metal2 else []:
             for y in (row for row in self.rows if row in self.layer_rows["Metal2"]):
                 for direction, (m1_pad, m2_pad) in self.via_pads.items():
                     if direction == "horizontal" and y not in self.track_rows:
@@ -296,29 +316,32 @@ class Grid:
             self.gate_groups.append(indices)
 
     def pins(self):
-        """Pin points: a Metal1 pad over a track crossing in a pin row, reaching over from a column, so that
-        the block's router lands a via inside the pin. The router joins each port at the crossing nearest a
-        column; a second point may sit at any crossing less than a site from a column that the net reaches."""
+        """Two pin points for each port, each a Metal1 pad over a track crossing in a pin row that reaches over
+        from a column, so that the block's router lands a via wholly on the pin. The first sits at the crossing
+        nearest a column, the second at any crossing less than a site from one, and the two on different
+        vertical tracks (NetModel and JointModel keep that). The block's via needs its Metal2 clear too, so
+        every pin point keeps other nets' Metal2 a space away from the via's Metal2 pad."""
         crossings = range(SITE_WIDTH, self.width, SITE_WIDTH)
         self.pin_crossing = {}
-        self.second_pins = {}
         for net in self.ports:
-            options, seconds = [], []
-            for near in (True, False):
-                for column in self.columns:
-                    for x in crossings:
-                        if (x != self.pin_points.get(column)) == near or abs(x - column) >= SITE_WIDTH:
-                            continue
-                        for y in self.template.pin_rows:
-                            for pad in (self.via_m1_pad, self.via_m1_pad[::-1]):
-                                box = Box.around(x, y, *pad)
-                                box = Box(min(box.x0, column - self.m1_width // 2), box.y0,
-                                          max(box.x1, column + self.m1_width // 2), box.y1)
-                                index = self.add("pin", [("Metal1", column, y)], [("Metal1", box)], 0, {net})
-                                (options if near else seconds).append(index)
+            first, second = [], []
+            for column in self.columns:
+                for x in crossings:
+                    if abs(x - column) >= SITE_WIDTH:
+                        continue
+                    groups = [first, second] if x == self.pin_points.get(column) else [second]
+                    for y in self.template.pin_rows:
+                        landing = ("Metal2", Box.around(x, y, *self.via_pads["vertical"][1]))
+                        for pad in (self.via_m1_pad, self.via_m1_pad[::-1]):
+                            box = Box.around(x, y, *pad)
+                            box = Box(min(box.x0, column - self.m1_width // 2), box.y0,
+                                      max(box.x1, column + self.m1_width // 2), box.y1)
+                            for group in groups:
+                                index = self.add("pin", [("Metal1", column, y)], [("Metal1", box)], 0, {net}, [landing])
+                                group.append(index)
                                 self.pin_crossing[index] = (x, y)
-            self.terminals[net].append((f"pin {net}", options))
-            self.second_pins[net] = options + seconds
+            self.terminals[net].append((f"pin {net}", first))
+            self.terminals[net].append((f"pin {net} second", second))
 
 
 def small_pieces(grid, indices, layer, least):

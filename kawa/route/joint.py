@@ -106,7 +106,7 @@ class JointModel:
 
         # exactly one option of each terminal, the first one the root of a signal net
         supply = net_model.start is not None
-        sources, sinks, options_at = collections.defaultdict(list), collections.defaultdict(list), collections.defaultdict(list)
+        sources, options_at = collections.defaultdict(list), collections.defaultdict(list)
         for number, (label, options) in enumerate(net_model.groups):
             drawn = [index for index in options if index in own]
             if not drawn:
@@ -115,34 +115,61 @@ class JointModel:
             for index in drawn:
                 node = grid.node_index[grid.resources[index].nodes[0]]
                 options_at[node].append(own[index])
-                (sources if number == 0 and not supply else sinks)[node].append(own[index])
-        demand = len(net_model.groups) - (0 if supply else 1)
+                if number == 0 and not supply:
+                    sources[node].append(own[index])
 
-        # flow from the root, or from the rails of a supply, to every other terminal
-        inflow, outflow, incident = (collections.defaultdict(list) for _ in range(3))
+        # a port's pin points on different vertical tracks
+        tracks = collections.defaultdict(list)
+        for label, options in net_model.groups:
+            for index in options:
+                if index in own and index in grid.pin_crossing:
+                    tracks[grid.pin_crossing[index][0]].append(own[index])
+        for variables in tracks.values():
+            if len(variables) > 1:
+                model.AddAtMostOne(variables)
+
+        # A flow of its own for each terminal, from the root or from the rails of a supply. One Boolean per
+        # wire and direction for each terminal searches several times faster than one integer flow of all
+        # the terminals together, which left kawa_xor2tg_1 undecided at seven sites.
+        arcs, incident = [], collections.defaultdict(list)
         for index in net_model.wires:
             if index not in own:
                 continue
             a, b = (grid.node_index[node] for node in grid.resources[index].nodes)
-            forward, backward = model.NewIntVar(0, demand, ""), model.NewIntVar(0, demand, "")
-            model.Add(forward + backward <= demand * own[index])
-            model.Add(forward + backward >= own[index])
-            outflow[a].append(forward)
-            inflow[b].append(forward)
-            outflow[b].append(backward)
-            inflow[a].append(backward)
+            arcs.append((index, a, b))
             incident[a].append(own[index])
             incident[b].append(own[index])
-        injection = {}
-        if supply:
-            for node in sorted(index for index in net_model.start if index in own):
-                injection[node] = model.NewIntVar(0, demand, "")
-                model.Add(injection[node] <= demand * own[node])
-            model.Add(sum(injection.values()) == demand)
-        else:
-            injection = {node: demand * sum(variables) for node, variables in sources.items()}
-        for node in sorted(set(inflow) | set(outflow) | set(injection) | set(sinks)):
-            model.Add(sum(inflow[node]) + injection.get(node, 0) == sum(outflow[node]) + sum(sinks[node]))
+        rails = sorted(index for index in net_model.start if index in own) if supply else []
+        carried = collections.defaultdict(list)
+        for number, (label, options) in enumerate(net_model.groups):
+            if number == 0 and not supply:
+                continue
+            inflow, outflow = collections.defaultdict(list), collections.defaultdict(list)
+            for index, a, b in arcs:
+                forward, backward = model.NewBoolVar(""), model.NewBoolVar("")
+                model.Add(forward + backward <= own[index])
+                carried[index] += [forward, backward]
+                outflow[a].append(forward)
+                inflow[b].append(forward)
+                outflow[b].append(backward)
+                inflow[a].append(backward)
+            arrive = collections.defaultdict(list)
+            for index in options:
+                if index in own:
+                    arrive[grid.node_index[grid.resources[index].nodes[0]]].append(own[index])
+            if supply:
+                injection = {node: model.NewBoolVar("") for node in rails}
+                for node, variable in injection.items():
+                    model.AddImplication(variable, own[node])
+                model.AddExactlyOne(injection.values())
+            else:
+                injection = {node: sum(variables) for node, variables in sources.items()}
+            for node in sorted(set(inflow) | set(outflow) | set(injection) | set(arrive)):
+                model.Add(sum(inflow[node]) + injection.get(node, 0) == sum(outflow[node]) + sum(arrive[node]))
+
+        # every drawn wire carries some terminal's flow
+        for index, _, _ in arcs:
+            model.Add(sum(carried[index]) >= own[index])
 
         # a node is drawn only where a wire or a terminal needs it
         for index, variable in own.items():

@@ -92,7 +92,6 @@ class Router:
         if clashes:
             raise RouteError(f"{self.grid.subckt.name}: the exact trees clash at {len(clashes)} places")
         self.fill_contacts(chosen)
-        self.fill_pins(chosen)
         self.check_area(chosen)
         return self.result(chosen, self.rounds_used, spent)
 
@@ -253,43 +252,6 @@ class Router:
                         drawn.update((item, net) for item in extra)
                         anchors.append((layer, x, y))
 
-    def fill_pins(self, chosen):
-        """A second pin point on each port wherever one fits beside the finished routing: a pad on a node
-        that the net already draws, at another track crossing, as far from the first as the net reaches."""
-        grid = self.grid
-        drawn = {index: net for net, indices in chosen.items() for index in indices}
-        fits = self.fitter(chosen, drawn)
-        for net in self.nets:
-            if net not in grid.ports:
-                continue
-            options = grid.second_pins[net]
-            first = [index for index in options if index in chosen[net]]
-            if len(first) != 1:
-                continue
-            crossing = self.crossing(first[0])
-            candidates = [index for index in options if index not in chosen[net]
-                          and grid.node_index[grid.resources[index].nodes[0]] in chosen[net]
-                          and self.crossing(index) != crossing]
-            distance = {index: abs(self.crossing(index)[0] - crossing[0]) + abs(self.crossing(index)[1] - crossing[1])
-                        for index in candidates}
-            for index in sorted(candidates, key=lambda index: (-distance[index], index)):
-                if fits(net, [index]) and self.landing_clear(net, index, drawn):
-                    chosen[net].add(index)
-                    drawn[index] = net
-                    break
-
-    def landing_clear(self, net, pin, drawn):
-        """Whether the block's via can land on a pin point: no other net's Metal2 comes within Mn.b of the
-        Metal2 pad that the via would draw at the point's track crossing."""
-        grid = self.grid
-        landing = Box.around(*self.crossing(pin), *grid.via_pads["vertical"][1])
-        return not any(layer == "Metal2" and clash(landing, box, grid.space["Metal2"]) != "apart"
-                       for index, owner in drawn.items() if owner != net
-                       for layer, box in grid.resources[index].shapes)
-
-    def crossing(self, pin):
-        return self.grid.pin_crossing[pin]
-
     def fitter(self, chosen, drawn):
         """A test that resources can join a net's finished routing without a clash or a notch."""
         grid, conflicts = self.grid, self.conflicts
@@ -331,7 +293,7 @@ class Router:
 
     def result(self, chosen, rounds, spent):
         grid = self.grid
-        shapes, pins, pads = [], {}, 0
+        shapes, pins, landings, pads = [], {}, {}, 0
         totals = {"metal2": 0, "vias": 0, "pins": 0, "contacts": 0, "length": 0}
         for net, indices in chosen.items():
             for index in sorted(indices):
@@ -340,6 +302,7 @@ class Router:
                     shapes.append((layer, box, net))
                 if resource.kind == "pin":
                     pins.setdefault(net, []).extend(box for _, box in resource.shapes)
+                    landings.setdefault(net, []).append(grid.pin_crossing[index])
                 pads += resource.kind == "gate"
             for name, value in self.models[net].terms(indices).items():
                 totals[name] += value
@@ -348,6 +311,23 @@ class Router:
             shapes.append((layer, box, net))
         if pads != len(grid.gate_groups):
             raise RouteError(f"{grid.subckt.name}: {pads} poly contacts for {len(grid.gate_groups)} poly columns")
+        self.check_landings(shapes, landings)
         trees = {net: sorted(indices) for net, indices in chosen.items()}
         return Routing(grid.subckt.name, grid.width, shapes, pins, totals, spent, self.limit, rounds, self.most, trees,
-                       self.joint_time)
+                       self.joint_time, {net: sorted(points) for net, points in landings.items()})
+
+    def check_landings(self, shapes, landings):
+        """Every port offers the block two via landings on two vertical tracks, each clear of the other nets'
+        Metal2. The models keep this, so a miss here is a fault of the router itself."""
+        grid = self.grid
+        for port in grid.ports:
+            points = landings.get(port, [])
+            if len({x for x, _ in points}) < 2:
+                raise RouteError(f"{grid.subckt.name}: pin {port} has landings {points}, not two on two tracks")
+            for x, y in points:
+                landing = Box.around(x, y, *grid.via_pads["vertical"][1])
+                near = [box for layer, box, net in shapes if layer == "Metal2" and net != port
+                        and clash(landing, box, grid.space["Metal2"]) != "apart"]
+                if near:
+                    raise RouteError(f"{grid.subckt.name}: the landing of pin {port} at ({x}, {y}) is within Mn.b of "
+                                     f"other nets' Metal2 at {near[0]}")

@@ -116,7 +116,7 @@ class NetModel:
         for label, options in groups:
             if any(index in tree for index in options):
                 continue
-            tree |= self.cheapest(tree, options, self.notch_penalty(tree, penalty), weights, label)
+            tree |= self.cheapest(tree, self.open_options(tree, options), self.notch_penalty(tree, penalty), weights, label)
         return self.trim(tree)
 
     def notch_penalty(self, tree, penalty):
@@ -172,6 +172,14 @@ class NetModel:
                     heapq.heappush(heap, (distance + step, other, -1))
         raise Infeasible(f"{grid.subckt.name}: net {self.net}, {label}: no path")
 
+    def open_options(self, tree, options):
+        """A terminal's options, less the pin points on a vertical track where the tree has a pin point of
+        another terminal already: a port's two points sit on two tracks."""
+        crossing = self.grid.pin_crossing
+        taken = {crossing[index][0] for index in tree if index in crossing} - {crossing[index][0] for index in options
+                                                                             if index in tree and index in crossing}
+        return [index for index in options if index not in crossing or crossing[index][0] not in taken]
+
     def path_nodes(self, path):
         return {self.grid.node_index[node] for index in path for node in self.grid.resources[index].nodes}
 
@@ -187,7 +195,8 @@ class NetModel:
             self.last = number == len(groups) - 1
             if any(index in tree for index in options) and not self.last:
                 continue
-            path, time = self.connect(tree, options, penalty, weights, max(limit - spent, 0.0), seed, label)
+            path, time = self.connect(tree, self.open_options(tree, options), penalty, weights, max(limit - spent, 0.0),
+                                      seed, label)
             spent += time
             tree |= path
         return self.trim(tree), spent
