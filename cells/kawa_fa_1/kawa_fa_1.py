@@ -17,11 +17,13 @@ GROUPS = {
     "outputs": ["MN12", "MP12", "MN13", "MP13"],
 }
 
-# Five spare sites make 23. With the equal widths before the carry gate was sized, 22 routed but a Metal2
-# strap of A across 4.8 um left the probe block's router shorting A to the carry chain, 21 was UNKNOWN at
-# ROUTE_LIMIT, and at 18 and 19 the output inverter's input contact had no way in between VSS and S.
-# The sized cell has been built at 23 only.
-SPARE_SITES = 5
+# Six spare sites make 24. At 23 the joint model of eleven nets is UNKNOWN at ROUTE_LIMIT once every
+# pin must offer two landings on two tracks.
+SPARE_SITES = 6
+
+# In-cell Metal2 on interior tracks 3 to 21 of 23 only. With any half of them the joint model proves
+# that the cell does not route at 23 or 25 sites, so it misses the half that the block should keep.
+METAL2_TRACKS = list(range(3, 22))
 
 PLACE_LIMIT = 1_000_000_000
 ROUTE_LIMIT = 60.0

@@ -22,8 +22,13 @@ MAX_CAPACITANCE = {"Y": round(FANOUT * kit.pin_capacitance("sg13g2_inv_1", "A") 
 # Characterisation budget: transients at each corner, widened windows included
 TRANSIENT_LIMIT = 500
 
-# No spare sites: the router closes the cell at the width that the placer proves.
-SPARE_SITES = 0
+# One spare site. At the placed six sites the joint model proves that no routing gives every pin two
+# landings on two tracks.
+SPARE_SITES = 1
+
+# In-cell Metal2 on interior tracks 4 to 6 only (x = 1.92 to 2.88 um), so that the block keeps the
+# other three. With tracks 1 to 3 the joint model proves that the cell does not route.
+METAL2_TRACKS = [4, 5, 6]
 
 # Solver limits: Z3 rlimit count, CP-SAT deterministic seconds per net, rounds of each negotiation.
 # At 60 and 120 rounds B, AN and Y still clash after both negotiations and the exact repair; at 200

@@ -9,12 +9,12 @@ module kawa_xor2tg_1 (Y, A, B);
 
   // typ_1p20V_25C at an input transition of 0.0966 ns and a load of 0.0234 pF
   specify
-    if (!B) (A +=> Y) = (0.1267, 0.0863);
-    if (B) (A -=> Y) = (0.0998, 0.1695);
-    ifnone (A => Y) = (0.1267, 0.1695);
-    if (!A) (B +=> Y) = (0.0724, 0.0745);
-    if (A) (B -=> Y) = (0.1219, 0.1546);
-    ifnone (B => Y) = (0.1219, 0.1546);
+    if (!B) (A +=> Y) = (0.1279, 0.0873);
+    if (B) (A -=> Y) = (0.1015, 0.1751);
+    ifnone (A => Y) = (0.1279, 0.1751);
+    if (!A) (B +=> Y) = (0.0729, 0.0753);
+    if (A) (B -=> Y) = (0.1235, 0.1574);
+    ifnone (B => Y) = (0.1235, 0.1574);
   endspecify
 endmodule
 `endcelldefine
