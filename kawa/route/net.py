@@ -114,9 +114,10 @@ class NetModel:
         """A quick tree of cheapest paths for the negotiation; the exact models come after it."""
         tree, groups = self.begin(penalty, weights, frozenset())
         for label, options in groups:
+            options = self.open_options(tree, options)
             if any(index in tree for index in options):
                 continue
-            tree |= self.cheapest(tree, self.open_options(tree, options), self.notch_penalty(tree, penalty), weights, label)
+            tree |= self.cheapest(tree, options, self.notch_penalty(tree, penalty), weights, label)
         return self.trim(tree)
 
     def notch_penalty(self, tree, penalty):
@@ -173,11 +174,11 @@ class NetModel:
         raise Infeasible(f"{grid.subckt.name}: net {self.net}, {label}: no path")
 
     def open_options(self, tree, options):
-        """A terminal's options, less the pin points on a vertical track where the tree has a pin point of
-        another terminal already: a port's two points sit on two tracks."""
-        crossing = self.grid.pin_crossing
-        taken = {crossing[index][0] for index in tree if index in crossing} - {crossing[index][0] for index in options
-                                                                             if index in tree and index in crossing}
+        """A terminal's options, less the pin points on a vertical track where the tree has a pin point that
+        is not one of them: a port's two points sit on two tracks. A pad drawn to fill a notch counts too,
+        because its landing is as good as a terminal's."""
+        crossing, own = self.grid.pin_crossing, set(options)
+        taken = {crossing[index][0] for index in tree if index in crossing and index not in own}
         return [index for index in options if index not in crossing or crossing[index][0] not in taken]
 
     def path_nodes(self, path):
@@ -193,10 +194,10 @@ class NetModel:
             # The last terminal is joined even when the tree already reaches it, because its model is the one
             # that grows small pieces of metal to their least area.
             self.last = number == len(groups) - 1
+            options = self.open_options(tree, options)
             if any(index in tree for index in options) and not self.last:
                 continue
-            path, time = self.connect(tree, self.open_options(tree, options), penalty, weights, max(limit - spent, 0.0),
-                                      seed, label)
+            path, time = self.connect(tree, options, penalty, weights, max(limit - spent, 0.0), seed, label)
             spent += time
             tree |= path
         return self.trim(tree), spent
