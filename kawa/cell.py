@@ -31,13 +31,14 @@ def schematic(root, name, folder=None):
     return netlist.read(Path(folder or Path(root) / "cells" / name) / f"{name}.cdl", name)
 
 
-def layout(root, name, template, folder=None):
+def layout(root, name, template, folder=None, spare_sites=None):
     """Place and route one cell: (source values, subckt, compact placement, spread placement, routing).
-    Cells come from cells/CELL/, and a folder such as tests/cases may be named instead."""
+    Cells come from cells/CELL/, and a folder such as tests/cases may be named instead. The source's spare
+    sites are used unless others are given."""
     values = source(root, name, folder)
     subckt = schematic(root, name, folder)
     compact = place.place(subckt, template, values["PLACE_LIMIT"], values.get("GROUPS"))
-    placement = place.spread(compact, values["SPARE_SITES"])
+    placement = place.spread(compact, values["SPARE_SITES"] if spare_sites is None else spare_sites)
     routing = route.route(placement, subckt, template, values["ROUTE_LIMIT"], values["ROUTE_ROUNDS"],
                           metal2=values.get("METAL2", True), metal2_tracks=values.get("METAL2_TRACKS"))
     return values, subckt, compact, placement, routing

@@ -13,17 +13,9 @@ WORKERS = 2
 
 # Case pins below access.LEAST, listed in signoff/pending as generator:case_pin_access
 CASE_MISSES = {
-    ("kawa_case_and2_step", "R0", "B"), ("kawa_case_and2_step", "MX", "B"),
-    ("kawa_case_stack_taper", "R0", "A"), ("kawa_case_stack_taper", "MX", "A"),
-    ("kawa_case_oai21", "R0", "A2"), ("kawa_case_oai21", "MX", "A2"),
-    ("kawa_case_oai21", "R0", "B1"), ("kawa_case_oai21", "MX", "B1"),
-    ("kawa_case_mux_select", "R0", "A1"), ("kawa_case_mux_select", "MX", "A1"),
-    ("kawa_case_mux_select", "R0", "A0"), ("kawa_case_mux_select", "MX", "A0"),
-    ("kawa_case_and4", "R0", "C"), ("kawa_case_and4", "MX", "C"),
-    ("kawa_case_or4_step", "R0", "C"), ("kawa_case_or4_step", "MX", "C"),
-    ("kawa_case_gap_block", "R0", "A"), ("kawa_case_gap_block", "MX", "A"),
-    ("kawa_case_gap_block", "R0", "B"), ("kawa_case_gap_block", "MX", "B"),
-    ("kawa_case_fold_inv", "R0", "A"), ("kawa_case_fold_inv", "MX", "A"),
+    ("kawa_case_fold_carry", "R0", "B"), ("kawa_case_fold_carry", "MX", "B"),
+    ("kawa_case_gap_block", "R0", "Y"), ("kawa_case_gap_block", "MX", "Y"),
+    ("kawa_case_xnor_pass", "R0", "A"), ("kawa_case_xnor_pass", "MX", "A"),
 }
 
 

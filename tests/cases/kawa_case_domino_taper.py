@@ -5,6 +5,9 @@ FUNCTION = {"Z": "!CLK | (A & B & C)"}
 # Two spare sites: with none or one, the joint model of every net proves that the grid holds no routing.
 SPARE_SITES = 2
 
+# Narrower widths, in spare sites, at which the router must still fail
+FAILS_WITH_SPARE_SITES = (0, 1)
+
 PLACE_LIMIT = 20_000_000
 ROUTE_LIMIT = 30.0
 ROUTE_ROUNDS = 60

@@ -10,8 +10,11 @@ GROUPS = {
     "right": ["MN2", "MN4", "MN5", "MP2"],
 }
 
-# One spare site: the negotiation leaves it clashing, and the joint model closes it
-SPARE_SITES = 1
+# Three spare sites: with one or two, the joint model of every net is INFEASIBLE under the pin rule.
+SPARE_SITES = 3
+
+# Narrower widths, in spare sites, at which the router must still fail
+FAILS_WITH_SPARE_SITES = (0, 1)
 
 PLACE_LIMIT = 50_000_000
 ROUTE_LIMIT = 30.0

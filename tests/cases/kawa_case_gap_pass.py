@@ -10,8 +10,12 @@ GROUPS = {
     "right": ["MN2", "MN4", "MN5", "MP2"],
 }
 
-# Three spare sites: with none to two, the joint model is UNKNOWN at ROUTE_LIMIT.
-SPARE_SITES = 3
+# One spare site: with none the joint model is UNKNOWN at ROUTE_LIMIT. It is UNKNOWN at two spare sites
+# as well, and routes again at three.
+SPARE_SITES = 1
+
+# Narrower widths, in spare sites, at which the router must still fail
+FAILS_WITH_SPARE_SITES = (0,)
 
 PLACE_LIMIT = 50_000_000
 ROUTE_LIMIT = 30.0

@@ -2,7 +2,11 @@
 
 FUNCTION = {"Y": "!A"}
 
-SPARE_SITES = 0
+# One spare site: with none, the joint model of every net is INFEASIBLE under the pin rule.
+SPARE_SITES = 1
+
+# Narrower widths, in spare sites, at which the router must still fail
+FAILS_WITH_SPARE_SITES = (0,)
 
 PLACE_LIMIT = 20_000_000
 ROUTE_LIMIT = 30.0
