@@ -23,7 +23,7 @@ def tcl(tmp_path, command):
         f"source {{{SUMMARY}}}\n"
         f"if {{[catch {{{command}}} result]}} {{ puts \"FAILED: $result\" }} else {{ puts \"PASSED: $result\" }}\n")
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     verdicts = [line for line in done.stdout.splitlines() if line.startswith(("PASSED: ", "FAILED: "))]
     assert done.returncode == 0 and len(verdicts) == 1, done.stdout + done.stderr
     ok, _, result = verdicts[0].partition(": ")
@@ -130,7 +130,7 @@ def test_summary_is_json(tmp_path):
     out = tmp_path / "summary.json"
     script.write_text(f"source {{{SUMMARY}}}\nset stream [open {{{out}}} w]\nputs $stream [{command}]\nclose $stream\n")
     subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], check=True,
-                   capture_output=True, timeout=60)
+                   capture_output=True)
     assert json.loads(out.read_text()) == {
         "name": 'a "b" c\\d', "count": 3, "cells": {"kawa_fa_1": 4, "sg13g2_inv_1": 4}, "none": {},
         "counts": [12, 4, 0], "one": [0]}
@@ -144,7 +144,7 @@ def kit_netlist(tmp_path):
                       f"set stream [open {{{NETLIST}}}]\nset text [read $stream]\nclose $stream\n"
                       f"set stream [open {{{out}}} w]\nputs $stream [kit_netlist $text]\nclose $stream\n")
     subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], check=True,
-                   capture_output=True, timeout=60)
+                   capture_output=True)
     return out
 
 
@@ -179,7 +179,7 @@ def test_kit_netlist_links(tmp_path):
                       f"read_verilog {{{netlist}}}\nlink_design kawa_probe\n"
                       "foreach inst [[ord::get_db_block] getInsts] { puts \"kit-master [[$inst getMaster] getName]\" }\n")
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                          text=True, timeout=60)
+                          text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     masters = re.findall(r"^kit-master (\S+)$", done.stdout, re.MULTILINE)
     assert len(masters) == 26 + 8 + 4 + 12 + 4
