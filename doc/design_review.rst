@@ -310,3 +310,91 @@ the plan, and rows 18 to 21 went to the review repairs.
      - The row ``kawa_carry:arcs:kawa_xor2tg_1/*/capacitance/*`` in
        ``signoff/pending``, and the specification row
        ``pass_capacitance_error`` in every ``signoff run``.
+
+Fourth review
+-------------
+
+The fourth review routed blocks of our cells with OpenROAD apart from the
+project, pushed kit netlists through the generator and measured a clean-clone
+CI run. Rows 24 and 25 go to the review repairs; the rows below are answered
+by the pin rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Pin A of kawa_xor2tg_1 had one access point, a Via1 whose centre lay
+       off A's Metal1, so the block's router added a Metal1 stub, and
+       OpenROAD stopped with DRT-0206 in a 64% block and an 85% ripple.
+     - high
+     - Every signal pin offers two via landings at track crossings on two
+       vertical tracks, each wholly on the pin's Metal1 and clear of other
+       nets' Metal2, as a hard constraint of every router model. A cell
+       that can't give them takes the next site (kawa_xor2tg_1 went from 6
+       to 7, kawa_fa_1 from 23 to 24).
+     - ``tests/test_route.py`` (two landings on two tracks on every library
+       pin, the Metal2 keepout just past Mn.b, the router's own landing
+       check), ``tests/test_pin_access.py`` with no listed miss on library
+       pins, and ``make probe`` at 64% and 85% with no violation.
+   * - 23
+     - kawa_fa_1's Metal2 covered all 22 interior tracks and boxed CI's strap
+       in between other nets' Metal2, and the block took 2.4 to 7.4 times as
+       long to place and route as its kit version.
+     - medium
+     - A cell may name the tracks that its Metal2 takes, and runs along a
+       row only between two named neighbours. The build report gives the
+       tracks taken and the boxed-in pins, and the probe prints its router
+       time beside the kit version of the same netlist.
+     - The build reports of ``make signoff`` (kawa_xor2tg_1 3 of 6 tracks;
+       kawa_fa_1 18 of 23 and CI still boxed in, both open in
+       ``signoff/pending``) and ``build/probe/probe_table.txt``.
+   * - 26
+     - The repairs were to requote the XOR's figures on a layout that the
+       pin rule would re-route.
+     - high
+     - The pins came first, and every row and document that quotes a
+       re-routed cell names a run of 9a55c8d, whose cells the later commits
+       of this issue leave unchanged.
+     - ``make signoff JOBS=4``, ``make rivals`` and ``make chain`` at
+       9a55c8d.
+   * - 27
+     - Under the hard pin rule, short case pins would turn into build
+       failures that fail every case's pin tests and ``make cases``.
+     - high
+     - A case that the rule stops takes the next site in its source, which
+       lists the narrower widths where it must still fail. ``python -m
+       kawa cases`` routes those once per CI run and fails if one routes.
+     - ``tests/test_cases.py`` and ``make cases`` in every CI run.
+   * - 28
+     - Both probe cores had routed to zero with the faulty pin.
+     - medium
+     - The probe checks its routed DEF for any Metal1 wire at our pins and
+       any Via1 whose Metal1 is not wholly on the pin, and its router is
+       told that vias into Metal1 pins must lie wholly on them.
+     - ``tests/test_probe.py`` (a stub, a via 10 nm off, a via across two
+       rectangles of an L-shaped pin, in every orientation) and ``make
+       probe`` on both of our blocks.
+   * - 29
+     - The half-free Metal2 rule was held on kawa_fa_1 only and counted the
+       edge tracks.
+     - medium
+     - The build report counts interior tracks (sites less one) on every
+       library cell.
+     - ``tests/test_route.py`` (Metal2 only on the named tracks) and the
+       pending row ``generator:metal2_tracks``.
+   * - 30
+     - A point 10 nm off its pin counted as access, OpenROAD finding no
+       point gave 0, and a landing across two rectangles of an L-shaped pin
+       would count 0 rectangle by rectangle.
+     - medium
+     - The pin access test counts only points whose via's metal lies wholly
+       inside the merged pin region, and asserts the unfiltered count too.
+     - ``tests/test_pin_access.py`` cases ``kawa_case_access_off``,
+       ``kawa_case_access_on_off`` and ``kawa_case_access_corner`` in R0 and
+       MX.

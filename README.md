@@ -11,8 +11,8 @@ writes for each cell.
 
 | Cell | Function | Devices | Sites |
 |---|---|---|---|
-| kawa_xor2tg_1 | Y = A ^ B, transmission-gate XOR of type A, pass output | 6 | 6 |
-| kawa_fa_1 | S, CO of A + B + CI, mirror adder at drive 1, sized for the carry chain | 28 | 23 |
+| kawa_xor2tg_1 | Y = A ^ B, transmission-gate XOR of type A, pass output | 6 | 7 |
+| kawa_fa_1 | S, CO of A + B + CI, mirror adder at drive 1, sized for the carry chain | 28 | 24 |
 
 The library's cells are the ones that signoff/kawa_carry.toml lists, and `make`
 builds exactly those. doc/template.md gives the template and each cell's
@@ -39,11 +39,11 @@ make test   # runs the tests
 Both need `PDK_ROOT` to name the folder that holds `ihp-sg13g2`. The first run
 makes a Python virtual environment in `.venv` from `requirements.txt`. `make
 signoff` builds and characterises the cells under build/, places and routes the probe block of flow/probe with
-OpenROAD from the committed LEFs (`make probe`, which needs `FLOW_HOME` to name
-the flow folder of OpenROAD-flow-scripts) and runs the sign-off, which is what
-CI (`.ci/run`) does after the tests. `make cases` then builds the generator's own layout
-cases from `tests/cases` and has the kit's deck judge them (drc, lvs, lef and
-abutment) under `signoff/kawa_cases.toml`. doc/template.md lists the cases.
+OpenROAD from the committed LEFs at two utilisations, beside a kit-only version of the same netlist (`make
+probe`, which needs `FLOW_HOME` to name the flow folder of OpenROAD-flow-scripts), and runs the sign-off, which
+is what CI (`.ci/run`) does after the tests. `make cases` then builds the generator's own layout
+cases from `tests/cases`, routes each at the narrower widths where its source says that it must fail, and has
+the kit's deck judge them (drc, lvs, lef and abutment) under `signoff/kawa_cases.toml`. doc/template.md lists the cases.
 `make chain` runs the chain bench of kawa_xor2tg_1 (kawa_xor2tg_1 notes, Chain bench)
 on the built cells, and `make rivals` times each cell against kit cells of the same
 function with kit drivers and loads and writes doc/rivals.md. The kawa_fa_1 notes

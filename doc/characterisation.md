@@ -97,7 +97,7 @@ how signoff's arcs check simulates it. The chain bench of kawa_xor2tg_1
 (kawa_xor2tg_1 notes, Chain bench) times two cascaded XORs with every input
 held or driven by sg13g2_inv_1 against OpenSTA on our Liberty, one XOR behind
 sg13g2_buf_4 with B held by sg13g2_inv_1, and the same kit cells without the
-XOR. In `make chain` at b2ff743 the second path read up to 10.3% fast in
+XOR. In `make chain` at 9a55c8d the second path read up to 12.0% fast in
 OpenSTA, which is why signoff/pending keeps review:pass_input_driver open,
 and the kit cells alone read 14 to 19% slow on the kit's own Liberty.
 
@@ -112,9 +112,9 @@ The plan (kawa-carry architecture, Cells, Pass outputs) gives a pass input
 its capacitance with the gate on and the pass output at its max_capacitance,
 because that is the load that the input's driver charges through the gate.
 signoff's arcs check takes charge over swing with 1 fF on the output. In
-`make signoff` at 09b5fa8 our Liberty gave A and B of kawa_xor2tg_1 rise and
-fall capacitances of 13.3 to 30.3 fF over both corners (means of 21.75 to
-26.74 fF), while signoff found 5.55 to 10.89 fF. signoff offers
+`make signoff JOBS=4` at 9a55c8d our Liberty gave A and B of kawa_xor2tg_1
+rise and fall capacitances of 13.2 to 30.6 fF over both corners (means of
+21.91 to 27.53 fF), while signoff found 5.80 to 11.30 fF. signoff offers
 `[models] differs = {capacitance = ...}` to lift the comparison, but that key
 is library-wide, so it would also drop the comparison on the restoring inputs
 of kawa_fa_1. A `[[cell]]` bench for kawa_xor2tg_1 would stand in for all of
@@ -122,8 +122,8 @@ its logic and arcs as well. The four items therefore stand in signoff/pending
 with a 'tool:' reason. In their place the bench pass_capacitance
 re-simulates the gate-on figures at both corners with ngspice's own
 integration, and our own specification row pass_capacitance_error in
-signoff/kawa_carry.toml holds the Liberty within 2% of them (0.145% and
-0.159% in that run).
+signoff/kawa_carry.toml holds the Liberty within 2% of them (0.139% at typ
+and 0.142% at slow in that run).
 
 ## Transients and time
 

@@ -42,35 +42,35 @@ takes the others from that file, so each pair below names the run that made it.
 
 ## kawa_xor2tg_1 against sg13g2_xor2_1
 
-The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit c85bce8.
+The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit 9a55c8d.
 
 ### kawa_xor2tg_1 at typ_1p20V_25C
 
 | Arc | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps | Ours energy fJ | Kit energy fJ | Energy ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A to Y | 127.7 | 99.9 | 156.4 | 129.8 | 0.82 | 189.4 | 189.1 | 22.75 | 22.23 | 1.02 |
-| B to Y | 122.2 | 82.1 | 159.2 | 126.6 | 0.77 | 188.5 | 189.1 | 18.42 | 21.70 | 0.85 |
+| A to Y | 130.1 | 103.7 | 156.4 | 129.8 | 0.83 | 192.9 | 189.1 | 23.65 | 22.23 | 1.06 |
+| B to Y | 125.9 | 85.0 | 159.2 | 126.6 | 0.79 | 191.9 | 189.1 | 19.09 | 21.70 | 0.88 |
 
 | Pin | Ours fF | Kit fF | Ratio |
 |---|---|---|---|
-| A | 26.28 | 4.94 | 5.32 |
-| B | 22.97 | 4.64 | 4.95 |
+| A | 26.84 | 4.94 | 5.43 |
+| B | 23.93 | 4.64 | 5.16 |
 
 ### kawa_xor2tg_1 at slow_1p08V_125C
 
 | Arc | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps | Ours energy fJ | Kit energy fJ | Energy ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A to Y | 197.2 | 158.5 | 245.0 | 204.7 | 0.80 | 287.2 | 286.0 | 18.14 | 17.60 | 1.03 |
-| B to Y | 189.5 | 130.4 | 249.2 | 199.7 | 0.76 | 285.5 | 286.0 | 14.67 | 17.23 | 0.85 |
+| A to Y | 201.2 | 165.0 | 245.0 | 204.7 | 0.82 | 293.1 | 286.0 | 18.91 | 17.60 | 1.07 |
+| B to Y | 195.6 | 135.3 | 249.2 | 199.7 | 0.78 | 291.2 | 286.0 | 15.23 | 17.23 | 0.88 |
 
 | Pin | Ours fF | Kit fF | Ratio |
 |---|---|---|---|
-| A | 25.76 | 4.73 | 5.45 |
-| B | 22.58 | 4.48 | 5.04 |
+| A | 26.36 | 4.73 | 5.57 |
+| B | 23.58 | 4.48 | 5.26 |
 
 ## kawa_fa_1 against sg13g2_xor2_1 x2 + sg13g2_mux2_1
 
-The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit c85bce8.
+The figures below were made by `.venv/bin/python benches/rivals.py --jobs 3` at commit 9a55c8d.
 
 The kit side is sg13g2_xor2_1 (A=A, B=B, X=P), sg13g2_xor2_1 (A=P, B=CI, X=S), sg13g2_mux2_1 (S=P, A0=A, A1=CI, X=CO), simulated as one subcircuit.
 
@@ -78,46 +78,46 @@ The kit side is sg13g2_xor2_1 (A=A, B=B, X=P), sg13g2_xor2_1 (A=P, B=CI, X=S), s
 
 | Arc | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps | Ours energy fJ | Kit energy fJ | Energy ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A to CO | 203.1 | 184.6 | 269.1 | 226.5 | 0.75 | 98.8 | 124.5 | 58.69 | 62.00 | 0.95 |
-| A to S | 294.4 | 240.9 | 317.7 | 261.8 | 0.93 | 105.9 | 191.2 | 46.44 | 57.78 | 0.80 |
-| B to CO | 197.2 | 177.9 | 314.5 | 281.3 | 0.63 | 98.8 | 97.7 | 57.30 | 59.98 | 0.96 |
-| B to S | 286.1 | 233.9 | 315.2 | 254.5 | 0.91 | 106.3 | 191.2 | 44.74 | 49.02 | 0.91 |
-| CI to CO | 166.6 | 155.6 | 156.5 | 145.2 | 1.06 | 95.1 | 98.7 | 54.42 | 44.15 | 1.23 |
-| CI to S | 262.7 | 220.7 | 164.8 | 132.6 | 1.59 | 105.9 | 189.1 | 42.88 | 34.86 | 1.23 |
+| A to CO | 207.5 | 187.4 | 269.1 | 226.5 | 0.77 | 99.7 | 124.5 | 60.18 | 62.00 | 0.97 |
+| A to S | 313.6 | 258.2 | 317.7 | 261.8 | 0.99 | 107.6 | 191.2 | 47.64 | 57.78 | 0.82 |
+| B to CO | 204.5 | 183.5 | 314.5 | 281.3 | 0.65 | 99.8 | 97.7 | 59.59 | 59.98 | 0.99 |
+| B to S | 308.3 | 252.7 | 315.2 | 254.5 | 0.98 | 107.9 | 191.2 | 46.55 | 49.02 | 0.95 |
+| CI to CO | 177.3 | 164.7 | 156.5 | 145.2 | 1.13 | 95.8 | 98.7 | 57.37 | 44.15 | 1.30 |
+| CI to S | 289.5 | 239.9 | 164.8 | 132.6 | 1.76 | 107.6 | 189.1 | 44.86 | 34.86 | 1.29 |
 
 | Pin | Ours fF | Kit fF | Ratio |
 |---|---|---|---|
-| A | 12.98 | 8.05 | 1.61 |
-| B | 11.19 | 4.64 | 2.41 |
-| CI | 9.34 | 8.79 | 1.06 |
+| A | 12.68 | 8.05 | 1.58 |
+| B | 11.48 | 4.64 | 2.47 |
+| CI | 9.45 | 8.79 | 1.08 |
 
 Chain of 4:
 
 | Path | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps |
 |---|---|---|---|---|---|---|---|
-| first CI to last CO | 622.8 | 574.5 | 578.0 | 528.8 | 1.08 | 95.1 | 98.8 |
-| first CI to last S | 717.1 | 668.9 | 553.7 | 504.5 | 1.30 | 100.7 | 183.4 |
+| first CI to last CO | 666.0 | 611.5 | 578.0 | 528.8 | 1.15 | 95.8 | 98.8 |
+| first CI to last S | 775.9 | 723.4 | 553.7 | 504.5 | 1.40 | 102.2 | 183.4 |
 
 ### kawa_fa_1 at slow_1p08V_125C
 
 | Arc | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps | Ours energy fJ | Kit energy fJ | Energy ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A to CO | 322.7 | 294.7 | 433.7 | 364.9 | 0.74 | 151.0 | 165.4 | 46.61 | 49.22 | 0.95 |
-| A to S | 469.5 | 386.8 | 500.9 | 415.0 | 0.94 | 161.8 | 289.2 | 36.87 | 45.79 | 0.81 |
-| B to CO | 311.8 | 283.3 | 500.7 | 449.3 | 0.62 | 151.1 | 148.9 | 45.56 | 47.68 | 0.96 |
-| B to S | 454.8 | 375.3 | 496.2 | 403.3 | 0.92 | 162.3 | 289.2 | 35.57 | 38.94 | 0.91 |
-| CI to CO | 263.7 | 246.7 | 249.7 | 231.8 | 1.06 | 144.7 | 150.9 | 43.32 | 35.09 | 1.23 |
-| CI to S | 419.6 | 353.2 | 258.1 | 209.3 | 1.63 | 161.8 | 286.0 | 34.13 | 27.71 | 1.23 |
+| A to CO | 329.6 | 299.4 | 433.7 | 364.9 | 0.76 | 153.1 | 165.4 | 47.83 | 49.22 | 0.97 |
+| A to S | 502.0 | 415.4 | 500.9 | 415.0 | 1.00 | 165.0 | 289.2 | 37.85 | 45.79 | 0.83 |
+| B to CO | 323.4 | 292.4 | 500.7 | 449.3 | 0.65 | 153.1 | 148.9 | 47.43 | 47.68 | 0.99 |
+| B to S | 492.0 | 406.3 | 496.2 | 403.3 | 0.99 | 165.4 | 289.2 | 37.05 | 38.94 | 0.95 |
+| CI to CO | 280.7 | 261.4 | 249.7 | 231.8 | 1.12 | 146.4 | 150.9 | 45.73 | 35.09 | 1.30 |
+| CI to S | 464.0 | 384.9 | 258.1 | 209.3 | 1.80 | 165.1 | 286.0 | 35.75 | 27.71 | 1.29 |
 
 | Pin | Ours fF | Kit fF | Ratio |
 |---|---|---|---|
-| A | 12.50 | 7.73 | 1.62 |
-| B | 10.79 | 4.48 | 2.41 |
-| CI | 9.03 | 8.51 | 1.06 |
+| A | 12.21 | 7.73 | 1.58 |
+| B | 11.08 | 4.48 | 2.47 |
+| CI | 9.14 | 8.51 | 1.07 |
 
 Chain of 4:
 
 | Path | Ours worst ps | Ours mean ps | Kit worst ps | Kit mean ps | Worst ratio | Ours slew ps | Kit slew ps |
 |---|---|---|---|---|---|---|---|
-| first CI to last CO | 987.2 | 913.5 | 923.7 | 848.0 | 1.07 | 144.7 | 150.9 |
-| first CI to last S | 1142.2 | 1066.2 | 880.2 | 806.9 | 1.30 | 152.9 | 278.4 |
+| first CI to last CO | 1056.1 | 973.6 | 923.7 | 848.0 | 1.14 | 146.3 | 150.9 |
+| first CI to last S | 1237.8 | 1155.0 | 880.2 | 806.9 | 1.41 | 155.8 | 278.4 |

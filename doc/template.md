@@ -88,13 +88,19 @@ Metal1 runs on these rows:
 | 1260, 2100 | pin rows (1260 is also an NMOS contact row) |
 | 2470, 2810, 3150 | PMOS contact rows |
 
-The pin rows are the rows that fall on the block's 420 nm tracks. A pin is a
-Metal1 bar on one of them that reaches from a column to the nearest x = 480 k,
-at most half a site away, and covers that track crossing with a Via1 pad, so
-that the block's router lands a via inside the pin. Once the cell is routed,
-each port gets a second such point at another crossing wherever one fits: on a
-node that the net already draws, less than a site from its column, as far from
-the first point as the net reaches.
+The pin rows are the rows that fall on the block's 420 nm tracks. A pin point
+is a Metal1 pad over a track crossing (x = 480 k) in one of them, reaching over
+from a column, and it is exactly the Metal1 of a Via1 in one of its two
+directions (290 x 210 or 210 x 290), so the block's via lands wholly on the
+pin. Every port has two pin points on two different vertical tracks. The first
+sits at the crossing nearest one of its columns, at most half a site away, and
+the second at any crossing less than a site from one. Each point also keeps
+other nets' Metal2 at least Mn.b (210) away from the 200 x 290 Metal2 pad that
+the block's via would draw there. These are hard constraints of every model of
+the router (below), and the router checks the finished routing against them,
+so a cell that can't give them at its width fails, and its source takes one
+more site. For example, kawa_xor2tg_1 gives A landings at (960, 2100) and
+(2880, 1680).
 
 Metal2 runs only on the block's own tracks, so that every piece of it lies
 inside the wire of one track: the vertical tracks at x = 480 k inside the cell
@@ -105,9 +111,19 @@ vertical track the via takes its Metal2 end caps along y, under a horizontal
 one along x, so its Metal2 is never wider than the 200 nm wire. The cell edges
 (x = 0 and x = w) carry no Metal2, because the neighbour shares those tracks.
 
+A cell's source may name the interior tracks (numbered from 1 at x = 480) that
+its Metal2 may take, as `METAL2_TRACKS`. Its Metal2 then runs only on those,
+its vias reach over to the nearest of them (at most a site away), and a
+horizontal piece joins only two named tracks that are neighbours, so the cell
+takes no other track from the block. Without the setting, Metal2 runs on the
+tracks nearest the device columns, as before.
+
 The build report counts each cell's Metal2 length and the tracks that it
 takes: a track is taken where a 200 nm wire on it would come closer than
-Mn.b (210) to the cell's Metal2, anywhere along the cell.
+Mn.b (210) to the cell's Metal2, anywhere along the cell. It also lists each
+pin's landings, and any piece of pin Metal2 that the block can't reach along a
+vertical track, because other nets' Metal2 comes within Mn.b of a wire from it
+to the top edge and of one to the bottom edge.
 
 Columns are the contacted diffusions and the gate centre lines, merged where a
 contact pad may overhang its column. A gate contact shifted off its column
@@ -138,18 +154,22 @@ metal kept, then with every net that draws within one and a half sites of a
 clash, then all nets.
 
 The joint model has a Boolean for each resource that each net may draw and,
-for each net, an integer flow from its first terminal to every other one, so
-that whatever it draws is connected. It keeps one net on each resource,
-nothing of another net beside it, one option of each terminal and one poly
-contact on each poly column, and every notch filled. It has no objective, so
-OPTIMAL means that it found a drawing, and the exact per-net models then
+for each terminal of each net but its first, a flow of Booleans from the first
+terminal (or from the rails of a supply), so that whatever it draws is
+connected. It keeps one net on each resource, nothing of another net beside
+it, one option of each terminal, a port's two pin points on two tracks, one
+poly contact on each poly column, and every notch filled. It has no objective,
+so OPTIMAL means that it found a drawing, and the exact per-net models then
 shorten each net around the others. A piece of metal under the least area is
 cut off and that net solved again alone, and failing that, all of them. The
-search runs without its LP relaxation and with one presolve pass. On
-kawa_case_and4 at its placed width that took 1.9 deterministic seconds
-against 6.1 with CP-SAT's defaults, in scratch builds before commit 402c4b3. INFEASIBLE for all nets is a proof
-that our grid holds no routing of the placed cell at that width, and UNKNOWN at
-the cell's limit fails the cell as before.
+search runs without its LP relaxation and with one presolve pass.
+
+The flow was one integer per wire and direction for all terminals of a net
+until the pin rule came in. With it, the joint model of kawa_xor2tg_1 at seven
+sites was still UNKNOWN after 120 deterministic seconds, while the Boolean flow
+for each terminal decided it in 4 to 10 (scratch runs before commit d93bdf0).
+INFEASIBLE for all nets is a proof that our grid holds no routing of the placed
+cell at that width, and UNKNOWN at the cell's limit fails the cell as before.
 
 ## Cells
 
@@ -157,25 +177,21 @@ Each cell's generator source (cells/CELL/CELL.py) holds its limits. The
 placer's limit is a Z3 rlimit count, the router's is a CP-SAT deterministic
 time for each model, and each of the two negotiations has a number of rounds.
 The figures below come from the build reports (build/report/CELL.json) of
-`make JOBS=4` at commit 25e248f. In the CI run of commit 394372f (`.ci/run`
-on a clean clone, two cores), `make cells` printed build times of 16.5 s for
-kawa_xor2tg_1 and 80.6 s for kawa_fa_1, built side by side, with the same
-widths and solver figures.
+`make signoff JOBS=4` at commit 9a55c8d, which printed build times of 20.6 s
+for kawa_xor2tg_1 and 30.6 s for kawa_fa_1, built side by side on this
+machine.
 
-| Cell | Devices | Placed width | Spare sites | Width | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit | Joint models |
-|---|---|---|---|---|---|---|---|---|
-| kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 0 | 6 sites | 192071 / 20000000 | 255 / 400 | 0.002 / 30 s | none |
-| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 5 | 23 sites | 97208443 / 1000000000 | 232 / 240 | 0.014 / 60 s | none |
+| Cell | Devices | Placed width | Spare sites | Width | Metal2 tracks | Z3 rlimit used / limit | Rounds used / limit | CP-SAT per net, most used / limit | Joint models |
+|---|---|---|---|---|---|---|---|---|---|
+| kawa_xor2tg_1 | 6 | 6 sites (2560 of Activ extent) | 1 | 7 sites | 4 to 6 | 192071 / 20000000 | 400 / 400 | 0.001 / 30 s | 8.22 s |
+| kawa_fa_1 | 28 | 18 sites (8250 of Activ extent) | 6 | 24 sites | 3 to 21 | 97208443 / 1000000000 | 150 / 240 | 0.009 / 60 s | none |
 
-The kawa_fa_1 row is that of `make JOBS=4` at commit c85bce8, after the carry
-gate was sized for the chain (kawa_fa_1 notes). The wider devices kept the
-placement, the routing and the figures of the Metal2 table below, and the Z3
-count moved from 97208455 to 97208443. The paragraphs below about 18 to 22
-sites come from the equal widths before that sizing.
-
-Before the router's density work (the CI run of commit 62931ec), kawa_fa_1
-took 24 sites with six spare sites, and kawa_xor2tg_1 already routed at 6.
-kawa_fa_1 now takes 41.7 um2 instead of 43.5 um2.
+Both cells took a site more under the pin rule (Routing grid). kawa_xor2tg_1
+at six sites, with its Metal2 on tracks 3 to 5, is proved INFEASIBLE by the
+joint model of all nets. kawa_fa_1 at 23 sites, with its Metal2 on tracks 3 to
+21, leaves the joint model of ten nets UNKNOWN at the cell's 60 deterministic
+seconds. Before the rule the cells were 6 and 23 sites wide, and kawa_fa_1 now
+takes 43.5 um2 instead of 41.7 um2, still below the 47.2 um2 of its kit rival.
 
 kawa_fa_1 is placed in three groups (carry, sum and outputs) because the flat
 model is not proved within a practical rlimit. At the block level the placer
@@ -183,24 +199,17 @@ minimises, after breaks and width, the spans of the nets that reach into more
 than one block, so that COB, the carry block's output, need not cross the
 whole cell to reach its gates in the sum block.
 
-kawa_fa_1 misses the target of 19 sites. At 18 and 19 sites, the joint model
-of every net on the grid without the tall gate wires was INFEASIBLE within 2.6
-deterministic seconds. Its core of conflicting constraints was the output
-inverter: its input contact (SB) sits between the VSS column and S at the cell
-edge, 255 to 270 nm from each, and the channel row to its left is the gate
-contact of COB. With the tall wires, 21 sites are UNKNOWN after the cell's 60
-deterministic seconds. These come from builds with `SPARE_SITES` lowered in
-scratch copies of commit 402c4b3.
-
-The router closes kawa_fa_1 at 22 sites (the negotiation settles in its second
-run, 238 of 240 rounds), but that layout joins pin A with a Metal2 strap along
-y = 2.1 um from x = 2.3 to 7.1 um. Three iterations of the probe block's
-detailed router then left six Metal2 shorts between the nets on A and the
-carry chain from CO to the next CI, and the run at 64 iterations was still at
-four after its twelfth. At 23 sites the same three iterations end with no
-violation. The cell is therefore kept at 23 sites, one less than before.
-These probe runs used flow/probe/probe.tcl with its iterations set to 3 in a
-scratch copy, at commit c42e9fd.
+kawa_fa_1 misses the target of 19 sites. Before the pin rule, with the equal
+widths of the first sizing, the joint model of every net at 18 and 19 sites
+(on the grid without the tall gate wires) was INFEASIBLE within 2.6
+deterministic seconds. Its core was the output inverter, whose input contact
+(SB) sits between the VSS column and S at the cell edge, 255 to 270 nm from
+each. With the tall wires, 21 sites were UNKNOWN after the cell's 60
+deterministic seconds (builds with `SPARE_SITES` lowered in scratch copies of
+commit 402c4b3). At 22 sites it routed, but a Metal2 strap of pin A along
+y = 2.1 um left the probe block's detailed router with Metal2 shorts between A
+and the carry chain (flow/probe/probe.tcl with 3 iterations in a scratch copy
+of commit c42e9fd).
 
 Neither cell closes on Metal1 alone. With `METAL2 = False` added to scratch
 copies of the sources at commit 6852eab, kawa_xor2tg_1 failed at 0 and 2
@@ -212,79 +221,67 @@ clashing after both negotiations and the exact repair.
 The build report of each cell counts its Metal2 and the block tracks that it
 takes (see Routing grid). The access places are those at which OpenROAD's pin
 access finds access points on a pin, counted once where it finds one on Metal1
-and one on Metal2 at the same x and y. `pytest tests/test_pin_access.py` runs
-it on every committed LEF in R0 and MX with flow/make_tracks.tcl and fails
-below two places on any signal pin. Both orientations gave the same counts.
-The figures come from the build reports of `make JOBS=4` at commit 25e248f
-and from `kawa.access.measure` on the LEFs that it built. The sized kawa_fa_1
-of commit c85bce8 gave the same figures.
+and one on Metal2 at the same x and y. Of those, a place counts as on the pin
+only where the metal of the via that pin access ranks first for it lies wholly
+inside the pin's merged metal on that layer. `pytest tests/test_pin_access.py`
+runs it on every committed LEF in R0 and MX with flow/make_tracks.tcl and
+fails below two places on the pin on any signal pin. Both orientations gave
+the same counts. The figures come from the build reports of `make signoff
+JOBS=4` at commit 9a55c8d and from `kawa.access.measure` on its LEFs. The
+figures before come from commit 6d42ee2, measured the same way.
 
-| Cell | Metal2 | Vias | Vertical tracks taken | Horizontal tracks taken | Access places per pin |
+| Cell | Metal2 | Vias | Interior vertical tracks taken | Horizontal tracks taken | Access places per pin, all / on the pin |
 |---|---|---|---|---|---|
-| kawa_xor2tg_1 | 7.47 um | 8 | 5 of 7 | 8 of 10 | A 1, B 8, Y 4 |
-| kawa_fa_1 | 36.36 um | 21 | 22 of 24 | 8 of 10 | A 21, B 5, CI 9, CO 4, S 5 |
+| kawa_xor2tg_1 | 4.06 um | 5 | 3 of 6 | 8 of 10 | A 3/2, B 4/2, Y 5/2 |
+| kawa_fa_1 | 34.40 um | 20 | 18 of 23 | 8 of 10 | A 21/2, B 5/3, CI 6/2, CO 6/2, S 3/3 |
+| kawa_xor2tg_1 at 6d42ee2 | 7.47 um | 8 | 5 of 5 | 8 of 10 | A 1/0, B 8/2, Y 4/0 |
+| kawa_fa_1 at 6d42ee2 | 36.36 um | 21 | 22 of 22 | 8 of 10 | A 21/2, B 5/0, CI 9/1, CO 4/3, S 5/1 |
 
-In the CI run of commit 6852eab, before the router's density work, they were
-7.95 um, 9 vias and A 4, B 5, Y 5 for kawa_xor2tg_1, and 28.56 um, 18 vias, 21
-of 25 vertical tracks and A 19, B 4, CI 13, CO 3, S 3 for kawa_fa_1.
+kawa_xor2tg_1 keeps half of its interior tracks free. kawa_fa_1 does not, and
+with its Metal2 held to any half of them the joint model proves that it does
+not route at 23 or 25 sites, so signoff/pending lists it as
+generator:metal2_tracks. The strap of CI in kawa_fa_1 is also boxed in by
+other nets' Metal2 on every track that it covers (generator:boxed_pin_metal2).
 
-Both cells still take most of the block's tracks somewhere along their width,
-where the kit's cells, which use Metal1 alone, take none. signoff/pending
-lists this as generator:metal2_tracks.
-
-Before this, the LEF wrote a pin's Metal2 as an obstruction. kawa_fa_1 joined
-the two pads of CO with a Metal2 strap, which the OBS turned into a cover over
-every Via1 landing on the pads, so OpenROAD found no access point on CO. The
-fault `pin_metal_obstruction` plants that abstract again and must fail the
-pin access test. Since the routing of commit 3185047, pin Y of
-kawa_xor2tg_1 keeps two access places on Metal1 without its Metal2, so that
-test no longer catches it, and signoff/pending lists the miss. The fault
-`pin_metal_obstruction_port` plants the same patch, and the abstract test of
-pin Metal2 (tests/test_abstract.py) catches it.
+Before the LEF wrote all of a pin's net as its port, it wrote a pin's Metal2
+as an obstruction, and OpenROAD found no access point on CO of kawa_fa_1. The
+fault `pin_metal_obstruction` plants that abstract again, and the pin access
+test catches it on kawa_xor2tg_1, whose Y keeps one place on the pin. The
+fault `pin_metal_obstruction_port` plants the same patch, and the abstract
+test of pin Metal2 (tests/test_abstract.py) catches it.
 
 The pin access test also builds every case of signoff/kawa_cases.toml into a
 temporary folder, as `python -m kawa cases` does with two workers, and runs
-pin access on each case in R0 and MX with the same limit of two places. It
-does not read build/cases, so `make test` passes before `make cases` has run.
-The table gives the counts from `kawa.access.measure` on the LEFs that `make
-cases JOBS=3` built at commit bd23238, for kawa_case_gap_block on its LEF
-from `kawa.cell.build` at commit 25e248f, and for the two folded cases on those
-of `make cases JOBS=3` at commit fc19b77. R0 and MX gave the same counts.
+pin access on each case in R0 and MX with the same limit of two places on the
+pin. It does not read build/cases, so `make test` passes before `make cases`
+has run. The table gives the counts on the LEFs of `make cases JOBS=6` at
+commit 3e5f144. R0 and MX gave the same counts.
 
-| Case | Access places per pin |
+| Case | Access places per pin, all / on the pin |
 |---|---|
-| kawa_case_and2_step | Z 4, A 4, B 0 |
-| kawa_case_or4_step | Z 5, A 3, B 12, C 0, D 3 |
-| kawa_case_stack_taper | Y 4, A 0, B 3, CLK 5 |
-| kawa_case_domino_taper | Z 3, A 4, B 4, C 3, CLK 11 |
-| kawa_case_gap_block | Y 9, Z 18, A 0, B 0, C 13 |
-| kawa_case_gap_pass | Y 11, Z 18, A 9, B 4, C 4 |
-| kawa_case_inv_wide | Y 3, A 11 |
-| kawa_case_aoi21 | Y 5, A1 4, A2 4, B1 5 |
-| kawa_case_oai21 | Y 4, A1 3, A2 0, B1 0 |
-| kawa_case_xnor_pass | Y 6, A 12, B 3 |
-| kawa_case_mux_select | Y 5, A0 0, A1 0, S 3 |
-| kawa_case_and4 | Y 5, A 3, B 11, C 0, D 3 |
-| kawa_case_fold_inv | Y 6, A 1 |
-| kawa_case_fold_carry | CO 6, A 3, B 5, CI 8 |
+| kawa_case_and2_step | Z 7/3, A 3/2, B 3/2 |
+| kawa_case_or4_step | Z 6/2, A 3/3, B 3/3, C 3/2, D 3/3 |
+| kawa_case_stack_taper | Y 5/2, A 3/3, B 3/3, CLK 6/2 |
+| kawa_case_domino_taper | Z 6/2, A 3/3, B 3/3, C 3/2, CLK 5/3 |
+| kawa_case_gap_block | Y 8/1, Z 9/2, A 7/3, B 4/4, C 10/2 |
+| kawa_case_gap_pass | Y 8/2, Z 17/2, A 4/2, B 3/2, C 5/2 |
+| kawa_case_inv_wide | Y 4/3, A 3/3 |
+| kawa_case_aoi21 | Y 5/4, A1 3/2, A2 3/2, B1 3/2 |
+| kawa_case_oai21 | Y 13/2, A1 3/2, A2 3/3, B1 3/3 |
+| kawa_case_xnor_pass | Y 3/3, A 15/1, B 15/2 |
+| kawa_case_mux_select | Y 4/2, A0 4/3, A1 3/2, S 4/2 |
+| kawa_case_and4 | Y 4/2, A 3/3, B 3/3, C 3/3, D 3/3 |
+| kawa_case_fold_inv | Y 7/2, A 3/3 |
+| kawa_case_fold_carry | CO 3/2, A 9/2, B 3/1, CI 11/4 |
 
-Two kinds of short pin show up. A bare Metal1 gate pad with another net's
-Metal1 185 nm above and below is one (B of kawa_case_and2_step, A of
-kawa_case_stack_taper, A2 and B1 of kawa_case_oai21). The other is a pin whose
-track crossings are all under another net's Metal2. The LEF covers that Metal2
-with an obstruction, so no Via1 can land on the pin. A1 of kawa_case_mux_select,
-under the Metal2 of SN, was the first of these, and the denser routing of the
-joint model and the tall gate wires added most of the others. Each short pin
-in each orientation is a strict expected failure of the test, and
-signoff/pending lists them as generator:case_pin_access.
-
-We tried keeping other nets' Metal2 off the via landing of every pin point
-inside the router, as a spacing conflict between the pin point and that
-Metal2. kawa_xor2tg_1 then no longer routed at 6 sites (the joint model was
-UNKNOWN at its limit with 100 to 300 rounds per negotiation), so only the
-second pin points keep to that rule. A of kawa_xor2tg_1 has one access place
-in its committed LEF, against four before this issue, and signoff/pending
-lists it as generator:library_pin_access.
+Three case pins have one place on the pin, although the router gave each two
+landings. At the other landing the pin's own Metal2 covers the crossing, so
+OpenROAD offers a Via2 onto that Metal2 there instead, and the Via2's 210 nm
+pad hangs 5 nm over our 200 nm wire. For example, A of kawa_case_xnor_pass has
+its landings at (1440, 1680) and (3360, 1680), and at the second its own via
+(Metal2 3215 1580 3505 1780) takes the place. Each of these pins in each
+orientation is a strict expected failure of the test, and signoff/pending
+lists them as generator:case_pin_access.
 
 ## Probe block
 
@@ -292,17 +289,41 @@ flow/probe holds a small block that exercises the cells in a real router:
 26 sg13g2_dfrbpq_1, a 4-bit ripple of kawa_fa_1 and four kawa_xor2tg_1, each
 fed by kit buffers and read by a kit inverter (a pass output never drives a
 pass input). The netlist (probe.v) is structural, and the block is placed and
-routed without timing, since it was written before our cells had Liberty. `make probe` places and routes it with OpenROAD from the
-committed LEFs at 64% utilisation on our own tracks, with Metal4 straps that
-drop via stacks onto the rails across the cells, and streams it out with our
-built GDS. signoff's routed check reads its database and GDS. The script fails
-unless the detailed router and its report both count zero violations.
+routed without timing. `make probe` places and routes it with OpenROAD from the
+committed LEFs on our own tracks, with Metal4 straps that drop via stacks onto
+the rails across the cells, four times: at 64% and at 85% utilisation, each
+with our cells and with a kit-only version of the same netlist (each
+kawa_fa_1 as two sg13g2_xor2_1 and one sg13g2_mux2_1, each kawa_xor2tg_1 as
+sg13g2_xor2_1), which probe.tcl writes from probe.v. signoff's routed check
+reads our block at 64%, streamed out with our built GDS.
 
-In the CI run of commit 6852eab (`make probe`, called by `make signoff`), the
-block held 46 cells and 255 fillers in a core of 2476.7 um2 at 63.4%
-utilisation. Detailed routing (seed 17, at most 64 iterations) ended its first
-iteration with no violation and 1184 um of wire, and signoff's routed check
-passed: both cells used, DRC clean in the kit's deck and LVS matched.
+The detailed router is told that a via into a Metal1 pin must lie wholly on
+the pin (`-via_in_pin_bottom_layer Metal1 -via_in_pin_top_layer Metal1`),
+which is what our pins promise. Without it, OpenROAD also takes vias whose
+Metal1 hangs off a pin, on kit cells as well as ours (19 such vias on kit pins
+of the kit-only block at 64%, with the off-pin check pointed at kit cells in a
+scratch run before commit 2331032). After
+each run of our cells, `python -m kawa.probe off-pin` reads the routed DEF and
+fails on any Metal1 wire at one of our pins and on any Via1 there whose Metal1
+is not wholly on the pin's merged metal. A run fails unless the detailed
+router and its report both count zero violations and the off-pin check finds
+nothing.
+
+`make probe` prints a table of the four runs, which it also writes to
+build/probe/probe_table.txt. These are the figures of `make signoff JOBS=4` at
+commit 9a55c8d, with our cells first and the kit-only block second.
+
+| Utilisation | Wire length | Ratio | Place to route | Ratio | Violations after each iteration |
+|---|---|---|---|---|---|
+| 64% (0.637 / 0.634) | 1264 / 1214 um | 1.04 | 9.2 / 3.5 s | 2.63 | 1, 1, 1, 0 / 1, 0 |
+| 85% (0.841 / 0.844) | 1560 / 1553 um | 1.00 | 9.0 / 4.0 s | 2.25 | 3, 1, 0 / 1, 0 |
+
+The off-pin check found nothing on either of our blocks. Most of our
+place-to-route time goes to pin access. At commit 6d42ee2, before the pin
+rule, the 85% block of our cells did not route (one Metal2 violation left
+after 64 iterations, next to a landing of B of kawa_fa_1), and the off-pin
+check found 12 accesses at 8 pins in both blocks (the probe and check of
+commit 2331032, without the via rule, on the LEFs of 6d42ee2).
 
 ## Generator cases
 
@@ -311,63 +332,61 @@ library cells. `make cases` builds them under build/cases and runs `signoff run
 signoff/kawa_cases.toml --only drc,lvs,lef,abutment`, so the kit's deck judges
 their layout.
 
-The table gives what each case holds, its widths and its build time in the CI
-run of commit 394372f (`.ci/run` on a clean clone, two cores, two cases at a
-time), in which all twelve passed drc, lvs, lef and abutment. The build time
-is the wall time that `python -m kawa cases` printed for each case.
-The widths before are those of the CI run of commit 62931ec, and for the last
-three rows those of `make cases JOBS=2` at commit 5c26947.
+The table gives what each case holds, its widths and its build time in `make
+cases JOBS=6` at commit 3e5f144 on this machine, in which all fourteen passed
+drc, lvs, lef and abutment. The build time is the wall time that `python -m
+kawa cases` printed for each case, six at a time. The widths before are those
+of the CI run of commit 394372f, before the pin rule.
 
 | Case | What it holds | Devices | Placed | Width before | Width | Build time |
 |---|---|---|---|---|---|---|
-| kawa_case_and2_step | a 640/840 NAND2 sharing VSS and VDD with a 740/1120 inverter, so width steps at the contacted pitch | 6 | 5 sites | 5 | 5 | 3.4 s |
-| kawa_case_or4_step | a 640 nm NOR4 sharing VSS with a 740 nm inverter, a step at the contacted pitch | 10 | 7 sites | 9 | 7 | 15.4 s |
-| kawa_case_stack_taper | a precharged NAND3 whose stack tapers 840/740/640, so width steps at the stepped uncontacted pitch of 430 | 4 | 4 sites | 4 | 4 | 1.4 s |
-| kawa_case_domino_taper | a precharged NAND4 with a tapered stack and an output inverter, so steps at both pitches | 7 | 6 sites | 8 | 8 | 2.7 s |
-| kawa_case_gap_block | a PMOS-only block placed between two blocks with NMOS | 9 | 10 sites | 12 | 11 | 119.4 s |
-| kawa_case_gap_pass | the same arrangement with other nets | 9 | 11 sites | 15 | 14 | 27.0 s |
-| kawa_case_inv_wide | an inverter at the template's widest devices, NMOS 930 and PMOS 1240 | 2 | 3 sites | 3 | 3 | 0.3 s |
-| kawa_case_aoi21 | a two-input AOI (AOI21) at the widths of the kit's drive-1 cells, NMOS 740 and PMOS 1120 | 6 | 5 sites | 5 | 5 | 1.5 s |
-| kawa_case_oai21 | a two-input OAI (OAI21) at the same widths | 6 | 5 sites | 5 | 5 | 1.8 s |
-| kawa_case_xnor_pass | an XNOR from two input inverters, two transmission gates onto X and a restoring output inverter | 10 | 8 sites | 11 | 8 | 16.6 s |
-| kawa_case_mux_select | a two-input mux from a select inverter, two tristate inverters onto Z and an output inverter | 12 | 8 sites | 10 | 10 | 7.9 s |
-| kawa_case_and4 | a NAND4 onto Z and an output inverter | 10 | 7 sites | 8 | 7 | 10.9 s |
-| kawa_case_fold_inv | an inverter whose NMOS (2 x 600) and PMOS (2 x 1000) are both folded | 2 in 4 fingers | 4 sites | | 4 | 0.5 s |
-| kawa_case_fold_carry | a mirror adder's carry gate with CI's devices (2 x 650, 2 x 800) and the output inverter (2 x 740, 2 x 1120) folded | 12 in 16 fingers | 11 sites | | 11 | 24.7 s |
+| kawa_case_and2_step | a 640/840 NAND2 sharing VSS and VDD with a 740/1120 inverter, so width steps at the contacted pitch | 6 | 5 sites | 5 | 6 | 1.6 s |
+| kawa_case_or4_step | a 640 nm NOR4 sharing VSS with a 740 nm inverter, a step at the contacted pitch | 10 | 7 sites | 7 | 9 | 9.4 s |
+| kawa_case_stack_taper | a precharged NAND3 whose stack tapers 840/740/640, so width steps at the stepped uncontacted pitch of 430 | 4 | 4 sites | 4 | 5 | 2.4 s |
+| kawa_case_domino_taper | a precharged NAND4 with a tapered stack and an output inverter, so steps at both pitches | 7 | 6 sites | 8 | 8 | 5.9 s |
+| kawa_case_gap_block | a PMOS-only block placed between two blocks with NMOS | 9 | 10 sites | 11 | 13 | 57.9 s |
+| kawa_case_gap_pass | the same arrangement with other nets | 9 | 11 sites | 14 | 12 | 50.4 s |
+| kawa_case_inv_wide | an inverter at the template's widest devices, NMOS 930 and PMOS 1240 | 2 | 3 sites | 3 | 4 | 0.5 s |
+| kawa_case_aoi21 | a two-input AOI (AOI21) at the widths of the kit's drive-1 cells, NMOS 740 and PMOS 1120 | 6 | 5 sites | 5 | 6 | 2.2 s |
+| kawa_case_oai21 | a two-input OAI (OAI21) at the same widths | 6 | 5 sites | 5 | 6 | 4.5 s |
+| kawa_case_xnor_pass | an XNOR from two input inverters, two transmission gates onto X and a restoring output inverter | 10 | 8 sites | 8 | 10 | 12.3 s |
+| kawa_case_mux_select | a two-input mux from a select inverter, two tristate inverters onto Z and an output inverter | 12 | 8 sites | 10 | 10 | 15.4 s |
+| kawa_case_and4 | a NAND4 onto Z and an output inverter | 10 | 7 sites | 7 | 8 | 17.1 s |
+| kawa_case_fold_inv | an inverter whose NMOS (2 x 600) and PMOS (2 x 1000) are both folded | 2 in 4 fingers | 4 sites | 4 | 4 | 0.5 s |
+| kawa_case_fold_carry | a mirror adder's carry gate with CI's devices (2 x 650, 2 x 800) and the output inverter (2 x 740, 2 x 1120) folded | 12 in 16 fingers | 11 sites | 11 | 12 | 45.9 s |
 
-The two folded cases came with the mirror adder's sizing, and their widths
-and build times are those of `make cases JOBS=3` at commit fc19b77, where all
-fourteen cases passed drc, lvs, lef and abutment. The kit's LVS matches each
-pair of fingers with its schematic device of ng=2. The placer puts the
-fingers of the carry case's MN2 and MP2 apart, on either side of the A and B
-stacks, which costs no break, because the fingers are in parallel.
+The kit's LVS matches each pair of fingers with its schematic device of ng=2.
+The placer puts the fingers of the carry case's MN2 and MP2 apart, on either
+side of the A and B stacks, which costs no break, because the fingers are in
+parallel. kawa_case_xnor_pass, kawa_case_mux_select and kawa_case_and4 are our
+dense cases, with inverted nets inside the cell, at NMOS 740 and PMOS 1120. The
+AOI21 and OAI21 gates are 130 nm like those of the other cases, although the
+kit's drive-1 OAI draws 150 nm.
 
-kawa_case_xnor_pass, kawa_case_mux_select and kawa_case_and4 are our dense
-cases for the router's density work, with inverted nets inside the cell, at
-NMOS 740 and PMOS 1120. The AOI21 and OAI21
-gates are 130 nm like those of the other cases, although the kit's drive-1
-OAI draws 150 nm.
+The pin rule widened eleven cases by one or two sites, and kawa_case_gap_pass
+now routes at 12 sites where it needed 14. Each source keeps the spare sites
+that its case needs and lists, as `FAILS_WITH_SPARE_SITES`, the narrower widths
+at which the router must still fail: the old width, and the placed width and
+one site more for kawa_case_domino_taper, kawa_case_gap_block and
+kawa_case_mux_select, which needed spare sites before. `python -m
+kawa cases` routes each of those once after the builds and fails if one
+routes. In the run above every one failed as listed, each in 1.0 to 72.3 s.
+All but one are proofs that our grid holds no routing (INFEASIBLE), and
+kawa_case_gap_pass at its placed 11 sites is UNKNOWN at its limit. It is
+UNKNOWN at 13 sites as well, between two widths that route. signoff/pending
+lists these as generator:case_without_spare_sites,
+generator:case_one_spare_site and generator:case_pin_rule_widths.
 
-kawa_case_or4_step, kawa_case_and4 and kawa_case_xnor_pass now route at the
-width that the placer proves. Their negotiation does not settle, so their
-sources give each negotiation 20 rounds, and the joint model closes them in
-0.5 to 2.1 deterministic seconds. kawa_case_gap_block routes one site over its
-placed width, and most of its build time goes to the joint model (24
-deterministic seconds).
+The runs widened and2_step, stack_taper and or4_step, so the kit's deck no
+longer judges their width steps at the pitch that the placer proves.
+tests/test_cases.py still holds the compact placement of stack_taper to the
+rule table.
 
-Four cases still need spare sites, and each generator source says what fails
-with fewer. For kawa_case_domino_taper and kawa_case_mux_select, the joint
-model of every net proves that our grid holds no routing at the placed width
-or one site more. kawa_case_gap_pass fails there on UNKNOWN at its limit, and
-kawa_case_gap_block at its placed width too. tests/test_cases.py expects each
-of these failures, and signoff/pending lists them as
-generator:case_without_spare_sites and generator:case_one_spare_site.
-
-kawa_case_gap_block and kawa_case_gap_pass take longer than the 20 s that
-each case may take, and `make cases` took 188 s against its 2 minutes.
-kawa_case_fold_carry, which routes at its placed width with 3 deterministic
-seconds in the joint model, takes 24.7 s.
-signoff/pending lists both as generator:case_build_time.
+Three cases take longer than the 20 s that each case may take
+(kawa_case_gap_block 57.9 s, kawa_case_gap_pass 50.4 s and
+kawa_case_fold_carry 45.9 s), and `make cases` with its expected failures and
+the kit's deck took 137 s against its 2 minutes. signoff/pending lists them as
+generator:case_build_time.
 
 The placement of both gap cases is checked without spare sites by
 tests/test_cases.py, whose row neighbours must keep the distances of the table
@@ -385,9 +404,9 @@ with the cases' groups), against 1020 for a break.
 - The exact models minimise one weighted length rather than Metal2 length,
   vias and length in turn. Metal2 counts four times its length and a via
   counts as 10 um of Metal1.
-- A port gets its second pin point only where one fits beside the finished
-  routing and no other net's Metal2 covers its via landing. signoff/pending
-  lists the ports that have one point only.
+- A cell may name the interior tracks that its Metal2 takes, and its Metal2
+  then runs along a row only between two named neighbours. With that, the
+  router has no separate price for the tracks that a cell takes.
 - The plan keeps a cell's Metal2 on the block's horizontal tracks. Those meet
   a Metal1 row, where a via can sit, only at y = 1260, 1680 and 2100. With the
   vertical Metal2 wires and their vias taken out of kawa/route.py (since split

@@ -18,8 +18,9 @@ before.
 | MN5 to MN11, MP5 to MP11 | sum gate | 740, 1120 | 740, 1120 |
 | MN13, MP13 | S inverter | 740, 1120 | 740, 1120 |
 
-The cell keeps its 28 transistors, its topology, its 18 placed sites and its
-23 routed sites (41.731 um2).
+The cell keeps its 28 transistors, its topology and its 18 placed sites. It
+was routed in 23 sites (41.731 um2) until the pin rule, and in 24 since (see
+Under the pin rule).
 
 ## Against the kit composition
 
@@ -52,6 +53,29 @@ SB then drives the S inverter, so the path is three stages. In the kit
 composition CI enters the second XOR directly and S is one gate away. The
 ratio of about 1.6 is the price of sharing COB between carry and sum, which is
 what makes the mirror adder 28 transistors.
+
+## Under the pin rule
+
+Since commit 9a55c8d every pin of the cell offers the block two via landings
+on two tracks, and the router needs 24 sites for that (43.546 um2, with its
+Metal2 on tracks 3 to 21). The sizes above are unchanged, but the new wiring
+reads slower. The table gives the worst delays in ps of `make rivals` at commit
+c85bce8 (23 sites) and at commit 9a55c8d (24 sites), recorded in doc/rivals.md.
+
+| Arc | 23 sites typ | 24 sites typ | Kit typ | Ratio at 24 | 23 sites slow | 24 sites slow | Kit slow | Ratio at 24 |
+|---|---|---|---|---|---|---|---|---|
+| CI to CO | 166.6 | 177.3 | 156.5 | 1.13 | 263.7 | 280.7 | 249.7 | 1.12 |
+| Chain of four, first CI to last CO | 622.8 | 666.0 | 578.0 | 1.15 | 987.2 | 1056.1 | 923.7 | 1.14 |
+| Chain of four, first CI to last S | 717.1 | 775.9 | 553.7 | 1.40 | 1142.2 | 1237.8 | 880.2 | 1.41 |
+| CI to S | 262.7 | 289.5 | 164.8 | 1.76 | 419.6 | 464.0 | 258.1 | 1.80 |
+| A to CO | 203.1 | 207.5 | 269.1 | 0.77 | 322.7 | 329.6 | 433.7 | 0.76 |
+| A to S | 294.4 | 313.6 | 317.7 | 0.99 | 469.5 | 502.0 | 500.9 | 1.00 |
+| B to CO | 197.2 | 204.5 | 314.5 | 0.65 | 311.8 | 323.4 | 500.7 | 0.65 |
+| B to S | 286.1 | 308.3 | 315.2 | 0.98 | 454.8 | 492.0 | 496.2 | 0.99 |
+
+The carry arcs lose 6 to 7% and the sum arcs 7 to 10%, which we have not yet
+traced to particular nets of the new routing. A and B to CO still beat the kit
+composition by a quarter to a third.
 
 ## Sizes that were tried and not kept
 

@@ -22,32 +22,32 @@ gap means that OpenSTA is optimistic. The bench prints the greatest gap of each
 corner as `typ_chain_gap_pct` and `slow_chain_gap_pct` (to the second Y) and
 `typ_chain_restored_gap_pct` and `slow_chain_restored_gap_pct`.
 
-The figures below were made by `make chain` at commit b2ff743, on the Liberty
-that `make liberty` built at that commit, with Y at its max_capacitance of
-20.9 fF. B1 and B2 are the levels on the B
+The figures below were made by `make chain` at commit 9a55c8d (the cell at
+seven sites under the pin rule), on the Liberty that `make liberty` built at
+that commit, with Y at its max_capacitance of 20.9 fF. B1 and B2 are the levels on the B
 pins of the first and second XOR, and the edge is that of the chain input.
 
 | Corner | Side state | Edge | ngspice ps | OpenSTA ps | Gap % | Restored ngspice ps | Restored OpenSTA ps | Restored gap % |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | B1=0 B2=0 | rise | 177.2 | 216.1 | -18.0 | 230.9 | 325.0 | -28.9 |
-| typ_1p20V_25C | B1=0 B2=0 | fall | 244.9 | 414.8 | -40.9 | 319.1 | 504.0 | -36.7 |
-| typ_1p20V_25C | B1=0 B2=1 | rise | 162.5 | 210.5 | -22.8 | 217.7 | 299.8 | -27.4 |
-| typ_1p20V_25C | B1=0 B2=1 | fall | 226.8 | 424.4 | -46.6 | 282.3 | 533.3 | -47.1 |
-| typ_1p20V_25C | B1=1 B2=0 | rise | 206.2 | 287.2 | -28.2 | 279.9 | 376.4 | -25.6 |
-| typ_1p20V_25C | B1=1 B2=0 | fall | 206.2 | 360.3 | -42.8 | 260.0 | 469.2 | -44.6 |
-| typ_1p20V_25C | B1=1 B2=1 | rise | 189.1 | 296.8 | -36.3 | 244.4 | 405.7 | -39.7 |
-| typ_1p20V_25C | B1=1 B2=1 | fall | 186.2 | 354.7 | -47.5 | 241.4 | 443.9 | -45.6 |
-| slow_1p08V_125C | B1=0 B2=0 | rise | 267.5 | 328.8 | -18.6 | 351.9 | 502.9 | -30.0 |
-| slow_1p08V_125C | B1=0 B2=0 | fall | 362.7 | 620.4 | -41.5 | 481.3 | 762.2 | -36.8 |
-| slow_1p08V_125C | B1=0 B2=1 | rise | 241.8 | 315.9 | -23.5 | 330.4 | 457.7 | -27.8 |
-| slow_1p08V_125C | B1=0 B2=1 | fall | 340.7 | 641.8 | -46.9 | 428.5 | 815.8 | -47.5 |
-| slow_1p08V_125C | B1=1 B2=0 | rise | 307.2 | 431.0 | -28.7 | 425.1 | 572.8 | -25.8 |
-| slow_1p08V_125C | B1=1 B2=0 | fall | 315.9 | 548.5 | -42.4 | 400.4 | 722.6 | -44.6 |
-| slow_1p08V_125C | B1=1 B2=1 | rise | 286.4 | 452.4 | -36.7 | 374.0 | 626.5 | -40.3 |
-| slow_1p08V_125C | B1=1 B2=1 | fall | 281.3 | 535.6 | -47.5 | 369.9 | 677.4 | -45.4 |
+| typ_1p20V_25C | B1=0 B2=0 | rise | 181.1 | 218.8 | -17.3 | 236.1 | 329.0 | -28.2 |
+| typ_1p20V_25C | B1=0 B2=0 | fall | 252.6 | 421.8 | -40.1 | 328.2 | 512.3 | -35.9 |
+| typ_1p20V_25C | B1=0 B2=1 | rise | 167.7 | 214.9 | -22.0 | 225.1 | 305.3 | -26.3 |
+| typ_1p20V_25C | B1=0 B2=1 | fall | 235.3 | 433.4 | -45.7 | 292.5 | 543.6 | -46.2 |
+| typ_1p20V_25C | B1=1 B2=0 | rise | 214.6 | 293.3 | -26.8 | 290.0 | 383.8 | -24.4 |
+| typ_1p20V_25C | B1=1 B2=0 | fall | 213.9 | 368.1 | -41.9 | 268.9 | 478.2 | -43.8 |
+| typ_1p20V_25C | B1=1 B2=1 | rise | 198.3 | 304.9 | -35.0 | 255.3 | 415.1 | -38.5 |
+| typ_1p20V_25C | B1=1 B2=1 | fall | 194.9 | 364.1 | -46.5 | 252.4 | 454.6 | -44.5 |
+| slow_1p08V_125C | B1=0 B2=0 | rise | 275.0 | 333.8 | -17.6 | 362.0 | 510.8 | -29.1 |
+| slow_1p08V_125C | B1=0 B2=0 | fall | 376.1 | 633.7 | -40.6 | 497.5 | 777.5 | -36.0 |
+| slow_1p08V_125C | B1=0 B2=1 | rise | 251.3 | 323.4 | -22.3 | 343.8 | 467.3 | -26.4 |
+| slow_1p08V_125C | B1=0 B2=1 | fall | 355.4 | 658.4 | -46.0 | 446.3 | 835.4 | -46.6 |
+| slow_1p08V_125C | B1=1 B2=0 | rise | 321.7 | 442.0 | -27.2 | 442.8 | 585.9 | -24.4 |
+| slow_1p08V_125C | B1=1 B2=0 | fall | 329.5 | 562.1 | -41.4 | 416.5 | 739.1 | -43.6 |
+| slow_1p08V_125C | B1=1 B2=1 | rise | 302.3 | 466.7 | -35.2 | 393.0 | 643.7 | -38.9 |
+| slow_1p08V_125C | B1=1 B2=1 | fall | 296.5 | 551.7 | -46.3 | 389.1 | 695.6 | -44.1 |
 
-OpenSTA is pessimistic on every row, by 18 to 48% to the second Y (worst gaps
--18.0% at typ and -18.6% at slow), because it loads the driving inverter and
+OpenSTA is pessimistic on every row, by 17 to 47% to the second Y (worst gaps
+-17.3% at typ and -17.6% at slow), because it loads the driving inverter and
 the first XOR with the gate-on capacitance of A, which includes the pass
 output at its max_capacitance. A lightly loaded pass stage behind a strong
 driver can still read fast in OpenSTA, which this chain does not show (the
@@ -72,27 +72,29 @@ corner as `typ_stage_gap_pct` and `slow_stage_gap_pct` (A to Y) and
 `typ_stage_restored_gap_pct` and `slow_stage_restored_gap_pct`.
 
 The figures below were made by the same run of `make chain` at commit
-b2ff743. B is the level on the B pin, and the edge is that of the ramp input,
+9a55c8d. B is the level on the B pin, and the edge is that of the ramp input,
 which the buffer passes on to A unchanged.
 
 | Corner | B | Edge | ngspice ps | OpenSTA ps | Gap % | Restored ngspice ps | Restored OpenSTA ps | Restored gap % |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0 | rise | 41.1 | 48.9 | -16.0 | 187.2 | 274.9 | -31.9 |
-| typ_1p20V_25C | 0 | fall | 38.6 | 37.7 | 2.3 | 183.2 | 239.6 | -23.6 |
-| typ_1p20V_25C | 1 | rise | 58.2 | 67.3 | -13.5 | 210.3 | 296.8 | -29.2 |
-| typ_1p20V_25C | 1 | fall | 32.6 | 30.2 | 8.1 | 174.1 | 228.6 | -23.8 |
-| slow_1p08V_125C | 0 | rise | 64.4 | 75.9 | -15.2 | 275.1 | 409.8 | -32.9 |
-| slow_1p08V_125C | 0 | fall | 63.5 | 61.7 | 2.8 | 270.0 | 355.4 | -24.0 |
-| slow_1p08V_125C | 1 | rise | 95.5 | 109.1 | -12.4 | 315.1 | 447.1 | -29.5 |
-| slow_1p08V_125C | 1 | fall | 52.0 | 47.2 | 10.3 | 255.4 | 336.7 | -24.1 |
+| typ_1p20V_25C | 0 | rise | 42.5 | 50.4 | -15.7 | 189.7 | 278.0 | -31.8 |
+| typ_1p20V_25C | 0 | fall | 39.9 | 38.8 | 3.0 | 185.9 | 241.7 | -23.1 |
+| typ_1p20V_25C | 1 | rise | 62.6 | 71.5 | -12.5 | 216.2 | 302.3 | -28.5 |
+| typ_1p20V_25C | 1 | fall | 34.9 | 31.8 | 9.7 | 178.4 | 231.4 | -22.9 |
+| slow_1p08V_125C | 0 | rise | 66.9 | 78.3 | -14.6 | 279.6 | 414.8 | -32.6 |
+| slow_1p08V_125C | 0 | fall | 66.1 | 63.6 | 3.8 | 275.2 | 359.0 | -23.3 |
+| slow_1p08V_125C | 1 | rise | 103.1 | 116.1 | -11.2 | 325.5 | 456.4 | -28.7 |
+| slow_1p08V_125C | 1 | fall | 55.9 | 49.9 | 12.0 | 262.9 | 341.4 | -23.0 |
 
-Here OpenSTA is optimistic from A to Y on every falling edge, by 2.3 and 8.1%
-at typ and by 2.8 and 10.3% at slow, and most of all with B at 1, where Y
-rises. In time the worst is small (4.8 ps at slow), because the stage itself
-is short. Rising edges read slow in OpenSTA by 12.4 to 16.0%. The restored
-path stays pessimistic by 23.6 to 32.9%, so in this bench the optimism shows
+Here OpenSTA is optimistic from A to Y on every falling edge, by 3.0 and 9.7%
+at typ and by 3.8 and 12.0% at slow, and most of all with B at 1, where Y
+rises. In time the worst is small (6.0 ps at slow), because the stage itself
+is short. Rising edges read slow in OpenSTA by 11.2 to 15.7%. The restored
+path stays pessimistic by 22.9 to 32.6%, so in this bench the optimism shows
 only at Y itself. The single stage is not bounded by our Liberty, since
-OpenSTA can read a kawa_xor2tg_1 behind a strong driver up to 10.3% fast.
+OpenSTA can read a kawa_xor2tg_1 behind a strong driver up to 12.0% fast.
+At six sites, before the pin rule, the same run gave up to 8.1% at typ and
+10.3% at slow (`make chain` at commit b2ff743).
 The kit path below shows that OpenSTA also reads the buffer and the restoring
 inverter slow on their own, on every row.
 
@@ -110,7 +112,8 @@ and `slow_kit_gap_pct` (to the buffer's output) and `typ_kit_restored_gap_pct`
 and `slow_kit_restored_gap_pct` (to the inverter's output).
 
 The figures below were made by the same run of `make chain` at commit
-b2ff743.
+9a55c8d. The kit cells are the same as at commit b2ff743, and so are these
+figures.
 
 | Corner | Edge | Buffer ngspice ps | Buffer OpenSTA ps | Buffer gap % | Restored ngspice ps | Restored OpenSTA ps | Restored gap % |
 |---|---|---|---|---|---|---|---|
