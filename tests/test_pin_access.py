@@ -89,25 +89,44 @@ def measure_or_error(lef, name, orientation):
         return error
 
 
+class CaseNotBuilt(Exception):
+    pass
+
+
+def case_results(names, failed, measure):
+    """{(case, orientation): counts, the AccessError of its run, or CaseNotBuilt}. A case that did not build
+    fails only its own pins."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {(name, orientation): pool.submit(measure, name, orientation)
+                for name in names if name not in failed for orientation in access.ORIENTATIONS}
+    results = {key: run.result() for key, run in runs.items()}
+    for name in failed:
+        for orientation in access.ORIENTATIONS:
+            results[name, orientation] = CaseNotBuilt(f"{name} did not build")
+    return results
+
+
 @pytest.fixture(scope="session")
 def case_counts(tmp_path_factory):
-    """Every listed case built into a temporary folder and measured in both orientations:
-    {(case, orientation): counts, or the AccessError of its run}."""
+    """Every listed case built into a temporary folder and measured in both orientations."""
     out = tmp_path_factory.mktemp("cases")
     names = case_names()
     failed = cells(ROOT, names, out, WORKERS, CASES)
-    if failed:
-        pytest.fail(f"cases that did not build: {', '.join(failed)}")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = {(name, orientation): pool.submit(measure_or_error, out / "lef" / f"{name}.lef", name, orientation)
-                for name in names for orientation in access.ORIENTATIONS}
-    return {key: run.result() for key, run in runs.items()}
+    return case_results(names, failed, lambda name, orientation: measure_or_error(
+        out / "lef" / f"{name}.lef", name, orientation))
+
+
+def test_unbuilt_case_fails_only_its_pins():
+    measured = {"A": access.Access(3, 2)}
+    results = case_results(["kawa_case_one", "kawa_case_two"], ["kawa_case_two"], lambda name, orientation: measured)
+    assert all(results["kawa_case_one", orientation] == measured for orientation in access.ORIENTATIONS)
+    assert all(isinstance(results["kawa_case_two", orientation], CaseNotBuilt) for orientation in access.ORIENTATIONS)
 
 
 @pytest.mark.parametrize("name, orientation, pin", case_pins())
 def test_case_pins_reachable(case_counts, name, orientation, pin):
     counts = case_counts[name, orientation]
-    if isinstance(counts, AccessError):
+    if isinstance(counts, (AccessError, CaseNotBuilt)):
         raise counts
     if pin not in counts:
         pytest.fail(f"{name} {orientation}: pin {pin} of the schematic has no count; the LEF has {list(counts)}")
