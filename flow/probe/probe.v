@@ -1,4 +1,4 @@
-// Probe block for the block router's pin access: a structural netlist, not synthesised, because our cells have no Liberty yet
+// Probe block for the block router's pin access: a structural netlist, not synthesised, so that it holds exactly the cells it names
 module kawa_probe (clk, rst_n, a, b, ci, x, y, s, co, z);
   input clk, rst_n, ci;
   input [3:0] a, b, x, y;
