@@ -129,32 +129,33 @@ and 0.142% at slow in that run).
 
 `make liberty` writes beside each Liberty a short report of its runs
 (build/lib/kawa_carry_CORNER.json). The table gives them for the CI run of
-commit 1ba1be3, whose two cores ran the pool as two ngspice processes. A
-transient is one edge at one point of a table, and the time per transient is
-the wall time of the table runs over their count. The totals also count the
-capacitance transients and the leakage operating points. kawa_xor2tg_1 takes
-8 capacitance transients and 4 operating points at each corner. kawa_fa_1
-takes 8 operating points, and 30 capacitance transients at typ and 48 at
-slow, of which 6 and 24 come from windows widened by the tail check.
+commit 6990808, whose two cores ran the pool as two ngspice processes, on the
+cells routed under the pin rule (seven and 24 sites). A transient is one edge
+at one point of a table, and the time per transient is the wall time of the
+table runs over their count. The totals also count the capacitance transients
+and the leakage operating points. kawa_xor2tg_1 takes 8 capacitance
+transients and 4 operating points at each corner. kawa_fa_1 takes 8 operating
+points, and 40 capacitance transients at typ and 48 at slow.
 
-| Cell | Corner | Transients | Table transients widened | Time per transient |
+| Cell | Corner | Transients | Table transients | Time per transient |
 |---|---|---|---|---|
-| kawa_xor2tg_1 | typ_1p20V_25C | 404 | 0 | 0.043 s |
-| kawa_xor2tg_1 | slow_1p08V_125C | 404 | 0 | 0.053 s |
-| kawa_fa_1 | typ_1p20V_25C | 1232 | 18 | 0.372 s |
-| kawa_fa_1 | slow_1p08V_125C | 1276 | 44 | 0.305 s |
+| kawa_xor2tg_1 | typ_1p20V_25C | 404 | 392 | 0.023 s |
+| kawa_xor2tg_1 | slow_1p08V_125C | 404 | 392 | 0.023 s |
+| kawa_fa_1 | typ_1p20V_25C | 1242 | 1194 | 0.217 s |
+| kawa_fa_1 | slow_1p08V_125C | 1284 | 1228 | 0.187 s |
 
-The kawa_fa_1 sized for the carry chain (kawa_fa_1 notes) took 1230
-transients at typ and 1274 at slow in `make signoff JOBS=4` at commit 46ef482,
-two fewer at each corner than the rows above.
+At 23 sites, before the pin rule, kawa_fa_1 took 1232 transients at typ and
+1276 at slow (the CI run of commit 1ba1be3), and 1230 and 1274 once it was
+sized for the carry chain (`make signoff JOBS=4` at commit 46ef482).
 
 Each cell sets TRANSIENT_LIMIT in its generator source (500 and 1400), and
-`make liberty` fails when a corner passes it. In that run signoff's arcs
-check found the delay and slew tables within 0.5% of its own runs wherever it
-compared a single state (the largest, -0.47%, on a slow A to S slew of
-kawa_fa_1 at 300 fF). In the CI run of 21d95f4 the time per transient was
-0.028 to 0.033 s on kawa_xor2tg_1 and 0.225 to 0.252 s on kawa_fa_1, with the
-same table transients.
+`make liberty` fails when a corner passes it. In the CI run of commit 1ba1be3
+signoff's arcs check found the delay and slew tables within 0.5% of its own
+runs wherever it compared a single state (the largest, -0.47%, on a slow A to
+S slew of kawa_fa_1 at 300 fF), and in the CI run of 6990808 it passed every
+delay and slew item of both cells. In the CI run of 21d95f4 the time per
+transient was 0.028 to 0.033 s on kawa_xor2tg_1 and 0.225 to 0.252 s on
+kawa_fa_1.
 
 ## CI run time
 
@@ -174,6 +175,7 @@ prints (`== make STEP: N s`).
 | 394372f | 1023 s | 1208 s | 188 s | 40 min 24 s |
 | cc1fe4d | 947 s | 1200 s | 215 s | 39 min 28 s |
 | 94ceeb2 | 561 s | 599 s | 114 s | 21 min 20 s |
+| 6990808 | 409 s | 537 s | 303 s | 20 min 53 s |
 
 In every run the Debian packages were already on the machine and PyPI was
 reachable, so installing them took a few seconds. `make test` includes
@@ -205,3 +207,12 @@ cases, the folded ones, and `make cases` builds fourteen. The same steps ran
 faster than at cc1fe4d. kawa_case_gap_block did the same work in both runs
 (24 deterministic seconds in its joint model in both) and took 68.8 s
 against 119.4 s at 394372f, so the machine itself ran faster in this run.
+
+At 6990808 the expected failures of the cases left `make test` for `make
+cases`, which routes each listed narrower width once (sixteen runs, most of
+them proofs within seconds, kawa_case_gap_pass at its placed width UNKNOWN
+after 66.1 s). `make test` no longer routes the cases at their narrower widths, so it
+took 409 s against 561 s at 94ceeb2, while `make cases` grew from 114 to
+303 s. `make signoff` now routes the probe block four times (ours and the
+kit-only version, each at 64% and 85%), two at a time, and the sign-off's
+seven faults took 158 s in that run.
