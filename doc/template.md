@@ -322,7 +322,7 @@ The off-pin check found nothing on either of our blocks. Most of our
 place-to-route time goes to pin access. At commit 6d42ee2, before the pin
 rule, the 85% block of our cells did not route (one Metal2 violation left
 after 64 iterations, next to a landing of B of kawa_fa_1), and the off-pin
-check found 12 accesses at 8 pins in both blocks (the probe and check of
+check found 12 off-pin shapes at 8 pins in each block (the probe and check of
 commit 2331032, without the via rule, on the LEFs of 6d42ee2).
 
 ## Generator cases
