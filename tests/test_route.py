@@ -320,10 +320,13 @@ def test_grid_metal2_on_named_tracks(routed, template, tracks):
             assert max(xs) - min(xs) == SITE_WIDTH, resource
 
 
-def test_grid_metal2_track_past_the_cell_fails(routed, template):
+def test_grid_metal2_track_outside_the_cell_fails(routed, template):
     subckt, placement, _ = routed("nand2")
-    with pytest.raises(IndexError):
-        route.Grid(placement, subckt, template, metal2_tracks=[placement.width // SITE_WIDTH])
+    last = placement.width // SITE_WIDTH - 1
+    route.Grid(placement, subckt, template, metal2_tracks=[1, last])
+    for wrong in ([last + 1], [0], [1, -1], [1.0], [True]):
+        with pytest.raises(RouteError, match="not interior tracks"):
+            route.Grid(placement, subckt, template, metal2_tracks=wrong)
 
 
 # pin points: two terminals for each port, and a Metal2 keepout over each landing

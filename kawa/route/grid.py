@@ -93,17 +93,20 @@ class Grid:
         interior = list(range(SITE_WIDTH, width, SITE_WIDTH))
         self.named_tracks = metal2_tracks is not None
         if self.named_tracks:
-            self.metal2_tracks = [interior[number - 1] for number in metal2_tracks]
+            wrong = [number for number in metal2_tracks
+                     if isinstance(number, bool) or not isinstance(number, int) or not 1 <= number <= len(interior)]
+            if wrong:
+                raise RouteError(f"{subckt.name}: Metal2 tracks {wrong} are not interior tracks 1 to {len(interior)}")
+            allowed = [interior[number - 1] for number in metal2_tracks]
             self.via_tracks = {}
-            for column in self.columns if self.metal2_tracks else []:
-                track = min(self.metal2_tracks, key=lambda x: (abs(x - column), x))
+            for column in self.columns if allowed else []:
+                track = min(allowed, key=lambda x: (abs(x - column), x))
                 if abs(track - column) <= SITE_WIDTH:
                     self.via_tracks[column] = track
-            metal2_columns = self.metal2_tracks if self.via_tracks else []
+            metal2_columns = allowed if self.via_tracks else []
         else:
             self.via_tracks = dict(self.pin_points)
             metal2_columns = sorted(set(self.via_tracks.values()))
-            self.metal2_tracks = metal2_columns
         self.layer_columns = {"Metal1": self.columns, "Metal2": metal2_columns}
         self.resources = []
         self.fixed = []  # (layer, Box, net)
