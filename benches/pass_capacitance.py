@@ -94,16 +94,26 @@ def corner_of(environ):
                    temperature, Path(found["DIR"]).resolve())
 
 
-def describe(root, netlist):
-    """The first subcircuit of the extracted netlist, with directions and pass pins from our sources."""
+def pins(root, netlist):
+    """Name, ports, inputs and outputs of the extracted netlist's first subcircuit, with the directions of
+    its schematic."""
     name = extracted.cell_name(netlist)
     ports = extracted.ports(netlist, name)
     subckt = cells.schematic(root, name)
     if set(ports) != set(subckt.ports):
         raise PassCapacitanceError(f"{name}: the extracted ports {' '.join(ports)} are not the schematic's")
-    values = cells.source(root, name)
     inputs = tuple(port for port in subckt.ports if subckt.directions.get(port) == "input")
     outputs = tuple(port for port in subckt.ports if subckt.directions.get(port) == "output")
+    supplies = [port for port in ports if port not in inputs + outputs]
+    if sorted(supplies) != sorted((POWER, GROUND)):
+        raise PassCapacitanceError(f"{name}: supply ports {' '.join(supplies)}, expected {POWER} and {GROUND}")
+    return name, ports, inputs, outputs
+
+
+def describe(root, netlist):
+    """The first subcircuit of the extracted netlist, with directions and pass pins from our sources."""
+    name, ports, inputs, outputs = pins(root, netlist)
+    values = cells.source(root, name)
     pass_inputs = tuple(values.get("PASS_INPUTS", ()))
     pass_outputs = tuple(values.get("PASS_OUTPUTS", ()))
     if not pass_inputs:
@@ -111,9 +121,6 @@ def describe(root, netlist):
     wrong = [pin for pin in pass_inputs if pin not in inputs] + [pin for pin in pass_outputs if pin not in outputs]
     if wrong:
         raise PassCapacitanceError(f"{name}: pass pin {', '.join(wrong)} is not an input or output of the schematic")
-    supplies = [port for port in ports if port not in inputs + outputs]
-    if sorted(supplies) != sorted((POWER, GROUND)):
-        raise PassCapacitanceError(f"{name}: supply ports {' '.join(supplies)}, expected {POWER} and {GROUND}")
     return Cell(name, ports, inputs, pass_inputs, pass_outputs)
 
 
@@ -175,19 +182,18 @@ def asked(window):
     return found
 
 
+def opening(corner, cell, title):
+    """Title, models, the cell and its supplies: the first lines of a deck."""
+    return [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+            f"xcell {' '.join(cell.ports)} {cell.name}", f"vpower {POWER} 0 {corner.vdd:g}", f"vground {GROUND} 0 0"]
+
+
 def deck(corner, cell, pin, state, loads, window):
     vdd = corner.vdd
     (rise, fall), (_, end) = windows(window).values()
     wave = [(0, 0), (rise, 0), (rise + RAMP, vdd), (fall, vdd), (fall + RAMP, 0), (end + STEP, 0)]
-    lines = [
-        f"* {GENERATOR}: {cell.name} {pin} with {sides(state)} at {corner.name}",
-        f'.include "{corner.header}"',
-        f'.include "{corner.netlist}"',
-        f"xcell {' '.join(cell.ports)} {cell.name}",
-        f"vpower {POWER} 0 {vdd:g}",
-        f"vground {GROUND} 0 0",
-        f"vin {pin} 0 pwl({' '.join(f'{time:.6g}n {level:g}' for time, level in wave)})",
-    ]
+    lines = opening(corner, cell, f"{GENERATOR}: {cell.name} {pin} with {sides(state)} at {corner.name}")
+    lines.append(f"vin {pin} 0 pwl({' '.join(f'{time:.6g}n {level:g}' for time, level in wave)})")
     lines += [f"vside_{name} {name} 0 {vdd * level:g}" for name, level in state]
     lines += [f"cload_{output} {output} 0 {load:g}p" for output, load in sorted(loads.items())]
     lines += [".option method=gear reltol=1e-4", f".tran {STEP:g}n {end + STEP:.6g}n 0 {STEP:g}n"]
