@@ -296,7 +296,7 @@ the plan, and rows 18 to 21 went to the review repairs.
      - ``tests/test_char.py``, which applies the index order swapped and
        one index off to copies of the Verilog writer and must catch both,
        and ``tests/test_views.py``, which holds every committed Verilog
-       delay to the committed typical Liberty and catches a delay halved
+       delay to the committed typical Liberty and catches a delay doubled
        inside its table's range.
    * - 21
      - The pass-input capacitance row blamed a difference of definition,
@@ -316,8 +316,8 @@ Fourth review
 
 The fourth review routed blocks of our cells with OpenROAD apart from the
 project, pushed kit netlists through the generator and measured a clean-clone
-CI run. Rows 24 and 25 go to the review repairs; the rows below are answered
-by the pin rule.
+CI run. Rows 24 and 25 go to the review repairs, rows 22, 23 and 26 to 30
+are answered by the pin rule, and row 31 came later.
 
 .. list-table::
    :header-rows: 1
@@ -398,3 +398,9 @@ by the pin rule.
      - ``tests/test_pin_access.py`` cases ``kawa_case_access_off``,
        ``kawa_case_access_on_off`` and ``kawa_case_access_corner`` in R0 and
        MX.
+   * - 31
+     - Every legal load on Y fell between 1 and 23.4 fF, where OpenSTA read
+       kawa_xor2tg_1 up to 17% fast.
+     - high
+     - Finer indices for each cell and output.
+     - The ``between_points`` rows of ``make signoff``.

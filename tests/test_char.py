@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -136,18 +137,23 @@ def test_nokit_pdk_root_fails(monkeypatch, tmp_path):
         spice.header(TYPICAL, "nokit")
 
 
+def indexed(cell, *loads):
+    """The cell with every output on the given load index."""
+    return dataclasses.replace(cell, load_indices=tuple((output, loads) for output in cell.outputs))
+
+
 # hand calculation: an ideal switch into R and C, 10 kohm up and 4 kohm down
 @pytest.fixture(scope="module")
 def switch_run(tmp_path_factory):
     function = logic.Function({"Y": "~A"}, ["A"])
-    return runs.table_run(SWITCH, function, TYPICAL, "A", (), tmp_path_factory.mktemp("switch"),
-                          slews=(0.0186,), loads=(0.0234, 0.108))
+    return runs.table_run(indexed(SWITCH, 0.001, 0.0234, 0.108), function, TYPICAL, "A", (),
+                          tmp_path_factory.mktemp("switch"), slews=(0.0186,))
 
 
-@pytest.mark.parametrize("load_index", [0, 1])
+@pytest.mark.parametrize("load_index", [1, 2])
 def test_switch_delay_is_0693_rc_for_each_edge(switch_run, load_index):
     point = switch_run["points"][0, load_index]
-    load = point["load"]
+    load = point["loads"]["Y"]
     rising_output = point["edges"]["fall"]["outputs"]["Y"]
     falling_output = point["edges"]["rise"]["outputs"]["Y"]
     assert rising_output["rising"] and not falling_output["rising"]
@@ -158,35 +164,36 @@ def test_switch_delay_is_0693_rc_for_each_edge(switch_run, load_index):
 
 
 def test_switch_tables_put_each_edge_in_its_place(switch_run):
-    tables = library.arc_tables(switch_run, "Y", (1, 2))
+    tables = library.arc_tables(switch_run, "Y", (1, 3))
     rise, fall = tables["rise"][0][0], tables["fall"][0][0]
-    assert rise[1] == pytest.approx(math.log(2) * 10 * 0.108, rel=0.02)
-    assert fall[1] == pytest.approx(math.log(2) * 4 * 0.108, rel=0.02)
+    assert rise[2] == pytest.approx(math.log(2) * 10 * 0.108, rel=0.02)
+    assert fall[2] == pytest.approx(math.log(2) * 4 * 0.108, rel=0.02)
 
 
 def test_output_that_never_settles_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(runs, "RESISTANCE", 0.001)
     monkeypatch.setattr(runs, "WIDENINGS", 1)
     function = logic.Function({"Y": "~A"}, ["A"])
-    with pytest.raises(CharError, match="not settled .* after 1 widenings"):
-        runs.table_run(SWITCH, function, TYPICAL, "A", (), tmp_path, slews=(0.0186,), loads=(0.3,))
+    with pytest.raises(CharError, match="not settled at slew 0.0186 ns, load 0.3 pF after 1 widenings"):
+        runs.table_run(indexed(SWITCH, 0.001, 0.3), function, TYPICAL, "A", (), tmp_path, slews=(0.0186,))
 
 
 def test_one_widening_more_settles(tmp_path, monkeypatch):
-    # 3 ns pull-up constant: 12.2 ns is short of the 13.8 ns to 1%, twice that is enough
+    # 3 ns pull-up constant: 12.2 ns is short of the 13.8 ns to 1%, twice that is enough; the 1 fF
+    # point settles at once
     monkeypatch.setattr(runs, "RESISTANCE", 40.0)
     function = logic.Function({"Y": "~A"}, ["A"])
-    result = runs.table_run(SWITCH, function, TYPICAL, "A", (), tmp_path, slews=(0.0186,), loads=(0.3,))
-    assert result["transients"] == 4
+    result = runs.table_run(indexed(SWITCH, 0.001, 0.3), function, TYPICAL, "A", (), tmp_path, slews=(0.0186,))
+    assert result["transients"] == 6
 
 
 # energy of a pass transition
 @pytest.fixture(scope="module")
 def pass_point(tmp_path_factory):
     function = logic.Function({"Y": "A & B"}, ["A", "B"])
-    result = runs.table_run(PASS, function, TYPICAL, "A", (("B", 1),), tmp_path_factory.mktemp("pass"),
-                            slews=(0.0186,), loads=(0.0234,))
-    return result["points"][0, 0]
+    result = runs.table_run(indexed(PASS, 0.001, 0.0234), function, TYPICAL, "A", (("B", 1),),
+                            tmp_path_factory.mktemp("pass"), slews=(0.0186,))
+    return result["points"][0, 1]
 
 
 def test_pass_output_load_is_not_taken_from_the_supplies(pass_point):
@@ -199,7 +206,7 @@ def test_pass_output_load_is_not_taken_from_the_supplies(pass_point):
 
 
 def point(supply, inputs, load=0.01, rising=True):
-    return {"load": load, "edges": {"rise": {"supply_charge": supply, "input_charge": inputs,
+    return {"loads": {"Y": load}, "edges": {"rise": {"supply_charge": supply, "input_charge": inputs,
                                              "outputs": {"Y": {"rising": rising}}}}}
 
 
@@ -236,7 +243,7 @@ def synthetic_point(positive, delays, step=0.0):
         rising = positive == (edge == "rise")
         edges[edge] = {"outputs": {"Y": {"rising": rising, "delay": delay + step, "transition": (delay + step) / 2}},
                        "supply_charge": 1e-15, "input_charge": {"A": 0.0, "B": 0.0}}
-    return {"slew": 0.1, "load": 0.01, "edges": edges}
+    return {"slew": 0.1, "loads": {"Y": 0.01}, "edges": edges}
 
 
 def synthetic_run(pin, state, positive, delays, shape=(1, 1)):
@@ -290,7 +297,9 @@ def test_grids_and_units_follow_the_kit():
     template = text[text.index("lu_table_template (TIMING_DELAY_7x7ds1)"):]
     template = template[:template.index("}")]
     assert 'index_1 ("' + ", ".join(f"{value:g}" for value in runs.SLEWS) + '");' in template
-    assert 'index_2 ("' + ", ".join(f"{value:g}" for value in runs.LOADS) + '");' in template
+    kit_loads = template[template.index('index_2 ("') + 10:]
+    kit_loads = [float(value) for value in kit_loads[:kit_loads.index('"')].split(",")]
+    assert set(kit_loads) < set(runs.LOADS) and max(runs.LOADS) == max(kit_loads)
     ours = driver.render(TYPICAL, [])
     for line in ("capacitive_load_unit (1,pf);", 'time_unit : "1ns";', 'leakage_power_unit : "1pW";',
                  "slew_lower_threshold_pct_rise : 20;", "slew_upper_threshold_pct_fall : 80;",
@@ -298,11 +307,14 @@ def test_grids_and_units_follow_the_kit():
         assert line in text and line in ours
 
 
+SYNTHETIC_LOADS = (0.001, 0.005, 0.01, 0.017)
+
+
 def synthetic_view():
     function = logic.Function({"Y": "A ^ B"}, ["A", "B"])
     cell = runs.Cell("kawa_case_xor", Path("none"), ("Y", "A", "B", "VDD", "VSS"), ("A", "B"), ("Y",),
-                     ("Y",), ("A", "B"), (("Y", 0.017),))
-    shape = (len(runs.SLEWS), len(runs.LOADS))
+                     ("Y",), ("A", "B"), (("Y", 0.017),), 0, (("Y", SYNTHETIC_LOADS),))
+    shape = (len(runs.SLEWS), len(SYNTHETIC_LOADS))
     made = [synthetic_run("A", (("B", 0),), True, (0.10, 0.30), shape),
             synthetic_run("A", (("B", 1),), False, (0.20, 0.25), shape),
             synthetic_run("B", (("A", 0),), True, (0.11, 0.12), shape),
@@ -324,53 +336,100 @@ def test_rendered_liberty_reads_back():
     assert float(pins["A"]["capacitance"]) == pytest.approx(0.0055)
     assert len(pins["Y"].get_groups("timing")) == 6
     assert len(cell.get_groups("leakage_power")) == 4
+    table = pins["Y"].get_groups("timing")[0].get_groups("cell_rise")[0]
+    assert library.text_value(table.args[0]) == "delay_7x4"
+    assert list(table.get_array("index_2")[0]) == pytest.approx(SYNTHETIC_LOADS)
+    assert text.count("lu_table_template") == 1 and "lu_table_template (delay_7x4)" in text
     lines = verilog.specify_lines(cell, "kawa_case_xor")
-    assert "    if (!B) (A +=> Y) = (0.1110, 0.3110);" in lines
-    assert "    if (B) (A -=> Y) = (0.2610, 0.2110);" in lines
-    assert "    ifnone (A => Y) = (0.2610, 0.3110);" in lines
+    assert "    if (!B) (A +=> Y) = (0.1120, 0.3120);" in lines
+    assert "    if (B) (A -=> Y) = (0.2620, 0.2120);" in lines
+    assert "    ifnone (A => Y) = (0.2620, 0.3120);" in lines
+
+
+def test_templates_are_named_by_size():
+    slews = (0.0186, 0.0966, 2.5074)
+    views = [{"outputs": [{"slews": runs.SLEWS, "loads": (0.001, 0.01, 0.02)},
+                          {"slews": runs.SLEWS, "loads": runs.LOADS}]},
+             {"outputs": [{"slews": runs.SLEWS, "loads": (0.001, 0.01, 0.03)}, {"slews": slews, "loads": runs.LOADS}]}]
+    size, loads = len(runs.SLEWS), len(runs.LOADS)
+    assert driver.templates(views) == {
+        (runs.SLEWS, (0.001, 0.01, 0.02)): f"{size}x3", (runs.SLEWS, runs.LOADS): f"{size}x{loads}",
+        (runs.SLEWS, (0.001, 0.01, 0.03)): f"{size}x3_2", (slews, runs.LOADS): f"3x{loads}"}
+
+
+@pytest.mark.parametrize("loads, message", [
+    ((0.001, 0.01, 0.0169), "ends at 0.0169 pF, below its max_capacitance of 0.017 pF"),
+    ((0.0011, 0.01, 0.017), "starts at 0.0011 pF"),
+    ((0.001, 0.01, 0.01, 0.017), "does not rise"),
+    ((0.001, 0.02, 0.01, 0.017), "does not rise"),
+])
+def test_bad_load_index_fails(loads, message):
+    cell = indexed(PASS, *loads)
+    cell = dataclasses.replace(cell, max_capacitance=(("Y", 0.017),))
+    with pytest.raises(CharError, match=message):
+        runs.load_grid(cell)
+
+
+def test_load_index_just_reaching_the_limit():
+    cell = dataclasses.replace(indexed(PASS, 0.001, 0.01, 0.017), max_capacitance=(("Y", 0.017),))
+    assert runs.load_grid(cell) == {"Y": (0.001, 0.01, 0.017)}
+
+
+def test_outputs_with_indices_of_other_lengths_fail():
+    cell = runs.Cell("kawa_case_two", Path("none"), ("Y", "Z", "A", "VDD", "VSS"), ("A",), ("Y", "Z"),
+                     load_indices=(("Y", (0.001, 0.01)),))
+    with pytest.raises(CharError, match="load indices differ in length"):
+        runs.load_grid(cell)
 
 
 # the table entry of each specify delay
-DOCUMENTED = (runs.SLEWS.index(0.0966), runs.LOADS.index(0.0234))
-
-
 @pytest.fixture(scope="module")
 def rendered_cell():
     return parse_liberty(driver.render(TYPICAL, [synthetic_view()])).get_groups("cell")[0]
 
 
 def missed_entries(module, cell, pairs, monkeypatch):
-    """The (slew, load) index pairs at which the module's specify line of A with B low is not the
-    synthetic table's entry; None takes the module's own indices, which must name the documented point."""
+    """The (slew, load) pairs at which the module's specify line of A with B low is not the synthetic
+    table's entry; None takes the module's own point, which must be the documented one."""
     missed = []
     for pair in pairs:
         if pair is not None:
-            monkeypatch.setattr(module, "SLEW_INDEX", pair[0])
-            monkeypatch.setattr(module, "LOAD_INDEX", pair[1])
-        slew_index, load_index = pair or DOCUMENTED
-        step = 0.01 * slew_index + 0.001 * load_index
+            monkeypatch.setattr(module, "SPECIFY_SLEW", pair[0])
+            monkeypatch.setattr(module, "SPECIFY_LOAD", pair[1])
+        slew, load = pair or (0.0966, 0.01)
+        step = 0.01 * runs.SLEWS.index(slew) + 0.001 * SYNTHETIC_LOADS.index(load)
         wanted = f"    if (!B) (A +=> Y) = ({0.10 + step:.4f}, {0.30 + step:.4f});"
-        if wanted not in module.specify_lines(cell, "kawa_case_xor"):
+        try:
+            lines = module.specify_lines(cell, "kawa_case_xor")
+        except verilog.VerilogError:
+            lines = []
+        if wanted not in lines:
             missed.append(pair)
         monkeypatch.undo()
     return missed
 
 
-INDEX_PAIRS = [None, (1, 2), (2, 1), (0, 6), (6, 0)]
+POINT_PAIRS = [None, (0.174, 0.005), (0.0186, 0.017), (0.3294, 0.001)]
 
 
 def test_specify_delay_is_the_named_entry(rendered_cell, monkeypatch):
-    assert missed_entries(verilog, rendered_cell, INDEX_PAIRS, monkeypatch) == []
-    assert (runs.SLEWS[verilog.SLEW_INDEX], runs.LOADS[verilog.LOAD_INDEX]) == (0.0966, 0.0234)
+    assert missed_entries(verilog, rendered_cell, POINT_PAIRS, monkeypatch) == []
+    assert (verilog.SPECIFY_SLEW, verilog.SPECIFY_LOAD) == (0.0966, 0.01)
 
 
 @pytest.mark.parametrize("patch, missed", [
-    ("verilog_index_swapped.patch", [(1, 2), (2, 1), (0, 6), (6, 0)]),
+    ("verilog_index_swapped.patch", POINT_PAIRS),
     ("verilog_index_off.patch", [None]),
 ])
 def test_wrong_entry_is_caught(rendered_cell, monkeypatch, tmp_path, patch, missed):
     broken = patched_module(FAULTS / patch, "kawa.char.verilog", tmp_path)
-    assert missed_entries(broken, rendered_cell, INDEX_PAIRS, monkeypatch) == missed
+    assert missed_entries(broken, rendered_cell, POINT_PAIRS, monkeypatch) == missed
+
+
+def test_specify_point_off_the_index_fails(rendered_cell, monkeypatch):
+    monkeypatch.setattr(verilog, "SPECIFY_LOAD", 0.0234)
+    with pytest.raises(verilog.VerilogError, match="index_2 does not hold 0.0234"):
+        verilog.specify_lines(rendered_cell, "kawa_case_xor")
 
 
 def test_verilog_without_liberty_fails(tmp_path):
@@ -408,3 +467,49 @@ def test_library_cells_set_a_budget():
     for name in ("kawa_xor2tg_1", "kawa_fa_1"):
         values = driver.cells.source(ROOT, name)
         assert isinstance(values["TRANSIENT_LIMIT"], int) and values["TRANSIENT_LIMIT"] > 0
+
+
+@pytest.mark.parametrize("slews, message", [
+    ((0.0186, 0.0966, 0.0966, 2.5074), "does not rise"),
+    ((0.0186, 0.174, 0.0966, 2.5074), "does not rise"),
+    ((0.02, 0.0966, 2.5074), "runs from 0.02 to 2.5074 ns"),
+    ((0.0186, 0.0966, 2.5), "runs from 0.0186 to 2.5 ns"),
+])
+def test_bad_slew_index_fails(slews, message):
+    with pytest.raises(CharError, match=message):
+        runs.slew_grid(dataclasses.replace(SWITCH, slew_index=slews))
+
+
+def test_slew_index_of_the_cell_or_the_kit():
+    assert runs.slew_grid(SWITCH) == runs.SLEWS
+    assert runs.slew_grid(dataclasses.replace(SWITCH, slew_index=(0.0186, 0.05, 2.5074))) == (0.0186, 0.05, 2.5074)
+
+
+@pytest.fixture
+def xor_source(tmp_path, monkeypatch):
+    """The extracted XOR where driver.description looks for it, and its generator source to edit."""
+    (tmp_path / "kawa_xor2tg_1.spice").write_text((CASES / "extracted_xor.spice").read_text())
+    values = dict(driver.cells.source(ROOT, "kawa_xor2tg_1"))
+    monkeypatch.setattr(driver.cells, "source", lambda root, name: values)
+    return tmp_path, values
+
+
+def test_source_indices_reach_the_cell(xor_source):
+    folder, values = xor_source
+    described, _ = driver.description(ROOT, "kawa_xor2tg_1", folder)
+    assert described.loads("Y") == tuple(values["LOAD_INDEX"]["Y"])
+    assert described.slews() == tuple(values["SLEW_INDEX"])
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda values: values.pop("LOAD_INDEX"), "pass output Y has no LOAD_INDEX"),
+    (lambda values: values["LOAD_INDEX"].update(Z=(0.001, 0.3)), "LOAD_INDEX names Z, which is no output"),
+    (lambda values: values.update(LOAD_INDEX={"Y": (0.001, 0.01)}), "ends at 0.01 pF, below its max_capacitance"),
+    (lambda values: values.update(SLEW_INDEX=(0.0966, 2.5074)), "runs from 0.0966 to 2.5074 ns"),
+], ids=["no index", "unknown output", "short", "slews"])
+def test_bad_source_index_fails(xor_source, edit, message):
+    folder, values = xor_source
+    values["LOAD_INDEX"] = dict(values.get("LOAD_INDEX", {}))
+    edit(values)
+    with pytest.raises(CharError, match=message):
+        driver.description(ROOT, "kawa_xor2tg_1", folder)

@@ -93,9 +93,9 @@ def test_committed_verilog_holds_the_liberty_entry(name):
     assert specify_errors(text, cell) == []
 
 
-def halved_inside_range(text, cell):
-    """The model with its first rise delay whose half still lies inside its cell_rise table halved, so
-    that a check of the table's range alone can't see it, and the edited line."""
+def doubled_inside_range(text, cell):
+    """The model with its first rise delay whose double still lies inside its cell_rise table doubled,
+    so that a check of the table's range alone can't see it, and the edited line."""
     groups = timing_groups(cell)
     for line in text.splitlines():
         match = SPECIFY.fullmatch(line)
@@ -103,17 +103,17 @@ def halved_inside_range(text, cell):
             continue
         when = (match.group("when") or "").replace(" ", "")
         table = values(groups[match.group("output"), match.group("pin"), when], "cell_rise")
-        halved = f"{float(match.group('rise')) / 2:.4f}"
-        if table.min() <= float(halved) <= table.max():
-            edited = line.replace(f"({match.group('rise')},", f"({halved},")
+        doubled = f"{float(match.group('rise')) * 2:.4f}"
+        if table.min() <= float(doubled) <= table.max():
+            edited = line.replace(f"({match.group('rise')},", f"({doubled},")
             return text.replace(line, edited), edited.strip()
-    raise AssertionError("no rise delay whose half lies inside its table")
+    raise AssertionError("no rise delay whose double lies inside its table")
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_verilog_delay_halved_inside_its_range_is_caught(name):
+def test_verilog_delay_doubled_inside_its_range_is_caught(name):
     cell = liberty_cell(committed_liberty(verilog.CORNER), name)
-    edited, line = halved_inside_range((ROOT / "cells" / name / f"{name}.v").read_text(), cell)
+    edited, line = doubled_inside_range((ROOT / "cells" / name / f"{name}.v").read_text(), cell)
     errors = specify_errors(edited, cell)
     assert len(errors) == 1 and errors[0].startswith(f"{line}: cell_rise")
 
@@ -162,7 +162,7 @@ def test_default_table_scaled_by_08_is_caught():
     table = group.get_groups("cell_rise")[0]
     table.set_array("values", np.array(table.get_array("values")) * 0.8)
     shortfalls = default_shortfalls(cell)
-    assert len(shortfalls) == 49
+    assert len(shortfalls) == 7 * 9
     assert {item[:3] for item in shortfalls} == {("S", "A", "cell_rise")}
 
 

@@ -7,7 +7,7 @@ PASS_OUTPUTS = ()
 PASS_INPUTS = ()
 
 # Characterisation budget: transients at each corner, widened windows included
-TRANSIENT_LIMIT = 1400
+TRANSIENT_LIMIT = 1800
 
 # The flat model is not proved within any practical rlimit, so the placer orders these groups alone
 # and then places them as blocks.

@@ -19,8 +19,17 @@ PASS_INPUTS = ("A", "B")
 FANOUT = 4
 MAX_CAPACITANCE = {"Y": round(FANOUT * kit.pin_capacitance("sg13g2_inv_1", "A") + kit.wire_capacitance(FANOUT), 4)}
 
+# Table indices. Y's delay and transition bend strongly between 1 fF and its max_capacitance, and where
+# Y follows the input through the gate its transition follows the input's, so the greatest over A's or
+# B's two states has a corner that moves with load. Both axes are therefore finer than the kit's: the
+# kit's seven transitions with each gap split in two geometric steps, the second in three and the first
+# (0.0186 to 0.0966 ns) in six, and nine loads up to max_capacitance.
+SLEW_INDEX = (0.0186, 0.0245, 0.0322, 0.0424, 0.0558, 0.0734, 0.0966, 0.1175, 0.143, 0.174, 0.2394, 0.3294,
+              0.4594, 0.6408, 0.8996, 1.263, 1.7796, 2.5074)
+LOAD_INDEX = {"Y": (0.001, 0.002, 0.003, 0.005, 0.007, 0.01, 0.013, 0.017, MAX_CAPACITANCE["Y"])}
+
 # Characterisation budget: transients at each corner, widened windows included
-TRANSIENT_LIMIT = 500
+TRANSIENT_LIMIT = 1400
 
 # One spare site. At the placed six sites the joint model proves that no routing gives every pin two
 # landings on two tracks.

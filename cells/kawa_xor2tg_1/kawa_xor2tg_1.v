@@ -7,14 +7,14 @@ module kawa_xor2tg_1 (Y, A, B);
 
   assign Y = (A ^ B);
 
-  // typ_1p20V_25C at an input transition of 0.0966 ns and a load of 0.0234 pF
+  // typ_1p20V_25C at an input transition of 0.0966 ns and a load of 0.01 pF
   specify
-    if (!B) (A +=> Y) = (0.1279, 0.0873);
-    if (B) (A -=> Y) = (0.1015, 0.1751);
-    ifnone (A => Y) = (0.1279, 0.1751);
-    if (!A) (B +=> Y) = (0.0729, 0.0753);
-    if (A) (B -=> Y) = (0.1235, 0.1574);
-    ifnone (B => Y) = (0.1235, 0.1574);
+    if (!B) (A +=> Y) = (0.0918, 0.0712);
+    if (B) (A -=> Y) = (0.0738, 0.1194);
+    ifnone (A => Y) = (0.0918, 0.1194);
+    if (!A) (B +=> Y) = (0.0478, 0.0518);
+    if (A) (B -=> Y) = (0.0855, 0.1020);
+    ifnone (B => Y) = (0.0855, 0.1020);
   endspecify
 endmodule
 `endcelldefine

@@ -48,9 +48,21 @@ def description(root, name, folder):
                         f"{', '.join(outputs)}")
     if "TRANSIENT_LIMIT" not in values:
         raise CharError(f"{name}: the generator source sets no TRANSIENT_LIMIT")
+    indices = values.get("LOAD_INDEX", {})
+    unknown = [output for output in indices if output not in outputs]
+    if unknown:
+        raise CharError(f"{name}: LOAD_INDEX names {', '.join(unknown)}, which is no output")
+    # The default index runs to 0.3 pF, so a pass output needs its own up to its max_capacitance.
+    unindexed = [output for output in pass_outputs if output not in indices]
+    if unindexed:
+        raise CharError(f"{name}: pass output {', '.join(unindexed)} has no LOAD_INDEX")
     described = runs.Cell(name, netlist, ports, inputs, outputs, pass_outputs,
                           tuple(values.get("PASS_INPUTS", ())), tuple(sorted(limits.items())),
-                          values["TRANSIENT_LIMIT"])
+                          values["TRANSIENT_LIMIT"],
+                          tuple((output, tuple(index)) for output, index in sorted(indices.items())),
+                          tuple(values.get("SLEW_INDEX", ())))
+    runs.load_grid(described)
+    runs.slew_grid(described)
     return described, function
 
 
@@ -146,7 +158,9 @@ def characterise(root, names, corners, out, jobs):
 
 
 def cell_view(described, function, corner, entry, cell_area):
-    shape = (len(runs.SLEWS), len(runs.LOADS))
+    indices = runs.load_grid(described)
+    slews = runs.slew_grid(described)
+    shape = (len(slews), len(indices[described.outputs[0]]))
     timing, power = library.groups(function, described, entry["table"], corner.vdd, shape)
     states, mean_leakage = library.leakage(entry["leakage"])
     pins = library.capacitances(described, entry["capacitance"])
@@ -156,6 +170,8 @@ def cell_view(described, function, corner, entry, cell_area):
             "name": output,
             "function": function.outputs[output].liberty(),
             "max_capacitance": described.limit(output) or DRIVEN_MAX_CAPACITANCE,
+            "loads": indices[output],
+            "slews": slews,
             "timing": [{
                 "pin": group.pin, "sense": group.sense, "when": group.when, "sdf_cond": group.sdf_cond,
                 "cell_rise": rows(group.delay.rise), "rise_transition": rows(group.transition.rise),
@@ -173,12 +189,35 @@ def rows(table):
     return [", ".join(f"{value:.6g}" for value in row) for row in table]
 
 
+def index_text(values):
+    return ", ".join(f"{value:g}" for value in values)
+
+
+def templates(cell_views):
+    """One table template for each pair of slew and load indices in use, named by size."""
+    found = {}
+    for view in cell_views:
+        for output in view["outputs"]:
+            found.setdefault((tuple(output["slews"]), tuple(output["loads"])), None)
+    names = {}
+    for slews, loads in found:
+        base = f"{len(slews)}x{len(loads)}"
+        taken = sum(name == base or name.startswith(f"{base}_") for name in names.values())
+        names[slews, loads] = base if not taken else f"{base}_{taken + 1}"
+    return names
+
+
 def render(corner, cell_views):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     template = environment.get_template("library.lib.j2")
+    names = templates(cell_views)
+    for view in cell_views:
+        for output in view["outputs"]:
+            output["template"] = names[tuple(output["slews"]), tuple(output["loads"])]
+            output["slew_text"], output["load_text"] = index_text(output["slews"]), index_text(output["loads"])
     return template.render(
         generator=GENERATOR, library=f"{LIBRARY}_{corner.name}", vdd=corner.vdd,
-        temperature=corner.temperature, max_transition=MAX_TRANSITION,
-        slews=", ".join(f"{value:g}" for value in runs.SLEWS),
-        loads=", ".join(f"{value:g}" for value in runs.LOADS), cells=cell_views)
+        temperature=corner.temperature, max_transition=MAX_TRANSITION, min_capacitance=runs.MIN_LOAD,
+        templates=[{"name": name, "slews": index_text(slews), "loads": index_text(loads)}
+                   for (slews, loads), name in names.items()], cells=cell_views)

@@ -111,7 +111,7 @@ def internal_energy(point, edge, vdd, pass_outputs):
     supplies_drive = measured["supply_charge"] > inputs
     for output, timing in measured["outputs"].items():
         if timing["rising"] and (supplies_drive or output not in pass_outputs):
-            energy -= point["load"] * 1e-12 * vdd * vdd
+            energy -= point["loads"][output] * 1e-12 * vdd * vdd
     return energy * 1e12  # pJ
 
 

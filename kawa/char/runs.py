@@ -12,7 +12,10 @@ from .measure import MeasureError
 from .spice import SpiceError
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)  # ns, input_net_transition
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)  # pF, total_output_net_capacitance
+# pF, total_output_net_capacitance of a restoring output. The kit's index holds nothing between 1 and
+# 23.4 fF, where kawa_fa_1's output transitions bend too much to interpolate, so 5 and 10 fF are added.
+LOADS = (0.001, 0.005, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+MIN_LOAD = 0.001  # pF, min_capacitance of every output and the most that an index may start at
 RAMP = 1 / (measure.SLEW_HIGH - measure.SLEW_LOW)  # a straight ramp's full length over its 20 to 80% time
 CAPACITANCE_SLEW = 2  # index of the input slew at which pin capacitance is taken
 LEAD = 0.05  # ns before the edge
@@ -39,16 +42,28 @@ class Cell:
     pass_inputs: tuple = ()
     max_capacitance: tuple = ()  # ((output, pF), ...) for pass outputs
     transient_limit: int = 0  # of each corner
+    load_indices: tuple = ()  # ((output, (pF, ...)), ...) for outputs off the default index
+    slew_index: tuple = ()  # ns, where the cell is off the default index
 
     def limit(self, output):
         return dict(self.max_capacitance).get(output)
+
+    def slews(self):
+        return self.slew_index or SLEWS
+
+    def loads(self, output):
+        return dict(self.load_indices).get(output, LOADS)
 
 
 @dataclasses.dataclass(frozen=True)
 class Point:
     slew: float  # ns
-    load: float  # pF
+    loads: tuple  # ((output, pF), ...)
     window: float  # ns for each edge
+
+    @property
+    def largest(self):
+        return max(load for _, load in self.loads)
 
     @property
     def ramp(self):
@@ -63,7 +78,7 @@ def first_window(slew, load):
     return 0.1 + 2 * slew * RAMP + RESISTANCE * load
 
 
-def deck(cell, corner, pin, state, points, loads_on, title):
+def deck(cell, corner, pin, state, points, title):
     """One deck that runs every point, each edge of pin from the operating point before it; the other
     inputs hold state. A falling edge that followed a rising one would start with the inner nodes of a
     stack where the rise left them. In the CI run of 7e13767 that made kawa_fa_1's falling edges read up
@@ -89,8 +104,7 @@ def deck(cell, corner, pin, state, points, loads_on, title):
             before, after = (0, vdd) if edge == "rise" else (vdd, 0)
             wave = [(0, before), (start, before), (start + point.ramp, after), (end + 1, after)]
             lines.append(f"alter @vin_{pin.lower()}[pwl] = {spice.pwl((time * 1e-9, value) for time, value in wave)}")
-            for output in cell.outputs:
-                load = loads_on(output, point)
+            for output, load in point.loads:
                 lines.append(f"alter cload_{output.lower()} = {load * 1e-12:.6e}")
             step = point.window / STEPS
             lines.append(f"tran {step * 1e-9:.6e} {(end + step) * 1e-9:.6e} 0 {step * 1e-9:.6e}")
@@ -146,15 +160,52 @@ def measure_edge(cell, corner, pin, senses, point, edge, data):
     }
 
 
-def table_run(cell, function, corner, pin, state, folder, slews=SLEWS, loads=LOADS):
-    """Every (slew, load) point of one pin and side state, both edges, in one ngspice process. A point
-    whose output has not settled is run again with its window doubled."""
+def load_grid(cell):
+    """Each output's load index; the outputs of one cell share the index's length, so that one run
+    loads them all at each point."""
+    indices = {output: tuple(cell.loads(output)) for output in cell.outputs}
+    lengths = {len(index) for index in indices.values()}
+    if len(lengths) != 1:
+        raise CharError(f"{cell.name}: its outputs' load indices differ in length")
+    for output, index in indices.items():
+        if not index or any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise CharError(f"{cell.name}: the load index of {output} does not rise")
+        if not 0 < index[0] <= MIN_LOAD:
+            raise CharError(f"{cell.name}: the load index of {output} starts at {index[0]:g} pF, not in (0, "
+                            f"{MIN_LOAD:g}]")
+        limit = cell.limit(output)
+        if limit is not None and index[-1] < limit:
+            raise CharError(f"{cell.name}: the load index of {output} ends at {index[-1]:g} pF, below its "
+                            f"max_capacitance of {limit:g} pF")
+    return indices
+
+
+def slew_grid(cell):
+    """The cell's slew index, which must rise and span the default index, whose ends are the kit's."""
+    index = tuple(cell.slews())
+    if any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise CharError(f"{cell.name}: its slew index does not rise")
+    if index[0] > SLEWS[0] or index[-1] < SLEWS[-1]:
+        raise CharError(f"{cell.name}: its slew index runs from {index[0]:g} to {index[-1]:g} ns, not over "
+                        f"{SLEWS[0]:g} to {SLEWS[-1]:g} ns")
+    return index
+
+
+def table_run(cell, function, corner, pin, state, folder, slews=None):
+    """Every (slew, load) point of one pin and side state, both edges, in one ngspice process. At load
+    point j each output takes the j-th point of its own index. A point whose output has not settled is
+    run again with its window doubled."""
     senses = switching(cell, function, pin, state)
     if not senses:
         raise CharError(f"{cell.name}: {pin} switches no output with {state}")
     folder = Path(folder)
-    points = {(i, j): Point(slew, load, first_window(slew, load))
-              for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+    indices = load_grid(cell)
+    slews = slews or slew_grid(cell)
+    points = {}
+    for i, slew in enumerate(slews):
+        for j in range(len(indices[cell.outputs[0]])):
+            loads = tuple((output, indices[output][j]) for output in cell.outputs)
+            points[i, j] = Point(slew, loads, first_window(slew, max(load for _, load in loads)))
     results = {}
     runs, seconds = 0, 0.0
     for widening in range(WIDENINGS + 1):
@@ -162,7 +213,7 @@ def table_run(cell, function, corner, pin, state, folder, slews=SLEWS, loads=LOA
         if not pending:
             break
         title = f"{cell.name} {pin} with {' '.join(f'{name}={value}' for name, value in state) or 'no side input'}"
-        text = deck(cell, corner, pin, state, [points[key] for key in pending], lambda output, point: point.load, title)
+        text = deck(cell, corner, pin, state, [points[key] for key in pending], title)
         run_folder = folder / f"pass{widening}"
         if run_folder.exists():
             shutil.rmtree(run_folder)
@@ -182,14 +233,14 @@ def table_run(cell, function, corner, pin, state, folder, slews=SLEWS, loads=LOA
                     raise CharError(f"{path}: {error}") from None
                 path.unlink()
             if None in edges.values():
-                points[key] = Point(point.slew, point.load, point.window * 2)
+                points[key] = Point(point.slew, point.loads, point.window * 2)
             else:
-                results[key] = {"slew": point.slew, "load": point.load, "edges": edges}
+                results[key] = {"slew": point.slew, "loads": dict(point.loads), "edges": edges}
     unsettled = [key for key in points if key not in results]
     if unsettled:
         i, j = unsettled[0]
         raise CharError(f"{cell.name} {pin} {state}: an output has not settled at slew {slews[i]} ns, load "
-                        f"{loads[j]} pF after {WIDENINGS} widenings")
+                        f"{points[i, j].largest:g} pF after {WIDENINGS} widenings")
     return {"pin": pin, "state": state, "senses": senses, "points": results, "transients": runs, "seconds": seconds}
 
 
@@ -226,22 +277,22 @@ def capacitance_run(cell, function, corner, folder):
     for pin in cell.inputs:
         others = [name for name in cell.inputs if name != pin]
         for state in function.states(others):
-            def load(output, point, pin=pin):
+            def load(output, pin=pin):
                 limit = cell.limit(output)
                 if pin in cell.pass_inputs and output in cell.pass_outputs and limit is not None:
                     return limit
-                return LOADS[0]
-            largest = max(load(output, None) for output in cell.outputs)
+                return cell.loads(output)[0]
+            loads = tuple((output, load(output)) for output in cell.outputs)
             tag = "_".join(f"{name}{value}" for name, value in state) or "alone"
-            point = Point(slew, largest, first_window(slew, largest))
+            point = Point(slew, loads, first_window(slew, max(value for _, value in loads)))
 
             for widening in range(WIDENINGS + 1):
                 if widening:
-                    point = Point(slew, largest, point.window * 2)
+                    point = Point(slew, loads, point.window * 2)
                 run_folder = Path(folder) / f"{pin}_{tag}" / f"pass{widening}"
                 if run_folder.exists():
                     shutil.rmtree(run_folder)
-                text = deck(cell, corner, pin, state, [point], load, f"{cell.name} capacitance of {pin}")
+                text = deck(cell, corner, pin, state, [point], f"{cell.name} capacitance of {pin}")
                 spice.run(run_folder, text)
                 runs += len(EDGES)
 

@@ -13,30 +13,44 @@ then writes the Verilog models from the typical Liberty.
 
 ## Method
 
-Units, thresholds and index grids are the kit's: 50% delay, 20 to 80%
-transition, seven input transitions from 0.0186 to 2.5074 ns and seven loads
-from 0.001 to 0.3 pF, in ns, pF, pW and pJ. An input is a straight ramp whose
-full swing takes the transition over 0.6, which is also how signoff drives
-it. tests/test_char.py holds the grids and units to the kit's typical
-Liberty.
+Units and thresholds are the kit's: 50% delay and 20 to 80% transition, in
+ns, pF, pW and pJ. An input is a straight ramp whose full swing takes the
+transition over 0.6, which is also how signoff drives it. The index grids
+start from the kit's seven input transitions (0.0186 to 2.5074 ns) and seven
+loads (0.001 to 0.3 pF), and add points where interpolation between the
+kit's would be off by more than the greater of 5% and 2 ps:
+
+| Outputs | Input transitions | Loads |
+|---|---|---|
+| Y of kawa_xor2tg_1 | 18, from 0.0186 to 2.5074 ns | 9, from 1 fF to its max_capacitance of 20.9 fF |
+| CO and S of kawa_fa_1 | the kit's 7 | the kit's 7 with 5 and 10 fF added |
+
+A cell's generator source may set its own transitions (`SLEW_INDEX`) and
+each output's loads (`LOAD_INDEX`), and a pass output must set its loads,
+because the default runs to 0.3 pF. kawa_xor2tg_1 splits each gap of the
+kit's transitions in two geometric steps, the second gap in three and the
+first (0.0186 to 0.0966 ns) in six. Every table carries its own index, and
+each pair of indices has a template named by its size (delay_18x9,
+delay_7x9). tests/test_char.py holds the units and the kit's points to the
+kit's typical Liberty.
 
 The function in the generator source gives every arc. For each input pin and
 each state of the other inputs in which that pin switches an output, one
-ngspice process runs the whole 7 by 7 table, a rising and a falling edge at
-each point. Each edge is a transient of its own that starts from the
-operating point before it. We first ran both edges in one transient, and the
-falling edge then found the inner nodes of kawa_fa_1's stacks where the rise
-had left them, and in the CI run of 7e13767 it read up to 2.2% fast against
-signoff's runs from rest. An
-edge gets a window of 0.1 ns plus two ramps plus 50 kohm times the load. A
-point whose output has not settled within 1% of its rail at the end of a
+ngspice process runs the whole table, a rising and a falling edge at each
+point, with every output at the same place in its own load index. Each edge
+is a transient of its own that starts from the operating point before it. We
+first ran both edges in one transient, and the falling edge then found the
+inner nodes of kawa_fa_1's stacks where the rise had left them, and in the
+CI run of 7e13767 it read up to 2.2% fast against signoff's runs from rest.
+An edge gets a window of 0.1 ns plus two ramps plus 50 kohm times the load.
+A point whose output has not settled within 1% of its rail at the end of a
 window is run again with the window doubled, at most three times, and after
-that the cell fails. The waveforms go to Python, which takes the last crossing of each threshold with
-linear interpolation and integrates currents by the trapezoid rule. The
-simulator runs Gear integration with reltol 1e-3 and trtol 0.1 and at least
-100 time points an edge. Each ngspice process runs one thread, and a pool runs
-as many processes as the machine has cores, each in a run folder of its own
-under build/char/.
+that the cell fails. The waveforms go to Python, which takes the last
+crossing of each threshold with linear interpolation and integrates currents
+by the trapezoid rule. The simulator runs Gear integration with reltol 1e-3
+and trtol 0.1 and at least 100 time points an edge. Each ngspice process
+runs one thread, and a pool runs as many processes as the machine has cores,
+each in a run folder of its own under build/char/.
 
 **Side states.** Our cells have at most three inputs, so every sensitising
 state of a non-unate arc gets its own `when` group with its own sense and
@@ -101,10 +115,30 @@ XOR. In `make chain` at 9a55c8d the second path read up to 12.0% fast in
 OpenSTA, which is why signoff/pending keeps review:pass_input_driver open,
 and the kit cells alone read 14 to 19% slow on the kit's own Liberty.
 
+**Between the points.** OpenSTA reads a table by bilinear interpolation, so
+the bench between_points re-simulates every timing table of the committed
+Liberty away from its index points: at the centre of each cell of its grid
+(halfway between two neighbouring transitions and two neighbouring loads,
+with the last load gap cut at max_capacitance), and at 0.25 and 1.0 ns with
+5 and 10 fF wherever the table reaches them. It runs the extracted cell under
+the Liberty's conditions, each edge a transient of its own from the operating
+point, timed by ngspice's own measures, with the load on every output. A
+`when` group is held to its own state and a default group to the greatest
+over its states. The specification rows between_points_xor2tg and
+between_points_fa hold every row within the greater of 5% and 2 ps at both
+corners. Where the slowest state changes between two index points, a
+default group's straight line joins values of two states and runs above the
+straight line of each, so a miss there is the Liberty reading slow.
+tests/test_between_points.py holds the bench's decks to an ideal switch of
+10 kohm up and 4 kohm down into 20 fF, which gives ln 2 RC delays and ln 4 RC
+transitions within 2%, and shows on a six-device fixture netlist that the
+kit's load index, whose first gap of 1 to 23.4 fF holds every legal load on
+Y, reads kawa_xor2tg_1 fast.
+
 **Verilog.** Each model takes its function from the generator source and one
 specify line per Liberty timing group: `if` for a `when` group, `ifnone` for
 the default of a non-unate arc, and the cell_rise and cell_fall of the
-typical corner at 0.0966 ns and 0.0234 pF.
+typical corner at 0.0966 ns and 0.01 pF, a point of every cell's indices.
 
 ## Where signoff and the specification differ
 
@@ -148,7 +182,7 @@ At 23 sites, before the pin rule, kawa_fa_1 took 1232 transients at typ and
 1276 at slow (the CI run of commit 1ba1be3), and 1230 and 1274 once it was
 sized for the carry chain (`make signoff JOBS=4` at commit 46ef482).
 
-Each cell sets TRANSIENT_LIMIT in its generator source (500 and 1400), and
+Each cell sets TRANSIENT_LIMIT in its generator source (1400 and 1800), and
 `make liberty` fails when a corner passes it. In the CI run of commit 1ba1be3
 signoff's arcs check found the delay and slew tables within 0.5% of its own
 runs wherever it compared a single state (the largest, -0.47%, on a slow A to
