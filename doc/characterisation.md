@@ -128,7 +128,11 @@ over its states. The specification rows between_points_xor2tg and
 between_points_fa hold every row within the greater of 5% and 2 ps at both
 corners. Where the slowest state changes between two index points, a
 default group's straight line joins values of two states and runs above the
-straight line of each, so a miss there is the Liberty reading slow.
+straight line of each, so a miss there is the Liberty reading slow. In the
+CI run of eaab20d the worst row came to 0.834 of the limit at typ and 0.783 at
+slow on kawa_xor2tg_1 (3360 rows a corner), and 0.619 and 0.512 on kawa_fa_1
+(3744 rows). The worst delay read 2.0% fast and the worst transition 4.2%
+slow.
 tests/test_between_points.py holds the bench's decks to an ideal switch of
 10 kohm up and 4 kohm down into 20 fF, which gives ln 2 RC delays and ln 4 RC
 transitions within 2%, and shows on a six-device fixture netlist that the
@@ -163,7 +167,7 @@ and 0.142% at slow in that run).
 
 `make liberty` writes beside each Liberty a short report of its runs
 (build/lib/kawa_carry_CORNER.json). The table gives them for the CI run of
-commit 6990808, whose two cores ran the pool as two ngspice processes, on the
+commit eaab20d, whose two cores ran the pool as two ngspice processes, on the
 cells routed under the pin rule (seven and 24 sites). A transient is one edge
 at one point of a table, and the time per transient is the wall time of the
 table runs over their count. The totals also count the capacitance transients
@@ -173,10 +177,13 @@ points, and 40 capacitance transients at typ and 48 at slow.
 
 | Cell | Corner | Transients | Table transients | Time per transient |
 |---|---|---|---|---|
-| kawa_xor2tg_1 | typ_1p20V_25C | 404 | 392 | 0.023 s |
-| kawa_xor2tg_1 | slow_1p08V_125C | 404 | 392 | 0.023 s |
-| kawa_fa_1 | typ_1p20V_25C | 1242 | 1194 | 0.217 s |
-| kawa_fa_1 | slow_1p08V_125C | 1284 | 1228 | 0.187 s |
+| kawa_xor2tg_1 | typ_1p20V_25C | 1308 | 1296 | 0.019 s |
+| kawa_xor2tg_1 | slow_1p08V_125C | 1308 | 1296 | 0.018 s |
+| kawa_fa_1 | typ_1p20V_25C | 1578 | 1530 | 0.184 s |
+| kawa_fa_1 | slow_1p08V_125C | 1638 | 1582 | 0.197 s |
+
+On the kit's seven by seven grid, the CI run of 6990808 took 404 transients
+a corner on kawa_xor2tg_1, and 1242 at typ and 1284 at slow on kawa_fa_1.
 
 At 23 sites, before the pin rule, kawa_fa_1 took 1232 transients at typ and
 1276 at slow (the CI run of commit 1ba1be3), and 1230 and 1274 once it was
@@ -210,6 +217,7 @@ prints (`== make STEP: N s`).
 | cc1fe4d | 947 s | 1200 s | 215 s | 39 min 28 s |
 | 94ceeb2 | 561 s | 599 s | 114 s | 21 min 20 s |
 | 6990808 | 409 s | 537 s | 303 s | 20 min 53 s |
+| eaab20d | 311 s | 1353 s | 250 s | 31 min 56 s |
 
 In every run the Debian packages were already on the machine and PyPI was
 reachable, so installing them took a few seconds. `make test` includes
@@ -250,3 +258,8 @@ took 409 s against 561 s at 94ceeb2, while `make cases` grew from 114 to
 303 s. `make signoff` now routes the probe block four times (ours and the
 kit-only version, each at 64% and 85%), two at a time, and the sign-off's
 seven faults took 158 s in that run.
+
+At eaab20d `make signoff` characterises the finer tables of both cells and
+runs the bench between_points on both at both corners, and it took 1353 s
+against 537 s at 6990808; the sign-off printed 805 s for its arcs check and
+826 s for its specification rows, and 122 s for the seven faults.
