@@ -1,5 +1,6 @@
 """Characterisation of the library: every run of every cell and corner in one pool, then Liberty."""
 
+import collections
 import concurrent.futures
 import json
 import re
@@ -199,11 +200,11 @@ def templates(cell_views):
     for view in cell_views:
         for output in view["outputs"]:
             found.setdefault((tuple(output["slews"]), tuple(output["loads"])), None)
-    names = {}
+    names, counts = {}, collections.Counter()
     for slews, loads in found:
         base = f"{len(slews)}x{len(loads)}"
-        taken = sum(name == base or name.startswith(f"{base}_") for name in names.values())
-        names[slews, loads] = base if not taken else f"{base}_{taken + 1}"
+        counts[base] += 1
+        names[slews, loads] = base if counts[base] == 1 else f"{base}_{counts[base]}"
     return names
 
 

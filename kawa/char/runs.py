@@ -61,6 +61,12 @@ class Point:
     loads: tuple  # ((output, pF), ...)
     window: float  # ns for each edge
 
+    @classmethod
+    def first(cls, slew, loads):
+        """The point with the window that its largest load gets in the first run."""
+        point = cls(slew, loads, 0.0)
+        return dataclasses.replace(point, window=first_window(slew, point.largest))
+
     @property
     def largest(self):
         return max(load for _, load in self.loads)
@@ -205,7 +211,7 @@ def table_run(cell, function, corner, pin, state, folder, slews=None):
     for i, slew in enumerate(slews):
         for j in range(len(indices[cell.outputs[0]])):
             loads = tuple((output, indices[output][j]) for output in cell.outputs)
-            points[i, j] = Point(slew, loads, first_window(slew, max(load for _, load in loads)))
+            points[i, j] = Point.first(slew, loads)
     results = {}
     runs, seconds = 0, 0.0
     for widening in range(WIDENINGS + 1):
@@ -284,7 +290,7 @@ def capacitance_run(cell, function, corner, folder):
                 return cell.loads(output)[0]
             loads = tuple((output, load(output)) for output in cell.outputs)
             tag = "_".join(f"{name}{value}" for name, value in state) or "alone"
-            point = Point(slew, loads, first_window(slew, max(value for _, value in loads)))
+            point = Point.first(slew, loads)
 
             for widening in range(WIDENINGS + 1):
                 if widening:
