@@ -400,7 +400,8 @@ are answered by the pin rule, and row 31 came later.
        MX.
    * - 31
      - Every legal load on Y fell between 1 and 23.4 fF, where OpenSTA read
-       kawa_xor2tg_1 up to 17% fast.
+       kawa_xor2tg_1 up to 15.7% fast (between_points of e297fce on its
+       Liberty).
      - high
-     - Finer indices for each cell and output.
+     - Finer indices for each output.
      - The ``between_points`` rows of ``make signoff``.
