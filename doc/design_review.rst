@@ -134,11 +134,14 @@ Second review
        by sg13g2_inv_1. A Liberty made that way is no longer the arc that
        signoff's ``arcs`` re-simulates with ideal sources, so our Liberty
        keeps ideal sources. The chain bench times two kawa_xor2tg_1 in
-       series with sg13g2_inv_1 on every input, and OpenSTA on our Liberty
-       was pessimistic on every row, because the gate-on input capacitance
-       loads each driver. One kawa_xor2tg_1 behind sg13g2_buf_4, with B held
-       by sg13g2_inv_1, reads up to 10.3% fast from A to Y at the slow
-       corner (``make chain`` at b2ff743).
+       series with sg13g2_inv_1 on every input and the second Y driving one
+       sg13g2_inv_1, and OpenSTA on our Liberty was pessimistic on every
+       row, because the gate-on input capacitance loads each driver. One
+       kawa_xor2tg_1 behind sg13g2_buf_4, with B held by sg13g2_inv_1,
+       reads up to 10.3% fast from A to Y at the slow corner with Y driving
+       one sg13g2_inv_1 (``make chain`` at b2ff743); with Y at its
+       max_capacitance, OpenSTA reads the stage faster still, from A and
+       from B.
      - Open as ``review:pass_input_driver``: a single pass stage behind a
        strong driver is not bounded.
    * - 2

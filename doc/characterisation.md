@@ -112,8 +112,10 @@ how signoff's arcs check simulates it. The chain bench of kawa_xor2tg_1
 held or driven by sg13g2_inv_1 against OpenSTA on our Liberty, one XOR behind
 sg13g2_buf_4 with B held by sg13g2_inv_1, and the same kit cells without the
 XOR. In `make chain` at 9a55c8d the second path read up to 12.0% fast in
-OpenSTA, which is why signoff/pending keeps review:pass_input_driver open,
-and the kit cells alone read 14 to 19% slow on the kit's own Liberty.
+OpenSTA with Y driving one sg13g2_inv_1; with Y at its max_capacitance,
+OpenSTA reads the stage faster still, from A and from B, which is why
+signoff/pending keeps review:pass_input_driver open. In the same run the kit
+cells alone read 14 to 19% slow on the kit's own Liberty.
 
 **Between the points.** OpenSTA reads a table by bilinear interpolation, so
 the bench between_points re-simulates every timing table of the committed

@@ -49,8 +49,8 @@ pins of the first and second XOR, and the edge is that of the chain input.
 OpenSTA is pessimistic on every row, by 17 to 47% to the second Y (worst gaps
 -17.3% at typ and -17.6% at slow), because it loads the driving inverter and
 the first XOR with the gate-on capacitance of A, which includes the pass
-output at its max_capacitance. A lightly loaded pass stage behind a strong
-driver can still read fast in OpenSTA, which this chain does not show (the
+output at its max_capacitance. A pass stage behind a strong driver can still
+read fast in OpenSTA, which this chain does not show (the
 single stage below does). Note
 that the chain has a pass output driving a pass input, which the
 architecture (Cells, Pass outputs) rules out in a block, and OpenSTA flags the max_capacitance of
@@ -92,7 +92,9 @@ rises. In time the worst is small (6.0 ps at slow), because the stage itself
 is short. Rising edges read slow in OpenSTA by 11.2 to 15.7%. The restored
 path stays pessimistic by 22.9 to 32.6%, so in this bench the optimism shows
 only at Y itself. The single stage is not bounded by our Liberty, since
-OpenSTA can read a kawa_xor2tg_1 behind a strong driver up to 12.0% fast.
+OpenSTA can read a kawa_xor2tg_1 behind a strong driver up to 12.0% fast with
+Y driving one sg13g2_inv_1; with Y at its max_capacitance, OpenSTA reads the
+stage faster still, from A and from B.
 At six sites, before the pin rule, the same run gave up to 8.1% at typ and
 10.3% at slow (`make chain` at commit b2ff743).
 The kit path below shows that OpenSTA also reads the buffer and the restoring
